@@ -1,0 +1,69 @@
+#------------------------------------------------------------------------------
+# Makefile    Build and logic targets of ricsar
+#------------------------------------------------------------------------------
+SHELL := /bin/bash
+
+BUILD     := build
+CTRL      := $(BUILD)/sar_ctrl
+KIT_HD     = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_SPICE  = $(KIT_HD)/spice/sky130_fd_sc_hd.spice
+KIT_LIB    = $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_MODELS = $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+
+# abc fails on a long TMPDIR
+export TMPDIR := /tmp
+
+define need_tool
+	@command -v $(1) > /dev/null || { echo "$(1) is not installed" >&2; exit 1; }
+endef
+
+define need_file
+	@test -f "$(1)" || { echo "$(1) does not exist (is PDK_ROOT set?)" >&2; exit 1; }
+endef
+
+.PHONY: netlist logic-reset logic-conversion logic-gates test-netlist
+
+#------------------------------------------------------------------------------
+# Gate-level netlist of sar_ctrl
+#------------------------------------------------------------------------------
+netlist: $(CTRL)/sar_ctrl.spice
+
+$(CTRL)/sar_ctrl.spice: rtl/sar_ctrl.sv rtl/synth.tcl scripts/gate_netlist.py
+	$(call need_tool,yosys)
+	$(call need_tool,python3)
+	$(call need_file,$(KIT_LIB))
+	$(call need_file,$(KIT_SPICE))
+	@mkdir -p $(CTRL)
+	@rm -f $@ $(CTRL)/sar_ctrl.json
+	SAR_CTRL_OUT=$(CTRL) yosys -q -l $(CTRL)/yosys.log -c rtl/synth.tcl
+	python3 scripts/gate_netlist.py $(CTRL)/sar_ctrl.json --kit $(KIT_SPICE) --top sar_ctrl --output $@
+	@cat $(CTRL)/sar_ctrl.stat
+
+test-netlist:
+	python3 -m pytest -q tests/test_gate_netlist.py
+
+#------------------------------------------------------------------------------
+# Icarus runs of the RTL
+#------------------------------------------------------------------------------
+logic-reset:
+	$(call need_tool,iverilog)
+	$(call need_tool,vvp)
+	@mkdir -p $(CTRL)
+	@iverilog -g2012 -o $(CTRL)/reset_tb.vvp rtl/sar_ctrl.sv tests/sar_ctrl_reset_tb.sv
+	@vvp -N $(CTRL)/reset_tb.vvp
+
+logic-conversion:
+	$(call need_tool,iverilog)
+	$(call need_tool,vvp)
+	@mkdir -p $(CTRL)
+	@iverilog -g2012 -o $(CTRL)/conversion_tb.vvp rtl/sar_ctrl.sv tests/sar_ctrl_conversion_tb.sv
+	@vvp -N $(CTRL)/conversion_tb.vvp
+
+# Synthesised netlist on the kit's functional cell models
+logic-gates: $(CTRL)/sar_ctrl.spice
+	$(call need_tool,iverilog)
+	$(call need_tool,vvp)
+	$(call need_file,$(KIT_HD)/verilog/primitives.v)
+	$(call need_file,$(KIT_HD)/verilog/sky130_fd_sc_hd.v)
+	@iverilog -g2012 -DFUNCTIONAL -o $(CTRL)/gates_tb.vvp $(KIT_MODELS) $(CTRL)/sar_ctrl.v tests/sar_ctrl_conversion_tb.sv 2> $(CTRL)/gates_tb.log
+	@vvp -N $(CTRL)/gates_tb.vvp

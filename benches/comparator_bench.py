@@ -1,0 +1,158 @@
+#------------------------------------------------------------------------------
+# comparator_bench.py    Comparator testbench circuit and decision query
+#------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
+
+FORCE = 0.2
+INN_HOLD = 5e3
+CDAC = 2.4e-12
+FIRST_EDGE = 5e-9
+READ_DELAY = 50e-9
+LOGIC_SHARE = 0.1
+
+
+def code_bits(code):
+    """Pin levels of a signed two's complement trim code."""
+    if isinstance(code, bool) or not isinstance(code, int) or not -64 <= code <= 63:
+        raise ValueError(f"trim code {code!r} is not an integer from -64 to 63")
+    return [(code >> bit) & 1 for bit in range(7)]
+
+
+class Timing:
+    """Instants of the two-cycle run."""
+
+    def __init__(self, conditions):
+        self.period = 1 / conditions["fclk"]
+        self.ramp = conditions["tedge"] / 0.8
+        self.forced_edge = FIRST_EDGE
+        self.release = FIRST_EDGE + self.period / 2
+        self.edge = FIRST_EDGE + self.period
+        self.read = self.edge + READ_DELAY
+        self.stop = self.read + 1e-9
+
+    def inp_wave(self, vcm, previous):
+        """inp steps FORCE away from vcm for the forced decision and returns to vcm at that
+        cycle's falling edge, when the controller moves the DAC."""
+        forced = vcm + FORCE * (2 * previous - 1)
+        points = [(0.0, forced), (self.release - self.ramp / 2, forced), (self.release + self.ramp / 2, vcm)]
+        return " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
+
+
+def write_deck(conditions, timing, path):
+    """inn is the 2.4 pF top plate, held through INN_HOLD so that it floats during a
+    decision yet forgets the last decision's kickback within the reset phase (the
+    kickback bench covers that residual)."""
+    vdd, vcm = conditions["vdd"], conditions["vcm"]
+    trims = "\n".join(f"vtrim{bit} trim{bit}_s 0 dc 0\nrtrim{bit} trim{bit}_s trim{bit} {{rsrc_pin}}"
+                      for bit in range(7))
+    clock = (f"{timing.forced_edge - timing.ramp / 2:.6e} {timing.ramp:.6e} {timing.ramp:.6e} "
+             f"{timing.period / 2 - timing.ramp:.6e} {timing.period:.6e}")
+    path.write_text(f"""* ricsar comparator, one forced and one measured decision
+.include {conditions['header']}
+.include {conditions['netlist']}
+
+vsupply vdd 0 {{vdd}}
+
+* inputs
+vinp_src inp_s 0 pwl({timing.inp_wave(vcm, 0)})
+rinp inp_s inp {{rsrc_ref}}
+vinn_src inn_s 0 dc {vcm:.6f}
+rinn inn_s inn {INN_HOLD:g}
+cinn inn 0 {CDAC:g}
+
+* clocks as the controller gives them
+vclk clk_s 0 pulse(0 {{vdd}} {clock})
+rclk clk_s clk {{rsrc_pin}}
+vclkn clkn_s 0 pulse({{vdd}} 0 {clock})
+rclkn clkn_s clkn {{rsrc_pin}}
+
+* trim pins
+{trims}
+
+xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
+xload clkn cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+
+.save v(cmp)
+.options method=gear
+.end
+""")
+
+
+class ComparatorBench:
+    """One ngspice session around the comparator. decide(v, code, previous) runs one
+    forced and one measured cycle and answers whether cmp is high, that is whether
+    v = v(inp) - v(inn) lies above the offset. Points differ only in the values of
+    the bench's own sources, which are altered in place, so the netlist and its
+    mismatch draw are parsed once."""
+
+    def __init__(self, conditions, log_name="ngspice.log", deck_name="comparator.sp"):
+        self.conditions = conditions
+        self.vdd, self.vcm = conditions["vdd"], conditions["vcm"]
+        self.timing = Timing(conditions)
+        deck = conditions["dir"] / deck_name
+        write_deck(conditions, self.timing, deck)
+        self.session = ngspice.Session(conditions["dir"] / log_name)
+        self.session.load(deck)
+        self.settings = {}
+        self.runs = 0
+
+    def _alter(self, key, command):
+        if self.settings.get(key) != command:
+            self.session.command(command)
+            self.settings[key] = command
+
+    def set_temperature(self, celsius):
+        """Every later run is at this temperature; the deck is parsed again, so the
+        sources are set afresh."""
+        self.session.command(f"option temp={float(celsius)!r}")
+        self.session.command("reset")
+        self.settings.clear()
+
+    def _level(self, times, cmp, instant, what):
+        level = ngspice.value_at(times, cmp, instant)
+        if level > (1 - LOGIC_SHARE) * self.vdd:
+            return True
+        if level < LOGIC_SHARE * self.vdd:
+            return False
+        raise ngspice.SimulationError(f"cmp is {level:.3f} V at the {what}, not a logic level")
+
+    def simulate(self, v, code, previous):
+        """Time and cmp of one run."""
+        if previous not in (0, 1):
+            raise ValueError(f"previous decision {previous!r} is not 0 or 1")
+        self._alter("inn", f"alter vinn_src dc={self.vcm - float(v):.9f}")
+        self._alter("inp", f"alter @vinp_src[pwl] = [ {self.timing.inp_wave(self.vcm, previous)} ]")
+        for bit, level in enumerate(code_bits(code)):
+            self._alter(f"trim{bit}", f"alter vtrim{bit} dc={self.vdd * level:.6f}")
+        self.session.command("destroy all")
+        self.session.run(f"tran 0.1n {self.timing.stop:.6e} 0 0.5n")
+        self.runs += 1
+        return self.session.vector("time"), self.session.vector("v(cmp)")
+
+    def decide(self, v, code, previous):
+        times, cmp = self.simulate(v, code, previous)
+        forced = self._level(times, cmp, self.timing.edge - 1e-9, "end of the forced cycle")
+        if forced != bool(previous):
+            raise ngspice.SimulationError(f"the forced decision gave {int(forced)}, not {previous}")
+        return self._level(times, cmp, self.timing.read, "read instant")
+
+    def decision_time(self, v, code, previous):
+        """Time from the measured clock edge to cmp crossing half the supply. The forced
+        decision must be the opposite one, or cmp never moves."""
+        high = self.decide(v, code, previous)
+        if high == bool(previous):
+            raise ValueError("the forced decision equals the measured one, so cmp does not move")
+        times, cmp = self.session.vector("time"), self.session.vector("v(cmp)")
+        level = self.vdd / 2
+        for index in range(1, len(times)):
+            if times[index] <= self.timing.edge:
+                continue
+            before, after = cmp[index - 1] - level, cmp[index] - level
+            if before * after <= 0 and before != after:
+                share = before / (before - after)
+                return times[index - 1] + share * (times[index] - times[index - 1]) - self.timing.edge
+        raise ngspice.SimulationError("cmp never crossed half the supply after the measured edge")

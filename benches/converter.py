@@ -1,0 +1,207 @@
+#------------------------------------------------------------------------------
+# converter.py    Ten DC conversions of the whole converter
+#------------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+INPUTS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35]
+CYCLES = 10
+REFERENCES = ("vrefh", "vrefl", "vcm")
+
+
+#------------------------------------------------------------------------------
+# Trim code
+#------------------------------------------------------------------------------
+def trim_code(conditions):
+    """The code that best cancels the comparator's offset at this corner, found on the
+    comparator alone with the offset bench's search, in a process of its own."""
+    script = ROOT / "benches" / "find_trim_code.py"
+    done = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, cwd=ROOT)
+    (conditions["dir"] / "trim_search.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ngspice.SimulationError(f"trim search failed; see {conditions['dir'] / 'trim_search.log'}")
+    words = done.stdout.split()
+    if len(words) < 1 or not words[-1].lstrip("-").isdigit():
+        raise ngspice.SimulationError("trim search printed no code")
+    code = int(words[-1])
+    if not -64 <= code <= 63:
+        raise ngspice.SimulationError(f"trim code {code} is out of range")
+    return code
+
+
+def trim_bits(code):
+    return [(code >> bit) & 1 for bit in range(7)]
+
+
+#------------------------------------------------------------------------------
+# Deck
+#------------------------------------------------------------------------------
+def schedule(conditions):
+    """Instants of the run. The first conversion's c0 is the third rising edge: the
+    first after reset enters idle, the second sees start."""
+    period = 1 / conditions["fclk"]
+    first_rise = period / 2
+    reset_release = first_rise + 0.75 * period
+    first_c0 = first_rise + 2 * period
+    return period, first_rise, reset_release, first_c0
+
+
+def input_steps(period, first_c0):
+    """vin moves to each value half a conversion before that conversion tracks, so it is
+    settled long before the sampling instant."""
+    points = [(0.0, INPUTS[0])]
+    for index, volts in enumerate(INPUTS[1:], start=1):
+        change = first_c0 + index * CYCLES * period - CYCLES * period / 2
+        points += [(change, INPUTS[index - 1]), (change + 2e-9, volts)]
+    return points
+
+
+def write_deck(conditions, code, path, data):
+    period, first_rise, reset_release, first_c0 = schedule(conditions)
+    stop = first_c0 + (len(INPUTS) * CYCLES + 1) * period
+    ramp = conditions["tedge"] / 0.8
+    pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in input_steps(period, first_c0))
+    trims = "\n".join(f"vtrim{bit} trim{bit}_s 0 {'{vdd}' if value else 0}\nrtrim{bit} trim{bit}_s trim{bit} {{rsrc_pin}}"
+                      for bit, value in enumerate(trim_bits(code)))
+    saved = " ".join(["v(xdut.trk)", "v(done)", *(f"v(code{bit})" for bit in range(8)), "i(vsupply)",
+                      *(f"i(v{name}_src)" for name in REFERENCES), "v(vin)", "v(xdut.vtop)"])
+    path.write_text(f"""* ricsar converter, ten DC conversions, trim code {code}
+.include {conditions['header']}
+.include {conditions['netlist']}
+.include {ROOT / 'cells' / 'ricsar.spice'}
+
+* supply and references
+vsupply vdd 0 {{vdd}}
+vvrefh_src vrefh_s 0 {{vrefh}}
+rvrefh vrefh_s vrefh {{rsrc_ref}}
+vvrefl_src vrefl_s 0 {{vrefl}}
+rvrefl vrefl_s vrefl {{rsrc_ref}}
+vvcm_src vcm_s 0 {{vcm}}
+rvcm vcm_s vcm {{rsrc_ref}}
+
+* input
+vin_src vin_s 0 pwl({pwl})
+rin vin_s vin {{rsrc_in}}
+
+* clock, reset, start and trim pins
+vclk clk_s 0 pulse(0 {{vdd}} {first_rise - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {period / 2 - ramp:.6e} {period:.6e})
+rclk clk_s clk {{rsrc_pin}}
+vrst rst_s 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + ramp:.6e} {{vdd}})
+rrst rst_s rst_n {{rsrc_pin}}
+vstart start_s 0 {{vdd}}
+rstart start_s start {{rsrc_pin}}
+{trims}
+
+* converter and the load of its outputs
+xdut vin vrefh vrefl vcm clk rst_n start trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ code0 code1 code2 code3 code4 code5 code6 code7 done vdd 0 ricsar
+{chr(10).join(f'cload{bit} code{bit} 0 5f' for bit in range(8))}
+cloaddone done 0 5f
+
+.save {saved}
+.tran 0.5n {stop:.6e} 0 0.5n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata {data} {saved}
+.endc
+.end
+""")
+    return period, first_c0, stop
+
+
+#------------------------------------------------------------------------------
+# Reading the run
+#------------------------------------------------------------------------------
+def read_data(path):
+    if not path.exists():
+        raise ngspice.SimulationError(f"ngspice wrote no {path.name}")
+    with path.open() as stream:
+        names = stream.readline().split()
+        table = np.loadtxt(stream, ndmin=2)
+    if table.shape[1] != len(names) or table.shape[0] < 100:
+        raise ngspice.SimulationError(f"{path.name} is garbled: {table.shape} against {len(names)} names")
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def conversions(data, vdd, period):
+    """(sampling instant, code) of each conversion, from trk's falling edges and done's
+    rising edges taken in order."""
+    times = data["time"]
+    samples = measure.crossings(times, data["v(xdut.trk)"], vdd / 2, rising=False)
+    dones = measure.crossings(times, data["v(done)"], vdd / 2, rising=True)
+    if len(samples) != len(INPUTS) or len(dones) != len(INPUTS):
+        raise ngspice.SimulationError(f"{len(samples)} sampling instants and {len(dones)} done pulses, not {len(INPUTS)}")
+    found = []
+    for sample, done in zip(samples, dones):
+        if not 8 * period < done - sample < 9 * period:
+            raise ngspice.SimulationError(f"done at {done:.4g} s does not follow the sampling instant at {sample:.4g} s")
+        bits = [measure.value_at(times, data[f"v(code{bit})"], done + period / 2) for bit in range(8)]
+        if any(0.2 * vdd < level < 0.8 * vdd for level in bits):
+            raise ngspice.SimulationError(f"a code bit sits between the rails at {done + period / 2:.4g} s")
+        found.append((sample, sum(1 << bit for bit, level in enumerate(bits) if level > vdd / 2)))
+    return found
+
+
+def check_inputs(data, period, found):
+    """Each sampling instant must see its own DC value, settled."""
+    times = data["time"]
+    for (sample, _), volts in zip(found, INPUTS):
+        for instant in (sample - period, sample):
+            seen = measure.value_at(times, data["v(vin)"], instant)
+            if abs(seen - volts) > 1e-3:
+                raise ngspice.SimulationError(f"vin is {seen:.4f} V at {instant:.4g} s, not {volts} V")
+
+
+def main():
+    conditions = ngspice.bench_conditions()
+    folder = conditions["dir"]
+    code = trim_code(conditions)
+    deck, data_path, log = folder / "converter.sp", folder / "converter.txt", folder / "converter.log"
+    period, first_c0, stop = write_deck(conditions, code, deck, data_path)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    log.write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if ngspice.ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        raise ngspice.SimulationError(f"converter run failed ({errors[0] if errors else done.returncode}); see {log}")
+    data = read_data(data_path)
+
+    found = conversions(data, conditions["vdd"], period)
+    check_inputs(data, period, found)
+    worst, worst_vin, worst_code = measure.worst_code_error([(vin, code_) for vin, (_, code_) in zip(INPUTS, found)],
+                                                           conditions["vrefl"], conditions["vrefh"])
+    start = found[0][0] - period
+    window = (start, start + len(INPUTS) * CYCLES * period)
+    supply = measure.delivered_power(data["time"], np.full_like(data["time"], conditions["vdd"]), data["i(vsupply)"], *window)
+    references = {name: measure.delivered_power(data["time"], np.full_like(data["time"], conditions[name]),
+                                                data[f"i(v{name}_src)"], *window) for name in REFERENCES}
+
+    print(f"corner {conditions['corner']}, trim code {code}")
+    for vin, (sample, result) in zip(INPUTS, found):
+        ideal = "/".join(map(str, measure.ideal_codes(vin, conditions["vrefl"], conditions["vrefh"])))
+        print(f"  vin {vin:.3f} V  sampled {sample * 1e6:8.3f} us  code {result:3d}  ideal {ideal}")
+    print(f"trim_code = {code}")
+    print(f"max_code_error = {worst}")
+    print(f"worst_vin_mv = {worst_vin * 1000:.1f}")
+    print(f"power_vdd_uw = {supply * 1e6:.3f}")
+    for name, watts in references.items():
+        print(f"power_{name}_uw = {watts * 1e6:.3f}")
+    print(f"power_uw = {(supply + sum(references.values())) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasurementError) as failure:
+        print(f"converter bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,78 @@
+#------------------------------------------------------------------------------
+# trim.py    Comparator offset at every trim code
+#------------------------------------------------------------------------------
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import comparator_bench  # noqa: E402
+import ngspice  # noqa: E402
+import offset_search  # noqa: E402
+
+RESOLUTION = 20e-6
+LIMIT = 0.3
+HISTORY = 0
+FIRST_WIDTH = 10e-3
+STEP_GUESS = 1e-3
+MIDDLE = 8
+
+
+def sweep(bench):
+    """Offset at each code from -64 up. Each search starts from the last code's
+    offset less the last step, so most codes take four or five decisions."""
+    offsets = {}
+    step = STEP_GUESS
+    for code in range(offset_search.CODE_LOW, offset_search.CODE_HIGH + 1):
+        decide = lambda v, code=code: bench.decide(v, code, HISTORY)
+        if not offsets:
+            offsets[code] = offset_search.threshold(decide, 0.0, FIRST_WIDTH, RESOLUTION, LIMIT)
+            continue
+        last = offsets[code - 1]
+        guess = last - step
+        if abs(guess) >= LIMIT:
+            raise offset_search.SearchError(f"offset at code {code - 1} is near the search limit")
+        offsets[code] = offset_search.threshold(decide, guess, 2 * RESOLUTION, RESOLUTION, LIMIT)
+        step = min(max(last - offsets[code], RESOLUTION), 10 * STEP_GUESS)
+    return offsets
+
+
+def main():
+    conditions = ngspice.bench_conditions()
+    started = time.process_time()
+    bench = comparator_bench.ComparatorBench(conditions)
+    offsets = sweep(bench)
+
+    steps = [offsets[code] - offsets[code + 1] for code in range(offset_search.CODE_LOW, offset_search.CODE_HIGH)]
+    zero = offsets[0]
+    span = offsets[offset_search.CODE_HIGH] - zero
+    reach = min(abs(offsets[offset_search.CODE_LOW] - zero), abs(span))
+    middle = (offsets[-MIDDLE] - offsets[MIDDLE]) / (2 * MIDDLE)
+    largest = max(range(len(steps)), key=lambda index: steps[index])
+
+    print(f"runs = {bench.runs}")
+    print(f"cpu_s = {time.process_time() - started:.1f}")
+    print(f"vos_zero_mv = {zero * 1e3:.4f}")
+    print(f"vos_low_mv = {offsets[offset_search.CODE_LOW] * 1e3:.4f}")
+    print(f"vos_high_mv = {offsets[offset_search.CODE_HIGH] * 1e3:.4f}")
+    print(f"span_mv = {span * 1e3:.4f}")
+    print(f"reach_mv = {reach * 1e3:.4f}")
+    print(f"step_mid_mv = {middle * 1e3:.4f}")
+    print(f"step_max_mv = {steps[largest] * 1e3:.4f}")
+    print(f"step_max_code = {offset_search.CODE_LOW + largest}")
+    print(f"step_min_mv = {min(steps) * 1e3:.4f}")
+    print(f"step_carry_zero_mv = {(offsets[-1] - offsets[0]) * 1e3:.4f}")
+    print(f"step_carry_32_mv = {(offsets[31] - offsets[32]) * 1e3:.4f}")
+    with open(conditions["dir"] / "trim_offsets.csv", "w") as table:
+        table.write("code,vos_mv\n")
+        table.writelines(f"{code},{offsets[code] * 1e3:.4f}\n" for code in sorted(offsets))
+    if span >= 0:
+        raise ngspice.SimulationError(f"Vos(63) - Vos(0) is {span * 1e3:+.3f} mV: the trim works the wrong way round")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, offset_search.SearchError, ValueError) as failure:
+        print(f"trim bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
