@@ -23,7 +23,10 @@ def code_bits(code):
 
 
 class Timing:
-    """Instants of the two-cycle run."""
+    """Instants of the runs. A run with a forced previous decision takes two cycles:
+    the forced decision at the first rising edge and the measured one a period later.
+    A run without one is a single cycle from the operating point, measured at the
+    first edge."""
 
     def __init__(self, conditions):
         self.period = 1 / conditions["fclk"]
@@ -33,10 +36,15 @@ class Timing:
         self.edge = FIRST_EDGE + self.period
         self.read = self.edge + READ_DELAY
         self.stop = self.read + 1e-9
+        self.single_read = FIRST_EDGE + READ_DELAY
+        self.single_stop = self.single_read + 1e-9
 
     def inp_wave(self, vcm, previous):
         """inp steps FORCE away from vcm for the forced decision and returns to vcm at that
-        cycle's falling edge, when the controller moves the DAC."""
+        cycle's falling edge, when the controller moves the DAC; without a forced decision
+        it stays at vcm."""
+        if previous is None:
+            return f"0 {vcm:.6f}"
         forced = vcm + FORCE * (2 * previous - 1)
         points = [(0.0, forced), (self.release - self.ramp / 2, forced), (self.release + self.ramp / 2, vcm)]
         return " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
@@ -122,19 +130,22 @@ class ComparatorBench:
 
     def simulate(self, v, code, previous):
         """Time and cmp of one run."""
-        if previous not in (0, 1):
-            raise ValueError(f"previous decision {previous!r} is not 0 or 1")
+        if previous not in (0, 1, None):
+            raise ValueError(f"previous decision {previous!r} is not 0, 1 or None")
         self._alter("inn", f"alter vinn_src dc={self.vcm - float(v):.9f}")
         self._alter("inp", f"alter @vinp_src[pwl] = [ {self.timing.inp_wave(self.vcm, previous)} ]")
         for bit, level in enumerate(code_bits(code)):
             self._alter(f"trim{bit}", f"alter vtrim{bit} dc={self.vdd * level:.6f}")
         self.session.command("destroy all")
-        self.session.run(f"tran 0.1n {self.timing.stop:.6e} 0 0.5n")
+        stop = self.timing.single_stop if previous is None else self.timing.stop
+        self.session.run(f"tran 0.1n {stop:.6e} 0 0.5n")
         self.runs += 1
         return self.session.vector("time"), self.session.vector("v(cmp)")
 
     def decide(self, v, code, previous):
         times, cmp = self.simulate(v, code, previous)
+        if previous is None:
+            return self._level(times, cmp, self.timing.single_read, "read instant")
         forced = self._level(times, cmp, self.timing.edge - 1e-9, "end of the forced cycle")
         if forced != bool(previous):
             raise ngspice.SimulationError(f"the forced decision gave {int(forced)}, not {previous}")
@@ -143,6 +154,8 @@ class ComparatorBench:
     def decision_time(self, v, code, previous):
         """Time from the measured clock edge to cmp crossing half the supply. The forced
         decision must be the opposite one, or cmp never moves."""
+        if previous is None:
+            raise ValueError("a decision time needs a forced previous decision")
         high = self.decide(v, code, previous)
         if high == bool(previous):
             raise ValueError("the forced decision equals the measured one, so cmp does not move")

@@ -60,16 +60,25 @@ def bisect(decide, low, high, resolution):
 
 def threshold(decide, guess, width, resolution, limit):
     """Offset near guess. The bracket guess +- width is widened by doubling until it
-    holds the offset, and never past +- limit."""
+    holds the offset, and never past +- limit.
+
+    A simulated comparator's decision is not a clean step: within a band of some tens
+    of microvolts it depends on the solver's time steps. A bracket that falls from high
+    to low inside that band is widened on both sides until its ends are clear; one that
+    still falls at +- limit belongs to a comparator that works the wrong way round."""
     guess, width = _number("guess", guess), _number("width", width)
     resolution, limit = _number("resolution", resolution), _number("limit", limit)
     if width <= 0 or resolution <= 0 or abs(guess) >= limit:
         raise SearchError(f"guess {guess:g}, width {width:g} or limit {limit:g} is unusable")
     low, high = max(guess - width, -limit), min(guess + width, limit)
     low_high, high_high = _answer(decide, low), _answer(decide, high)
-    if low_high and not high_high:
-        raise SearchError(f"decision falls from {low:g} to {high:g}: not a comparator")
     step = width
+    while low_high and not high_high:
+        if low <= -limit and high >= limit:
+            raise SearchError(f"decision falls from {low:g} to {high:g}: not a comparator")
+        step *= 2
+        low, high = max(guess - step, -limit), min(guess + step, limit)
+        low_high, high_high = _answer(decide, low), _answer(decide, high)
     while low_high or not high_high:
         step *= 2
         if low_high:

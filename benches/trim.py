@@ -12,14 +12,15 @@ import offset_search  # noqa: E402
 
 RESOLUTION = 20e-6
 LIMIT = 0.3
-HISTORY = 0
+HISTORY = None
 FIRST_WIDTH = 10e-3
 STEP_GUESS = 1e-3
 MIDDLE = 8
 
 
 def sweep(bench):
-    """Offset at each code from -64 up. Each search starts from the last code's
+    """Offset at each code from -64 up, each point a one-cycle transient from the
+    operating point (the offset bench adds the forced previous decisions). Each search starts from the last code's
     offset less the last step, so most codes take four or five decisions."""
     offsets = {}
     step = STEP_GUESS

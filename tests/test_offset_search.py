@@ -93,6 +93,25 @@ def test_threshold_rejects_a_falling_decision():
         offset_search.threshold(lambda v: v < 0.0, 0.0, 1e-3, RESOLUTION, LIMIT)
 
 
+class FuzzyComparator:
+    """A step at 'offset' whose answer is inverted within 'band' below and above it,
+    as a solver's time steps can make it; the answers are fixed, not random."""
+
+    def __init__(self, offset, band):
+        self.offset, self.band = offset, band
+
+    def __call__(self, v):
+        if abs(v - self.offset) < self.band:
+            return v < self.offset
+        return v > self.offset
+
+
+def test_threshold_widens_past_a_fuzzy_band():
+    fuzzy = FuzzyComparator(38.7e-3, 60e-6)
+    found = offset_search.threshold(fuzzy, 38.7e-3, 2 * RESOLUTION, RESOLUTION, LIMIT)
+    assert abs(found - 38.7e-3) <= 60e-6 + RESOLUTION
+
+
 def test_threshold_rejects_garbled_input():
     with pytest.raises(SearchError):
         offset_search.threshold(comparator(0.0), 0.0, -1e-3, RESOLUTION, LIMIT)
