@@ -21,7 +21,33 @@ define need_file
 	@test -f "$(1)" || { echo "$(1) does not exist (is PDK_ROOT set?)" >&2; exit 1; }
 endef
 
-.PHONY: netlist logic-reset logic-conversion logic-gates test-netlist
+.PHONY: all convert test deps netlist logic-reset logic-conversion logic-gates test-netlist
+
+#------------------------------------------------------------------------------
+# The two commands of the README
+#------------------------------------------------------------------------------
+# Ten DC conversions of the whole converter on transistors at typical, codes
+# against the ideal code
+all: convert
+
+convert: deps netlist
+	$(call need_tool,signoff)
+	signoff sim signoff/ricsar.toml converter --corner tt
+
+# Unit tests of the measurement scripts and generators, and the controller's
+# Icarus benches on its RTL and on its gate-level netlist
+test: deps netlist
+	python3 -m pytest -q tests
+	$(MAKE) -s logic-reset logic-conversion logic-gates
+
+# Python packages that the benches and tests import
+deps: $(BUILD)/deps.stamp
+
+$(BUILD)/deps.stamp: requirements.txt
+	$(call need_tool,python3)
+	python3 -m pip install -q -r requirements.txt
+	@mkdir -p $(BUILD)
+	@touch $@
 
 #------------------------------------------------------------------------------
 # Gate-level netlist of sar_ctrl

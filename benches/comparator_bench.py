@@ -114,11 +114,20 @@ class ComparatorBench:
             self.settings[key] = command
 
     def set_temperature(self, celsius):
-        """Every later run is at this temperature; the deck is parsed again, so the
-        sources are set afresh."""
-        self.session.command(f"option temp={float(celsius)!r}")
-        self.session.command("reset")
-        self.settings.clear()
+        """Every later run is at this temperature. The option takes effect at the next
+        analysis; a 'reset' would parse the deck again and restore the corner's .temp,
+        so none follows. An operating point applies it, and the circuit's temperature is
+        read back to prove the change."""
+        celsius = float(celsius)
+        self.session.command(f"option temp={celsius!r}")
+        self.session.command("destroy all")
+        self.session.run("op")
+        shown = [line for line in self.session.command("option") if line.strip().startswith("temp =")]
+        if len(shown) != 1:
+            raise ngspice.SimulationError("ngspice did not show the circuit's temperature")
+        kelvin = float(shown[0].split("=")[1])
+        if abs(kelvin - (celsius + 273.15)) > 1e-6:
+            raise ngspice.SimulationError(f"the circuit is at {kelvin - 273.15:g} C, not {celsius:g} C")
 
     def _level(self, times, cmp, instant, what):
         level = ngspice.value_at(times, cmp, instant)

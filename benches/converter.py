@@ -15,6 +15,11 @@ ROOT = Path(__file__).resolve().parents[1]
 INPUTS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35]
 CYCLES = 10
 REFERENCES = ("vrefh", "vrefl", "vcm")
+# Largest time step. The clock, reset and input sources put breakpoints at every edge,
+# which keeps the run inside its CPU budget of 10 min. At this step the trapezoidal
+# rule rings on the logic nodes and once lost a count of the controller, so the deck
+# integrates with Gear (design notes).
+MAX_STEP = 2e-9
 
 
 #------------------------------------------------------------------------------
@@ -107,8 +112,10 @@ xdut vin vrefh vrefl vcm clk rst_n start trim0 trim1 trim2 trim3 trim4 trim5 tri
 cloaddone done 0 5f
 
 .save {saved}
-.tran 0.5n {stop:.6e} 0 0.5n
+.options method=gear
+.tran 0.5n {stop:.6e} 0 {MAX_STEP:g}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -136,10 +143,13 @@ def read_data(path):
 
 def conversions(data, vdd, period):
     """(sampling instant, code) of each conversion, from trk's falling edges and done's
-    rising edges taken in order."""
+    rising edges taken in order. With start held high the next conversion samples before
+    the run ends; a sampling instant after the last done is that one, and is dropped."""
     times = data["time"]
     samples = measure.crossings(times, data["v(xdut.trk)"], vdd / 2, rising=False)
     dones = measure.crossings(times, data["v(done)"], vdd / 2, rising=True)
+    if len(dones) > 0:
+        samples = [sample for sample in samples if sample < dones[-1]]
     if len(samples) != len(INPUTS) or len(dones) != len(INPUTS):
         raise ngspice.SimulationError(f"{len(samples)} sampling instants and {len(dones)} done pulses, not {len(INPUTS)}")
     found = []
@@ -154,10 +164,12 @@ def conversions(data, vdd, period):
 
 
 def check_inputs(data, period, found):
-    """Each sampling instant must see its own DC value, settled."""
+    """Each conversion must track its own DC value, settled. The instants lie inside the
+    tracking cycle and short of the sampling edge, where the top switch's charge kicks
+    vin by about a millivolt through the closed sampling gates."""
     times = data["time"]
     for (sample, _), volts in zip(found, INPUTS):
-        for instant in (sample - period, sample):
+        for instant in (sample - period / 2, sample - period / 10):
             seen = measure.value_at(times, data["v(vin)"], instant)
             if abs(seen - volts) > 1e-3:
                 raise ngspice.SimulationError(f"vin is {seen:.4f} V at {instant:.4g} s, not {volts} V")

@@ -15,7 +15,7 @@ def main():
     conditions = ngspice.bench_conditions()
     bench = comparator_bench.ComparatorBench(conditions, log_name="trim_search.ngspice.log",
                                              deck_name="trim_search.sp")
-    code, left = offset.search_code(bench)
+    code, left, _ = offset.search_code(bench)
     print(f"corner {conditions['corner']}: offset {left * 1e3:+.4f} mV after {bench.runs} decisions at code")
     print(code)
 

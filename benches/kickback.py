@@ -69,7 +69,8 @@ xload clk cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 .save v(vtop) v(vcm) v(cmp)
 .options method=gear
 .end
-"""), first_edge, period, stop
+""")
+    return path, first_edge, period, stop
 
 
 def residual(session, first_edge, period, stop, before, after):

@@ -13,6 +13,7 @@ import offset_search  # noqa: E402
 RESOLUTION = 20e-6
 LIMIT = 0.3
 WIDTH = 1e-3
+REFINE_WIDTH = 0.1e-3
 UNTRIMMED_WIDTH = 5e-3
 REFERENCE_TEMPERATURE = 27.0
 DRIFT_TEMPERATURES = (-40.0, 85.0)
@@ -20,41 +21,49 @@ DRIFT_TEMPERATURES = (-40.0, 85.0)
 
 def search_code(bench):
     """The code that best cancels the offset at the bench's temperature, with the
-    worse-history offset it leaves."""
-    return offset_search.best_code(bench.decide, WIDTH, RESOLUTION, LIMIT)
+    worse-history offset it leaves and the offset after each forced history. The code
+    and a first estimate come from one-cycle decisions; the offsets of the two candidate
+    codes are then measured after a forced previous decision of each polarity."""
+    return offset_search.best_code(bench.decide, WIDTH, RESOLUTION, LIMIT, refine_width=REFINE_WIDTH)
 
 
-def offset_at(bench, code, width=WIDTH):
-    return offset_search.offset_at_code(bench.decide, code, 0.0, width, RESOLUTION, LIMIT)
+def reference_code(bench):
+    """The 27 C code from one-cycle decisions alone, for the drift figure."""
+    code, _, _ = offset_search.best_code(bench.decide, WIDTH, RESOLUTION, LIMIT, histories=(None,))
+    return code
+
+
+def one_cycle_offset(bench, code, width):
+    return offset_search.threshold(lambda v: bench.decide(v, code, None), 0.0, width, RESOLUTION, LIMIT)
 
 
 def main():
+    """Offset before trim (code 0) and the drift with the 27 C code held are one-cycle
+    figures; the offset after trim is the worse of the two forced histories."""
     conditions = ngspice.bench_conditions()
     started = time.process_time()
     bench = comparator_bench.ComparatorBench(conditions)
 
-    # untrimmed, both histories
-    before, histories = offset_at(bench, 0, UNTRIMMED_WIDTH)
+    before = one_cycle_offset(bench, 0, UNTRIMMED_WIDTH)
+    code, after, histories = search_code(bench)
 
-    # best code at the corner
-    code, after = search_code(bench)
-
-    # drift with the 27 C code held
     if conditions["temp"] == REFERENCE_TEMPERATURE:
         reference = code
     else:
         bench.set_temperature(REFERENCE_TEMPERATURE)
-        reference, _ = search_code(bench)
+        reference = reference_code(bench)
     drift = []
     for temperature in DRIFT_TEMPERATURES:
         bench.set_temperature(temperature)
-        drift.append(offset_at(bench, reference)[0])
+        drift.append(one_cycle_offset(bench, reference, UNTRIMMED_WIDTH))
 
     print(f"runs = {bench.runs}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
     print(f"before_mv = {abs(before) * 1e3:.4f}")
-    print(f"history_mv = {(histories[1] - histories[0]) * 1e3:.4f}")
     print(f"code = {code}")
+    print(f"after_low_mv = {histories[0] * 1e3:.4f}")
+    print(f"after_high_mv = {histories[1] * 1e3:.4f}")
+    print(f"history_mv = {(histories[1] - histories[0]) * 1e3:.4f}")
     print(f"after_mv = {abs(after) * 1e3:.4f}")
     print(f"code_27c = {reference}")
     print(f"drift_cold_mv = {drift[0] * 1e3:.4f}")

@@ -6,7 +6,8 @@
 decide(v) answers True when the comparator output is high at differential input v,
 so the offset is the input at which the answer changes from False to True. Trim
 searches take decide(v, code, previous), the answer at code 'code' after a forced
-previous decision 'previous' (0 or 1). The offset falls as the code rises.
+previous decision 'previous' (0 or 1), or with no decision before it (None). The
+offset falls as the code rises.
 """
 import math
 
@@ -131,14 +132,21 @@ def offset_at_code(decide, code, guess, width, resolution, limit, histories=HIST
     return worst(found.values()), found
 
 
-def best_code(decide, width, resolution, limit, search_history=0, histories=HISTORIES):
-    """The code that best cancels the offset: the sign change is found with decisions at
-    zero input, then the neighbour with the smaller worse-history offset is taken.
-    Returns the code and its worse-history offset."""
+def best_code(decide, width, resolution, limit, search_history=None, histories=HISTORIES, refine_width=None):
+    """The code that best cancels the offset. The sign change is found with decisions at
+    zero input after 'search_history', each neighbour's offset is estimated after the
+    same history, and then measured after each of 'histories' in a bracket of
+    +- refine_width around the estimate (widened as needed); the neighbour with the
+    smaller worse-history offset is taken. Returns the code, its worse-history offset
+    and that offset after each history."""
+    refine_width = width if refine_width is None else _number("refine width", refine_width)
     above = first_high_code(lambda code: decide(0.0, code, search_history))
-    below = above - 1
-    negative, _ = offset_at_code(decide, above, -width / 2, width, resolution, limit, histories)
-    positive, _ = offset_at_code(decide, below, width / 2, width, resolution, limit, histories)
-    if abs(positive) <= abs(negative):
-        return below, positive
-    return above, negative
+    found = {}
+    for code, guess in ((above - 1, width / 2), (above, -width / 2)):
+        estimate = threshold(lambda v: decide(v, code, search_history), guess, width, resolution, limit)
+        if abs(estimate) >= limit:
+            raise SearchError(f"offset at code {code} lies at the search limit")
+        found[code] = offset_at_code(decide, code, estimate, refine_width, resolution, limit, histories)
+    below_worse, above_worse = found[above - 1][0], found[above][0]
+    code = above - 1 if abs(below_worse) <= abs(above_worse) else above
+    return code, found[code][0], found[code][1]

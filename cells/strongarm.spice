@@ -3,7 +3,7 @@
 *------------------------------------------------------------------------------
 
 .subckt strongarm inp inn clk pon0 pon1 pon2 pon3 pon4 pon5 pon6
-+ non0 non1 non2 non3 non4 non5 non6 decp decn vdd vss tw=1 tl=0.15 cfw=1 cfl=1 pw=1.4 pl=2 qw=4.5 ql=4.5
++ non0 non1 non2 non3 non4 non5 non6 decp decn vdd vss tw=1 tl=0.15 cfw=1 cfl=1 pw=1.4 pl=2 qw=4.3 ql=4.3
 
 *------------------------------------------------------------------------------
 * Clock buffer
@@ -16,7 +16,7 @@ xck2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 *------------------------------------------------------------------------------
 * Tail and input pair
 *------------------------------------------------------------------------------
-xtail tail clki vss vss sky130_fd_pr__nfet_01v8 w={tw} l={tl} ad={0.29*tw} as={0.29*tw} pd={2*(tw+0.29)} ps={2*(tw+0.29)}  $ tuning
+xtail tail clki vss vss sky130_fd_pr__nfet_01v8 w={tw} l={tl} ad={0.29*tw} as={0.29*tw} pd={2*(tw+0.29)} ps={2*(tw+0.29)}  $ clocked tail; its current sets Id/gm of the pair and so the trim step
 xinp  dp   inp  tail vss sky130_fd_pr__nfet_01v8 w={pw} l={pl} ad={0.29*pw} as={0.29*pw} pd={2*(pw+0.29)} ps={2*(pw+0.29)}  $ 1 um2 for offset, Id/gm sets the trim step
 xinn  dn   inn  tail vss sky130_fd_pr__nfet_01v8 w={pw} l={pl} ad={0.29*pw} as={0.29*pw} pd={2*(pw+0.29)} ps={2*(pw+0.29)}  $ 1 um2 for offset, Id/gm sets the trim step
 
@@ -41,11 +41,11 @@ xrop  outp clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 *------------------------------------------------------------------------------
 * Fixed capacitance is an nfet like the trim units, so the trim ratio tracks oxide
 * thickness across corners.
-xcfp vss dp vss vss sky130_fd_pr__nfet_01v8 w={cfw} l={cfl} ad={0.29*cfw} as={0.29*cfw} pd={2*(cfw+0.29)} ps={2*(cfw+0.29)}  $ tuning
-xcfn vss dn vss vss sky130_fd_pr__nfet_01v8 w={cfw} l={cfl} ad={0.29*cfw} as={0.29*cfw} pd={2*(cfw+0.29)} ps={2*(cfw+0.29)}  $ tuning
+xcfp vss dp vss vss sky130_fd_pr__nfet_01v8 w={cfw} l={cfl} ad={0.29*cfw} as={0.29*cfw} pd={2*(cfw+0.29)} ps={2*(cfw+0.29)}  $ 1 um2 of the trim unit's kind, so the ratio tracks the oxide
+xcfn vss dn vss vss sky130_fd_pr__nfet_01v8 w={cfw} l={cfl} ad={0.29*cfw} as={0.29*cfw} pd={2*(cfw+0.29)} ps={2*(cfw+0.29)}  $ 1 um2 of the trim unit's kind, so the ratio tracks the oxide
 
-xcqp vdd dp vdd vdd sky130_fd_pr__pfet_01v8 w={qw} l={ql} ad={0.29*qw} as={0.29*qw} pd={2*(qw+0.29)} ps={2*(qw+0.29)}  $ tuning
-xcqn vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w={qw} l={ql} ad={0.29*qw} as={0.29*qw} pd={2*(qw+0.29)} ps={2*(qw+0.29)}  $ tuning
+xcqp vdd dp vdd vdd sky130_fd_pr__pfet_01v8 w={qw} l={ql} ad={0.29*qw} as={0.29*qw} pd={2*(qw+0.29)} ps={2*(qw+0.29)}  $ most of Csum, sized between reach at ss_cold and end step at ff_hot
+xcqn vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w={qw} l={ql} ad={0.29*qw} as={0.29*qw} pd={2*(qw+0.29)} ps={2*(qw+0.29)}  $ most of Csum, sized between reach at ss_cold and end step at ff_hot
 
 xbankp dp pon0 pon1 pon2 pon3 pon4 pon5 pon6 vdd vss trim_bank
 xbankn dn non0 non1 non2 non3 non4 non5 non6 vdd vss trim_bank

@@ -164,9 +164,10 @@ def test_first_high_code_rejects_garbled_range():
 @pytest.mark.parametrize("start, code", [(20.3e-3, 20), (20.7e-3, 21), (-30.2e-3, -30), (-30.8e-3, -31)])
 def test_best_code_takes_the_closer_neighbour(start, code):
     trimmed = TrimmedComparator(start, 1e-3)
-    found, offset = offset_search.best_code(trimmed, 1e-3, RESOLUTION, LIMIT)
+    found, offset, histories = offset_search.best_code(trimmed, 1e-3, RESOLUTION, LIMIT)
     assert found == code
     assert abs(offset - trimmed.offset(code, 0)) <= RESOLUTION
+    assert set(histories) == {0, 1}
     assert abs(offset) < 0.5e-3
 
 
@@ -174,9 +175,21 @@ def test_best_code_uses_the_worse_history():
     # code 10 leaves +0.3 mV after a low decision and -0.5 mV after a high one,
     # code 11 leaves -0.7 mV and -1.5 mV, so code 10 wins with -0.5 mV.
     trimmed = TrimmedComparator(10.3e-3, 1e-3, history=-0.8e-3)
-    found, offset = offset_search.best_code(trimmed, 1e-3, RESOLUTION, LIMIT)
+    found, offset, histories = offset_search.best_code(trimmed, 1e-3, RESOLUTION, LIMIT)
     assert found == 10
     assert abs(offset - (-0.5e-3)) <= RESOLUTION
+    assert abs(histories[0] - 0.3e-3) <= RESOLUTION
+
+
+def test_best_code_refines_from_a_cheap_estimate():
+    # The estimate after no decision is 1.2 mV off the history offsets, far outside
+    # the narrow refine bracket, which must widen to reach them.
+    trimmed = TrimmedComparator(10.3e-3, 1e-3, history=1.2e-3)
+    found, offset, histories = offset_search.best_code(trimmed, 1e-3, RESOLUTION, LIMIT, refine_width=0.1e-3)
+    assert found == 11
+    assert abs(histories[0] - (-0.7e-3)) <= RESOLUTION
+    assert abs(histories[1] - 0.5e-3) <= RESOLUTION
+    assert abs(offset - (-0.7e-3)) <= RESOLUTION
 
 
 def test_offset_at_code_reports_each_history():

@@ -1,0 +1,163 @@
+..
+   ---------------------------------------------------------------------------
+   design_notes.rst    Design failures met on the way, with cause and fix
+   ---------------------------------------------------------------------------
+
+=====================
+ricsar design notes
+=====================
+
+Each note is a failure that a simulation or a test showed while the first cut
+was built, its cause and the fix. Figures are from schematic simulations at the
+corner named; no layout exists yet.
+
+1 Sampling switch dead zone at ss_cold
+======================================
+
+Failure
+   The sampling switch's on-resistance, run at ss_cold (bench
+   sampling_switch_ron), rose steeply for inputs near the middle of the
+   range: with standard-threshold devices at 1.7 V and -40 C neither the nfet
+   nor the pfet was well on there.
+
+Cause
+   At mid-range both devices see a gate drive of about vdd/2 against a
+   body-affected threshold close to it.
+
+Fix
+   Both devices of each gate are the low-threshold kind, nfet_01v8_lvt and
+   pfet_01v8_lvt. The lvt pfet exists only from 0.35 um of length, so its
+   width is scaled up (0.6 um a capacitor unit) to hold the array's Ron and its
+   spread over vin within the limits at ss_cold.
+
+2 Bit-7 bottom-plate driver too slow at minimum size
+====================================================
+
+Failure
+   The bottom-plate driver of bit 7, at minimum size, did not settle its 128
+   units to within the bench's bound in 60 ns at ss_cold (bench
+   bp_driver_settling).
+
+Cause
+   The minimum output devices drive 128 x 2 x 2 um of MIM capacitance, a time
+   constant far above 60 ns / ln(1000).
+
+Fix
+   Output devices sized per bit: wn = 1 um and wp = 2.4 um for bit 7,
+   wn = 0.5 um and wp = 1.6 um for bit 6, minimum below (cells/bp_driver.spice
+   header).
+
+3 Converter run far over its CPU budget at a 0.5 ns maximum step
+================================================================
+
+Failure
+   The converter bench's transient (ten conversions, about 20.7 us) took
+   88 s of CPU for its first 1.5 us at a 0.5 ns maximum step, about 20 min
+   for the whole run, twice the budget of 10 min a corner.
+
+Cause
+   The whole top with the gate-level controller takes a few milliseconds a
+   time point, and a 0.5 ns cap forces some 41 000 points.
+
+Fix
+   The converter's maximum step is 2 ns (37 s for the same 1.5 us). Every
+   edge of the clock, reset and input sources is a breakpoint, so the edges
+   are still resolved. The codes of the ten conversions at tt at 0.5 ns and
+   2 ns are compared below.
+
+4 Trim sweep stopped on a "falling" decision
+============================================
+
+Failure
+   The trim bench at tt stopped at code -48 with "decision falls from
+   38.686 mV to 38.766 mV: not a comparator".
+
+Cause
+   The sweep brackets each code's offset within +-40 uV of a guess from the
+   code before. A simulated StrongARM's decision is not a clean step: within
+   a band of some tens of microvolts it depends on the solver's time points
+   (a bisection at 0.5 ns and at 2 ns maximum step gives offsets 0.1 mV
+   apart at the same code, with the same step between codes). A bracket
+   inside that band can read high at its low end and low at its high end.
+
+Fix
+   The search widens such a bracket on both sides until its ends are clear,
+   and reports a comparator that works the wrong way round only when the
+   decision still falls at the search limit (tests/test_offset_search.py,
+   test_threshold_widens_past_a_fuzzy_band). The band's effect on a step
+   is well below the 1.4 mV limit and the 0 mV floor.
+
+5 Trim bench over its CPU budget
+================================
+
+Failure
+   With a forced decision before every measured one, each bisection point was
+   a two-cycle transient of about 256 ns and 1.1 s of CPU; 128 codes at four
+   to five decisions each came to about 10 min a corner, against 6 min.
+
+Cause
+   The forced cycle and the 100 ns reset phase are most of each run.
+
+Fix
+   The trim bench measures each point as a one-cycle transient from the
+   operating point (about 0.5 s), which is what its rows need: steps and
+   reach are differences between codes. The offset bench keeps the forced
+   previous decisions of both polarities, where history matters. The
+   measured CPU time is in the README.
+
+6 Converter bench lacked the comparator's load cell
+===================================================
+
+Failure
+   The converter bench's trim search stopped with "unknown subckt ...
+   sky130_fd_sc_hd__dfxtp_1".
+
+Cause
+   The comparator bench loads its output with a kit flip-flop, and the
+   converter bench's cell list named only the converter's own blocks.
+
+Fix
+   The converter bench lists sky130_fd_sc_hd__dfxtp_1 among its cells.
+
+7 Offset drift printed the same offset at every temperature
+===========================================================
+
+Failure
+   The offset bench at tt, nominal, printed drift_cold_mv and drift_hot_mv
+   both equal to the 27 C offset (-0.0391 mV), to the last digit.
+
+Cause
+   The bench changed the temperature with ngspice's "option temp" followed
+   by "reset". The reset parses the deck again, and the corner's ".temp 27"
+   put the circuit back at 27 C, so both drift points ran at 27 C.
+
+Fix
+   No reset follows the option; an operating point applies it, and the bench
+   reads the circuit's temperature back and stops with an error when it
+   differs. A bisection at code 40 then gave -39.54 mV at 27 C, -32.34 mV at
+   -40 C and -44.27 mV at 85 C.
+
+8 Controller lost a count in the converter run
+==============================================
+
+Failure
+   The first converter run at tt gave eleven sampling instants against ten
+   done pulses, and some conversions lasted nine clock cycles instead of ten.
+   A rerun with the controller's counter probed showed count going from 1 to 3
+   at the first comparator clock edge of the first and third conversions.
+   The controller alone on transistors, with an ideal cmp, counted correctly.
+
+Cause
+   Numerical, not logical: the converter deck used ngspice's default
+   trapezoidal rule at a 2 ns maximum step, which rang on the logic nodes
+   (cmp alternated by +-0.1 V from one time point to the next) and upset a
+   counter flip-flop at the busiest edge. The same first microsecond with
+   Gear at 2 ns, and with the trapezoidal rule at 0.5 ns, counted 0, 1, 2 as
+   it should.
+
+Fix
+   The converter deck integrates with Gear, as the comparator benches already
+   did. The bench also drops a sampling instant that falls after the last done
+   pulse (the eleventh conversion starts before the run ends with start held
+   high) and still stops with an error when a done does not follow its
+   sampling instant by 8 to 9 periods.
