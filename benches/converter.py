@@ -1,6 +1,7 @@
 #------------------------------------------------------------------------------
 # converter.py    Ten DC conversions of the whole converter
 #------------------------------------------------------------------------------
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -209,6 +210,8 @@ def main():
     for name, watts in references.items():
         print(f"power_{name}_uw = {watts * 1e6:.3f}")
     print(f"power_uw = {(supply + sum(references.values())) * 1e6:.3f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -62,8 +62,10 @@ Cause
 Fix
    The converter's maximum step is 2 ns (37 s for the same 1.5 us). Every
    edge of the clock, reset and input sources is a breakpoint, so the edges
-   are still resolved. The codes of the ten conversions at tt at 0.5 ns and
-   2 ns are compared below.
+   are still resolved. No run of all ten conversions at 0.5 ns stands beside
+   it: the one that was made used the trapezoidal rule and lost the
+   controller's state (note 8). The first microsecond with Gear at 2 ns and
+   with the trapezoidal rule at 0.5 ns gave the same counter sequence.
 
 4 Trim sweep stopped on a "falling" decision
 ============================================
@@ -161,3 +163,32 @@ Fix
    pulse (the eleventh conversion starts before the run ends with start held
    high) and still stops with an error when a done does not follow its
    sampling instant by 8 to 9 periods.
+
+9 Trim reach short at ss_cold
+============================
+
+Failure
+   With 4.5 x 4.5 um fixed pfet capacitors on dp and dn, the trim bench gave a
+   reach of 39.05 mV at ss_cold (limit at least 40 mV), with the largest step
+   1.31 mV at ff_hot (limit at most 1.4 mV) and 1.115 mV at tt.
+
+Cause
+   The step is not symmetric about code 0. It rises steadily from 0.91 mV at
+   code -64 to 1.31 mV at code 62 at ff_hot, and the same rise was seen with
+   inn driven from 50 Ohm instead of the CDAC, so it belongs to the comparator.
+   Because inp stays at vcm and inn moves by the offset, the pair's common
+   mode falls by half the offset at negative codes and rises at positive ones.
+   The tail is a switch in triode, so the pair's current and Id/gm follow the
+   common mode, and the negative side, which sets the reach, has the smaller
+   steps. The reach at ss_cold and the end step at ff_hot therefore pull in
+   opposite directions as the fixed capacitance changes.
+
+Fix
+   The fixed pfet capacitors are 4.3 x 4.3 um. Bisections at the end codes
+   gave reach and end step for 4.0, 4.2, 4.3 and 4.5 um, and 4.3 um is the
+   size that meets both. The trim bench then gave 40.305 mV of reach at
+   ss_cold and a largest step of 1.345 mV at ff_hot. Both margins are small
+   (0.3 mV and 0.055 mV). A longer tail (0.3 and 0.5 um) was also tried and
+   moved the asymmetry by only a few percent, so it was not kept. A tail that
+   saturates, as the plan intends, is the lasting fix and is listed as open
+   work on the comparator.
