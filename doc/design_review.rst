@@ -107,9 +107,11 @@ fix taken and the test or run that covers it. "CI run" means
      - The trim bench's CPU time was underestimated, and a 0.1 ns step
        makes the converter run take an hour.
      - minor
-     - One ngspice session per run, a 0.5 ns maximum step with
-       breakpoints at the clock edges.
-     - CPU times of the benches, recorded in the README
+     - One ngspice session per bench, one-cycle decisions for the
+       trim's search estimates, and Gear integration with a 2 ns
+       maximum step in the converter deck (design notes 3, 5 and 8).
+     - CPU times printed by the benches in the CI run, recorded in the
+       README
    * - M7
      - A minimum-area pair and latch give up to 14.7 mV of offset sigma at
        ff_hot, so 24 samples can leave the reach.
