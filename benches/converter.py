@@ -16,11 +16,13 @@ ROOT = Path(__file__).resolve().parents[1]
 INPUTS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35]
 CYCLES = 10
 REFERENCES = ("vrefh", "vrefl", "vcm")
-# Largest time step. The clock, reset and input sources put breakpoints at every edge,
-# which keeps the run inside its CPU budget of 10 min. At this step the trapezoidal
-# rule rings on the logic nodes and once lost a count of the controller, so the deck
-# integrates with Gear (design notes).
+# Largest time step. The clock, reset and input sources put breakpoints at every edge.
+# At this step the trapezoidal rule rings on the logic nodes and once lost a count of
+# the controller, so the deck integrates with Gear; at ff_hot Gear with ngspice's
+# default truncation-error tolerance (trtol 7) still let the controller's flip-flops
+# race through, so the deck sets trtol to 1 (design notes 8 and 11).
 MAX_STEP = 2e-9
+TRTOL = 1
 
 
 #------------------------------------------------------------------------------
@@ -113,7 +115,7 @@ xdut vin vrefh vrefl vcm clk rst_n start trim0 trim1 trim2 trim3 trim4 trim5 tri
 cloaddone done 0 5f
 
 .save {saved}
-.options method=gear
+.options method=gear trtol={TRTOL}
 .tran 0.5n {stop:.6e} 0 {MAX_STEP:g}
 .control
 set num_threads=1

@@ -14,6 +14,8 @@ import math
 CODE_LOW = -64
 CODE_HIGH = 63
 HISTORIES = (0, 1)
+# Codes that the best-code search may walk from the sign change of its first search
+MAX_WALK = 8
 
 
 class SearchError(ValueError):
@@ -132,13 +134,17 @@ def offset_at_code(decide, code, guess, width, resolution, limit, histories=HIST
     return worst(found.values()), found
 
 
-def best_code(decide, width, resolution, limit, search_history=None, histories=HISTORIES, refine_width=None):
+def best_code(decide, width, resolution, limit, search_history=None, histories=HISTORIES, refine_width=None,
+              max_walk=MAX_WALK):
     """The code that best cancels the offset. The sign change is found with decisions at
     zero input after 'search_history', each neighbour's offset is estimated after the
     same history, and then measured after each of 'histories' in a bracket of
-    +- refine_width around the estimate (widened as needed); the neighbour with the
-    smaller worse-history offset is taken. Returns the code, its worse-history offset
-    and that offset after each history."""
+    +- refine_width around the estimate (widened as needed). The history-averaged
+    offsets of the pair must have opposite signs: where the first search's history
+    moved the sign change, the pair walks one code at a time towards it, at most
+    'max_walk' codes. Of the pair that holds the sign change, the code with the smaller
+    worse-history offset is taken. Returns the code, its worse-history offset and that
+    offset after each history."""
     refine_width = width if refine_width is None else _number("refine width", refine_width)
     above = first_high_code(lambda code: decide(0.0, code, search_history))
     found = {}
@@ -147,6 +153,23 @@ def best_code(decide, width, resolution, limit, search_history=None, histories=H
         if abs(estimate) >= limit:
             raise SearchError(f"offset at code {code} lies at the search limit")
         found[code] = offset_at_code(decide, code, estimate, refine_width, resolution, limit, histories)
-    below_worse, above_worse = found[above - 1][0], found[above][0]
-    code = above - 1 if abs(below_worse) <= abs(above_worse) else above
+
+    def centre(code):
+        return sum(found[code][1].values()) / len(found[code][1])
+
+    low, high = above - 1, above
+    for _ in range(max_walk + 1):
+        if centre(low) < 0 and low > CODE_LOW:
+            low, high, new = low - 1, low, low - 1
+        elif centre(high) > 0 and high < CODE_HIGH:
+            low, high, new = high, high + 1, high + 1
+        else:
+            break
+        if len(found) - 2 >= max_walk:
+            raise SearchError(f"the sign change after forced decisions lies more than {max_walk} codes "
+                              f"from the one found at zero input (code {above})")
+        neighbour = high if new == low else low
+        found[new] = offset_at_code(decide, new, centre(neighbour), refine_width, resolution, limit, histories)
+    below_worse, above_worse = found[low][0], found[high][0]
+    code = low if abs(below_worse) <= abs(above_worse) else high
     return code, found[code][0], found[code][1]

@@ -60,6 +60,9 @@ cdone   done    0 5f
 + v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) v(dac7)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
+* Gear with a tight truncation-error tolerance: at ff_hot the trapezoidal rule at
+* this step let the flip-flops race through (design note 11)
+.options method=gear trtol=1
 .tran 0.5n 4800n 0 0.5n
 
 *------------------------------------------------------------------------------

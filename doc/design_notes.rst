@@ -192,3 +192,58 @@ Fix
    moved the asymmetry by only a few percent, so it was not kept. A tail that
    saturates, as the plan intends, is the lasting fix and is listed as open
    work on the comparator.
+
+10 Best trim code one code off at one tt sample
+===============================================
+
+Failure
+   In the CI run of commit fcdff77 the offset bench left 0.9547 mV after trim
+   at tt sample 16 (limit at most 1 mV, stretch limit 0.5 mV), with a middle
+   step of 0.91 mV at tt, where the best code should leave about half a step.
+   Both forced histories gave the same 0.9547 mV at the chosen code 5.
+
+Cause
+   The search found the sign change of the offset with one-cycle decisions
+   (from the operating point, no previous decision) and then measured only
+   the two codes beside it after forced decisions. At this sample the
+   one-cycle offset sits about one step away from the offset after a forced
+   decision of either polarity, so both codes of the pair had the same sign
+   after forced decisions and the true best code (6) was never measured.
+
+Fix
+   The search (best_code in the offset search module) now checks that the
+   history-averaged offsets of the pair have opposite signs and, where they
+   do not, walks one code at a time towards the sign change, at most eight
+   codes, and stops with an error beyond that. Tests give a comparator whose
+   one-cycle offset is 1.5 and 3.4 codes off the forced-history offset, in
+   both directions, and one 12.5 codes off, which must fail.
+
+11 Controller raced through at ff_hot
+=====================================
+
+Failure
+   In the CI run of commit fcdff77 the converter bench stopped with an error
+   at ff_hot: 7 sampling instants and 7 done pulses in a run long enough for
+   10 conversions, with conversions of 8 to 22 clock cycles. The same run
+   converted correctly at tt and ss_cold.
+
+Cause
+   Numerical. The controller alone at ff_hot (bench sar_ctrl_gates, then
+   trapezoidal rule at a 0.5 ns maximum step) showed busy following the
+   clock like a latch and the counter stuck at 0, and with Gear at the
+   converter's 2 ns step it ended a conversion two cycles early. The same
+   deck counted correctly at ff with 27 C, at tt with 85 C, at ff_hot with a
+   0.05 ns maximum step, and at ff_hot with Gear at 2 ns and a truncation
+   error tolerance (trtol) of 1, 2, 3 or 4 instead of ngspice's default of 7,
+   or a reltol of 1e-4. A single flip-flop of the kit at ff_hot worked at a
+   0.1 ns step. With the fast devices of ff_hot, the default tolerance lets
+   the time step stay long while a flip-flop's master and slave switch, and
+   the solver passes the edge straight through.
+
+Fix
+   The converter deck and the sar_ctrl_gates deck integrate with Gear at
+   trtol 1. The converter deck at ff_hot then gave the codes
+   13, 38, 64, 90, 115, 141, 166, 192, 218, 243 (a 2 ns and a 10 ns maximum
+   step gave the same codes), and at tt the same codes as before. The run
+   takes about 45 % more time points, so the converter's CPU time rose;
+   the CPU times of the CI run are in the README.

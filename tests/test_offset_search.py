@@ -198,3 +198,32 @@ def test_offset_at_code_reports_each_history():
     assert abs(found[0] - 2e-3) <= RESOLUTION
     assert abs(found[1] - 2.6e-3) <= RESOLUTION
     assert worse == found[1]
+
+
+class ShiftedComparator(TrimmedComparator):
+    """A comparator whose one-cycle decisions (no previous decision) sit 'shift' away
+    from its decisions after a forced previous decision of either polarity."""
+
+    def __init__(self, start, step, shift):
+        super().__init__(start, step)
+        self.shift = shift
+
+    def offset(self, code, previous):
+        return self.start - self.step * code + (self.shift if previous is None else 0.0)
+
+
+@pytest.mark.parametrize("shift, code", [(1.5e-3, 10), (-1.5e-3, 10), (3.4e-3, 10), (-3.4e-3, 10)])
+def test_best_code_walks_to_the_sign_change_after_forced_decisions(shift, code):
+    # Forced-history offsets: +0.3 mV at code 10 and -0.7 mV at code 11. The one-cycle
+    # search finds its sign change one to four codes away, in either direction.
+    trimmed = ShiftedComparator(10.3e-3, 1e-3, shift)
+    found, offset, histories = offset_search.best_code(trimmed, 1e-3, RESOLUTION, LIMIT, refine_width=0.1e-3)
+    assert found == code
+    assert abs(offset - 0.3e-3) <= RESOLUTION
+    assert abs(histories[0] - 0.3e-3) <= RESOLUTION and abs(histories[1] - 0.3e-3) <= RESOLUTION
+
+
+def test_best_code_fails_when_the_sign_change_is_out_of_walking_reach():
+    trimmed = ShiftedComparator(10.3e-3, 1e-3, 12.5e-3)
+    with pytest.raises(SearchError):
+        offset_search.best_code(trimmed, 1e-3, RESOLUTION, LIMIT, refine_width=0.1e-3, max_walk=8)
