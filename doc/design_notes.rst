@@ -165,7 +165,7 @@ Fix
    sampling instant by 8 to 9 periods.
 
 9 Trim reach short at ss_cold
-============================
+=============================
 
 Failure
    With 4.5 x 4.5 um fixed pfet capacitors on dp and dn, the trim bench gave a

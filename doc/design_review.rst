@@ -12,8 +12,10 @@ ricsar design review table
 
 The plan was reviewed before any design work by readers who saw only the
 specification and the plan. A second reading of the same plan added two more
-cases (S1 and S2). No finding below was taken from a simulation; each
-serious one is now covered by a bench that runs in CI.
+cases (S1 and S2). No finding was taken from a simulation; each serious one
+is now covered by a bench that runs in CI, and the figures quoted below come
+from the CI run of commit e9b771e (``.ci/run`` on a clean clone), all on the
+schematic.
 
 2 Findings
 ==========
@@ -39,7 +41,10 @@ fix taken and the test or run that covers it. "CI run" means
      - Balanced fixed capacitance on dp and dn holds x(63) at 0.25 or
        below. Every trim unit is an identical device.
      - CI run, bench trim at tt, ss_cold and ff_hot (rows trim_step and
-       trim_monotonic, figure step_max_mv over all 127 steps)
+       trim_monotonic, figure step_max_mv over all 127 steps). In the CI run of commit e9b771e
+       the largest step was 1.125 mV at tt, 0.805 mV at ss_cold and
+       1.345 mV at ff_hot (code 61), against middle steps of 0.912, 0.669
+       and 1.079 mV: met, with 0.055 mV of margin at ff_hot.
    * - R2
      - An nfet top switch sees 0.8 V of gate drive against a body-affected
        threshold near 1 V at ss_cold, so vtop keeps part of the previous
@@ -47,17 +52,26 @@ fix taken and the test or run that covers it. "CI run" means
      - serious
      - Transmission gate of nfet_01v8_lvt and pfet_01v8_lvt.
      - CI run, bench top_switch at ss_cold and ff_hot (rows
-       top_switch_settling and top_switch_injection of the project's own)
+       top_switch_settling and top_switch_injection of the project's own).
+       In the CI run of commit e9b771e vtop ended 0.053 mV from vcm at ss_cold and 0.0011 mV
+       at ff_hot (at most 1 mV), and the opening step was 0.272 and
+       0.011 mV (at most 0.5 mV): met.
    * - R3
      - The trim step follows Id/gm, so a tt step of 0.85 mV gives 36 to
        41 mV of reach at ss_cold, and a larger tt step breaks 1.4 mV at
        ff_hot.
      - serious
-     - Middle step of 0.95 to 1.0 mV at tt, per-corner budgets, a tail
-       that saturates, and the ratio of middle steps ff_hot / ss_cold
-       printed.
+     - The fixed capacitance on dp and dn is sized so that the reach at
+       ss_cold and the end step at ff_hot are both met (design note 9),
+       and the middle steps are printed at each corner with their ratio.
+       The tail that saturates, which would shrink the spread, is not
+       built yet (comparator_tail in signoff/pending).
      - CI run, bench trim at all three corners (rows trim_reach and
-       trim_step), bench offset (row offset_after_trim)
+       trim_step), bench offset (row offset_after_trim). In the CI run of commit e9b771e the
+       middle step was 0.912 mV at tt, 0.669 mV at ss_cold and 1.079 mV
+       at ff_hot (ratio ff_hot / ss_cold 1.61), the reach 40.305 mV at
+       ss_cold (at least 40 mV) and the worst offset after trim over 72
+       samples 0.648 mV (at most 1 mV): met, with small margins.
    * - R4
      - A .noise of a clocked StrongARM depends on an arbitrary bias point
        and bandwidth, which can move the SNDR by several dB.
@@ -65,8 +79,9 @@ fix taken and the test or run that covers it. "CI run" means
      - Bias at mid-integration with the clock high and dp, dn and the
        outputs held at their transient values, integrated to 1/(2 t_int)
        with t_int from the same corner's transient.
-     - CI run, bench noise (row comparator_noise, an estimate). The model
-       that takes the figure into the SNDR is not built yet.
+     - CI run, bench noise (row comparator_noise, an estimate). In the
+       CI run of commit e9b771e it gave 252 uVrms at tt, 211 at ss_cold and 289 at ff_hot.
+       The model that takes the figure into the SNDR is not built yet.
    * - R5
      - An off trim unit with a floating channel keeps a charge that
        depends on its history, which breaks the binary ratio at the carry
@@ -75,7 +90,12 @@ fix taken and the test or run that covers it. "CI run" means
      - Every unit's channel is driven by an inverter (vss while on, vdd
        while off), with dummies.
      - CI run, bench trim (steps at codes -1 to 0 and 31 to 32 are among
-       the 127 steps of trim_step and trim_monotonic)
+       the 127 steps of trim_step and trim_monotonic). In the CI run of commit e9b771e the
+       step at codes -1 to 0 was 0.710, 0.620 and 0.785 mV at tt, ss_cold
+       and ff_hot (middle steps 0.912, 0.669 and 1.079 mV) and every step
+       was positive (smallest 0.58 mV). The carry step is the smallest
+       step at tt and ff_hot, so the carry still moves about 0.2 to 0.3 mV
+       less than a middle step; the rows are met.
    * - M1
      - The orientation of dp and dn was undefined.
      - minor
@@ -109,9 +129,14 @@ fix taken and the test or run that covers it. "CI run" means
      - minor
      - One ngspice session per bench, one-cycle decisions for the
        trim's search estimates, and Gear integration with a 2 ns
-       maximum step in the converter deck (design notes 3, 5 and 8).
+       maximum step in the converter deck (design notes 3, 5 and 8); the
+       truncation error tolerance of 1 that ff_hot needs (design note 11)
+       doubled the converter's time again.
      - CPU times printed by the benches in the CI run, recorded in the
-       README
+       README. The trim bench is within its 6 min at every corner; the
+       converter bench (1281 to 1436 s a corner) and the offset bench (71
+       to 180 s a sample) are over the plan's budgets and listed in
+       signoff/pending (converter_cpu, offset_cpu).
    * - M7
      - A minimum-area pair and latch give up to 14.7 mV of offset sigma at
        ff_hot, so 24 samples can leave the reach.
@@ -128,7 +153,11 @@ fix taken and the test or run that covers it. "CI run" means
      - Matched inverters between the StrongARM outputs and the latch.
        Every offset measurement follows a forced decision, and the offset
        bench takes the worse of the two histories.
-     - CI run, bench offset (figures after_mv and history_mv)
+     - CI run, bench offset (figures after_mv and history_mv). In the
+       CI run of commit e9b771e the difference between the two histories at the chosen code
+       ran from -0.175 to 0.013 mV at ss_cold, -0.05 to 0.43 mV at tt and
+       -0.23 to 0.55 mV at ff_hot over 24 samples each, and the worse of
+       the two stayed within 0.648 mV after trim.
    * - S2
      - With bottom-plate sampling the top switch is in series with the
        input, so a near-Nyquist sine leaves vtop millivolts from vcm at
@@ -138,4 +167,8 @@ fix taken and the test or run that covers it. "CI run" means
      - The model must put the top switch's resistance, taken at each
        corner, in series with the source, sampling switch and CDAC in its
        tracking equation.
-     - Not built yet; the model and row sndr are in signoff/pending.
+     - Not built yet; the model and row sndr are in signoff/pending. The
+       top_switch bench prints the switch's resistance (ron_top_ohm): in
+       the CI run of commit e9b771e 5.94 kOhm at ss_cold and 0.69 kOhm at ff_hot, so about
+       1.9 uA of tracking current leaves vtop about 11 mV from vcm at
+       ss_cold, which the model must carry.
