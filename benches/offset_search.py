@@ -158,18 +158,18 @@ def best_code(decide, width, resolution, limit, search_history=None, histories=H
         return sum(found[code][1].values()) / len(found[code][1])
 
     low, high = above - 1, above
-    for _ in range(max_walk + 1):
+    for walked in range(max_walk + 1):
         if centre(low) < 0 and low > CODE_LOW:
-            low, high, new = low - 1, low, low - 1
+            new, neighbour = low - 1, low
         elif centre(high) > 0 and high < CODE_HIGH:
-            low, high, new = high, high + 1, high + 1
+            new, neighbour = high + 1, high
         else:
             break
-        if len(found) - 2 >= max_walk:
+        if walked == max_walk:
             raise SearchError(f"the sign change after forced decisions lies more than {max_walk} codes "
                               f"from the one found at zero input (code {above})")
-        neighbour = high if new == low else low
         found[new] = offset_at_code(decide, new, centre(neighbour), refine_width, resolution, limit, histories)
+        low, high = min(new, neighbour), max(new, neighbour)
     below_worse, above_worse = found[low][0], found[high][0]
     code = low if abs(below_worse) <= abs(above_worse) else high
     return code, found[code][0], found[code][1]

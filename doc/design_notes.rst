@@ -8,8 +8,12 @@ ricsar design notes
 =====================
 
 Each note is a failure that a simulation or a test showed while the first cut
-was built, its cause and the fix. Figures are from schematic simulations at the
-corner named; no layout exists yet.
+was built, its cause and the fix. Every figure is from a simulation of the
+schematic at the corner named (no layout exists yet, and no figure comes from
+the model). Notes 1 to 9 come from single-bench runs made while designing
+(``signoff sim signoff/ricsar.toml BENCH --corner C``, or a bench's deck run
+by hand in ngspice), whose outputs are not kept; notes 10 and 11 name the CI
+run that showed the failure, and say which runs outside CI found the cause.
 
 1 Sampling switch dead zone at ss_cold
 ======================================
@@ -228,8 +232,10 @@ Failure
    converted correctly at tt and ss_cold.
 
 Cause
-   Numerical. The controller alone at ff_hot (bench sar_ctrl_gates, then
-   trapezoidal rule at a 0.5 ns maximum step) showed busy following the
+   Numerical. The controller alone at ff_hot (copies of the sar_ctrl_gates
+   deck, then trapezoidal rule at a 0.5 ns maximum step, run by hand in
+   ngspice with the counter probed, and copies of the CI run's converter
+   deck for the fix) showed busy following the
    clock like a latch and the counter stuck at 0, and with Gear at the
    converter's 2 ns step it ended a conversion two cycles early. The same
    deck counted correctly at ff with 27 C, at tt with 85 C, at ff_hot with a
@@ -244,6 +250,9 @@ Fix
    The converter deck and the sar_ctrl_gates deck integrate with Gear at
    trtol 1. The converter deck at ff_hot then gave the codes
    13, 38, 64, 90, 115, 141, 166, 192, 218, 243 (a 2 ns and a 10 ns maximum
-   step gave the same codes), and at tt the same codes as before. The run
-   takes about 45 % more time points, so the converter's CPU time rose;
-   the CPU times of the CI run are in the README.
+   step gave the same codes), and at tt the same codes as before. At ff_hot
+   the run takes about 65 % more time points (28,400 against 17,100), and
+   the converter's CPU time in CI roughly doubled (1357 s at tt against
+   693 s before); the CPU times of the CI run are in the README. Gear at
+   trtol 2 to 4 also counted right on the controller alone, but was not
+   tried on the whole converter.

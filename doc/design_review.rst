@@ -41,10 +41,11 @@ fix taken and the test or run that covers it. "CI run" means
      - Balanced fixed capacitance on dp and dn holds x(63) at 0.25 or
        below. Every trim unit is an identical device.
      - CI run, bench trim at tt, ss_cold and ff_hot (rows trim_step and
-       trim_monotonic, figure step_max_mv over all 127 steps). In the CI run of commit e9b771e
-       the largest step was 1.125 mV at tt, 0.805 mV at ss_cold and
-       1.345 mV at ff_hot (code 61), against middle steps of 0.912, 0.669
-       and 1.079 mV: met, with 0.055 mV of margin at ff_hot.
+       trim_monotonic, figure step_max_mv over all 127 steps). In the CI
+       run of commit e9b771e the largest step was 1.125 mV at tt, 0.805
+       mV at ss_cold and 1.345 mV at ff_hot (code 61), against middle
+       steps of 0.912, 0.669 and 1.079 mV: met, with 0.055 mV of margin
+       at ff_hot.
    * - R2
      - An nfet top switch sees 0.8 V of gate drive against a body-affected
        threshold near 1 V at ss_cold, so vtop keeps part of the previous
@@ -53,9 +54,9 @@ fix taken and the test or run that covers it. "CI run" means
      - Transmission gate of nfet_01v8_lvt and pfet_01v8_lvt.
      - CI run, bench top_switch at ss_cold and ff_hot (rows
        top_switch_settling and top_switch_injection of the project's own).
-       In the CI run of commit e9b771e vtop ended 0.053 mV from vcm at ss_cold and 0.0011 mV
-       at ff_hot (at most 1 mV), and the opening step was 0.272 and
-       0.011 mV (at most 0.5 mV): met.
+       In the CI run of commit e9b771e vtop ended 0.053 mV from vcm at
+       ss_cold and 0.0011 mV at ff_hot (at most 1 mV), and the opening
+       step was 0.272 and 0.011 mV (at most 0.5 mV): met.
    * - R3
      - The trim step follows Id/gm, so a tt step of 0.85 mV gives 36 to
        41 mV of reach at ss_cold, and a larger tt step breaks 1.4 mV at
@@ -67,11 +68,12 @@ fix taken and the test or run that covers it. "CI run" means
        The tail that saturates, which would shrink the spread, is not
        built yet (comparator_tail in signoff/pending).
      - CI run, bench trim at all three corners (rows trim_reach and
-       trim_step), bench offset (row offset_after_trim). In the CI run of commit e9b771e the
-       middle step was 0.912 mV at tt, 0.669 mV at ss_cold and 1.079 mV
-       at ff_hot (ratio ff_hot / ss_cold 1.61), the reach 40.305 mV at
-       ss_cold (at least 40 mV) and the worst offset after trim over 72
-       samples 0.648 mV (at most 1 mV): met, with small margins.
+       trim_step), bench offset (row offset_after_trim). In the CI run
+       of commit e9b771e the middle step was 0.912 mV at tt, 0.669 mV at
+       ss_cold and 1.079 mV at ff_hot (ratio ff_hot / ss_cold 1.61), the
+       reach 40.305 mV at ss_cold (at least 40 mV) and the worst offset
+       after trim over 72 samples 0.648 mV (at most 1 mV): met, with
+       small margins.
    * - R4
      - A .noise of a clocked StrongARM depends on an arbitrary bias point
        and bandwidth, which can move the SNDR by several dB.
@@ -80,8 +82,9 @@ fix taken and the test or run that covers it. "CI run" means
        outputs held at their transient values, integrated to 1/(2 t_int)
        with t_int from the same corner's transient.
      - CI run, bench noise (row comparator_noise, an estimate). In the
-       CI run of commit e9b771e it gave 252 uVrms at tt, 211 at ss_cold and 289 at ff_hot.
-       The model that takes the figure into the SNDR is not built yet.
+       CI run of commit e9b771e it gave 252 uVrms at tt, 211 at ss_cold
+       and 289 at ff_hot. The model that takes the figure into the SNDR
+       is not built yet.
    * - R5
      - An off trim unit with a floating channel keeps a charge that
        depends on its history, which breaks the binary ratio at the carry
@@ -90,12 +93,13 @@ fix taken and the test or run that covers it. "CI run" means
      - Every unit's channel is driven by an inverter (vss while on, vdd
        while off), with dummies.
      - CI run, bench trim (steps at codes -1 to 0 and 31 to 32 are among
-       the 127 steps of trim_step and trim_monotonic). In the CI run of commit e9b771e the
-       step at codes -1 to 0 was 0.710, 0.620 and 0.785 mV at tt, ss_cold
-       and ff_hot (middle steps 0.912, 0.669 and 1.079 mV) and every step
-       was positive (smallest 0.58 mV). The carry step is the smallest
-       step at tt and ff_hot, so the carry still moves about 0.2 to 0.3 mV
-       less than a middle step; the rows are met.
+       the 127 steps of trim_step and trim_monotonic). In the CI run of
+       commit e9b771e the step at codes -1 to 0 was 0.710, 0.620 and
+       0.785 mV at tt, ss_cold and ff_hot (middle steps 0.912, 0.669 and
+       1.079 mV) and every step was positive (smallest 0.58 mV). The
+       carry step is the smallest step at tt and ff_hot, so the carry
+       still moves about 0.2 to 0.3 mV less than a middle step; the rows
+       are met.
    * - M1
      - The orientation of dp and dn was undefined.
      - minor
@@ -154,10 +158,10 @@ fix taken and the test or run that covers it. "CI run" means
        Every offset measurement follows a forced decision, and the offset
        bench takes the worse of the two histories.
      - CI run, bench offset (figures after_mv and history_mv). In the
-       CI run of commit e9b771e the difference between the two histories at the chosen code
-       ran from -0.175 to 0.013 mV at ss_cold, -0.05 to 0.43 mV at tt and
-       -0.23 to 0.55 mV at ff_hot over 24 samples each, and the worse of
-       the two stayed within 0.648 mV after trim.
+       CI run of commit e9b771e the difference between the two histories
+       at the chosen code ran from -0.175 to 0.013 mV at ss_cold, -0.05
+       to 0.43 mV at tt and -0.23 to 0.55 mV at ff_hot over 24 samples
+       each, and the worse of the two stayed within 0.648 mV after trim.
    * - S2
      - With bottom-plate sampling the top switch is in series with the
        input, so a near-Nyquist sine leaves vtop millivolts from vcm at
@@ -169,6 +173,6 @@ fix taken and the test or run that covers it. "CI run" means
        tracking equation.
      - Not built yet; the model and row sndr are in signoff/pending. The
        top_switch bench prints the switch's resistance (ron_top_ohm): in
-       the CI run of commit e9b771e 5.94 kOhm at ss_cold and 0.69 kOhm at ff_hot, so about
-       1.9 uA of tracking current leaves vtop about 11 mV from vcm at
-       ss_cold, which the model must carry.
+       the CI run of commit e9b771e 5.94 kOhm at ss_cold and 0.69 kOhm
+       at ff_hot, so about 1.9 uA of tracking current leaves vtop about
+       11 mV from vcm at ss_cold, which the model must carry.

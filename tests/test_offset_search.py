@@ -212,13 +212,13 @@ class ShiftedComparator(TrimmedComparator):
         return self.start - self.step * code + (self.shift if previous is None else 0.0)
 
 
-@pytest.mark.parametrize("shift, code", [(1.5e-3, 10), (-1.5e-3, 10), (3.4e-3, 10), (-3.4e-3, 10)])
-def test_best_code_walks_to_the_sign_change_after_forced_decisions(shift, code):
+@pytest.mark.parametrize("shift", [1.5e-3, -1.5e-3, 3.4e-3, -3.4e-3])
+def test_best_code_walks_to_the_sign_change_after_forced_decisions(shift):
     # Forced-history offsets: +0.3 mV at code 10 and -0.7 mV at code 11. The one-cycle
     # search finds its sign change one to four codes away, in either direction.
     trimmed = ShiftedComparator(10.3e-3, 1e-3, shift)
     found, offset, histories = offset_search.best_code(trimmed, 1e-3, RESOLUTION, LIMIT, refine_width=0.1e-3)
-    assert found == code
+    assert found == 10
     assert abs(offset - 0.3e-3) <= RESOLUTION
     assert abs(histories[0] - 0.3e-3) <= RESOLUTION and abs(histories[1] - 0.3e-3) <= RESOLUTION
 
