@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
 
 FORCE = 0.2
-INN_HOLD = 5e3
+INN_HOLD = 1e9
 CDAC = 2.4e-12
 FIRST_EDGE = 5e-9
 READ_DELAY = 50e-9
@@ -51,9 +51,9 @@ class Timing:
 
 
 def write_deck(conditions, timing, path):
-    """inn is the 2.4 pF top plate, held through INN_HOLD so that it floats during a
-    decision yet forgets the last decision's kickback within the reset phase (the
-    kickback bench covers that residual)."""
+    """inn is the 2.4 pF top plate. Its DC level comes through INN_HOLD, whose time
+    constant is milliseconds, so the comparator's own kick and the residual of the
+    forced decision stay on it as they do on the floating top plate."""
     vdd, vcm = conditions["vdd"], conditions["vcm"]
     trims = "\n".join(f"vtrim{bit} trim{bit}_s 0 dc 0\nrtrim{bit} trim{bit}_s trim{bit} {{rsrc_pin}}"
                       for bit in range(7))

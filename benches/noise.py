@@ -9,16 +9,22 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 
 INPUT_STEP = 1e-3
+# inn floats on 2.4 pF in the transient, as on the top plate. The small-signal
+# deck ties it to its source, since 2.4 pF shorts it at every frequency that
+# counts and a gigaohm would add its own noise.
+FLOATING = 1e9
+TIED = 1.0
 HELD = ("dp", "dn", "outp", "outn")
 
 
-def common(conditions):
+def common(conditions, hold):
     return f"""* supply, inputs and trim pins
 vsupply vdd 0 {{vdd}}
 vvcm_src vcm_s 0 {{vcm}}
 rvcm vcm_s inp_s {{rsrc_ref}}
 vinp inp inp_s dc 0 ac 1
-vinn inn 0 {{vcm - {INPUT_STEP}}}
+vinn inn_s 0 {{vcm - {INPUT_STEP}}}
+rinn inn_s inn {hold:g}
 cinn inn 0 2.4p
 {chr(10).join(f'vtrim{bit} trim{bit}_s 0 0{chr(10)}rtrim{bit} trim{bit}_s trim{bit} {{rsrc_pin}}' for bit in range(7))}
 xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
@@ -35,7 +41,7 @@ def transient_deck(conditions, path):
     path.write_text(f"""* ricsar comparator, one decision for the noise bias point
 .include {conditions['header']}
 .include {conditions['netlist']}
-{common(conditions)}
+{common(conditions, FLOATING)}
 vclk clk_s 0 pulse(0 {{vdd}} {edge - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {period / 2 - ramp:.6e} {period:.6e})
 rclk clk_s clk {{rsrc_pin}}
 .save v(clk) {' '.join(f'v(xcmp.xsa.{node})' for node in HELD)}
@@ -52,7 +58,7 @@ def noise_deck(conditions, path, levels):
     path.write_text(f"""* ricsar comparator noise at mid-integration
 .include {conditions['header']}
 .include {conditions['netlist']}
-{common(conditions)}
+{common(conditions, TIED)}
 vclk clk_s 0 {{vdd}}
 rclk clk_s clk {{rsrc_pin}}
 {holds}
