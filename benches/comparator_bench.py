@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import ngspice  # noqa: E402
 
 FORCE = 0.2
@@ -169,12 +170,4 @@ class ComparatorBench:
         if high == bool(previous):
             raise ValueError("the forced decision equals the measured one, so cmp does not move")
         times, cmp = self.session.vector("time"), self.session.vector("v(cmp)")
-        level = self.vdd / 2
-        for index in range(1, len(times)):
-            if times[index] <= self.timing.edge:
-                continue
-            before, after = cmp[index - 1] - level, cmp[index] - level
-            if before * after <= 0 and before != after:
-                share = before / (before - after)
-                return times[index - 1] + share * (times[index] - times[index - 1]) - self.timing.edge
-        raise ngspice.SimulationError("cmp never crossed half the supply after the measured edge")
+        return measure.first_crossing_after(times, cmp, self.vdd / 2, self.timing.edge, rising=high) - self.timing.edge

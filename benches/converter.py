@@ -18,11 +18,12 @@ CYCLES = 10
 REFERENCES = ("vrefh", "vrefl", "vcm")
 # Largest time step. The clock, reset and input sources put breakpoints at every edge.
 # At this step the trapezoidal rule rings on the logic nodes and once lost a count of
-# the controller, so the deck integrates with Gear; at ff_hot Gear with ngspice's
-# default truncation-error tolerance (trtol 7) still let the controller's flip-flops
-# race through, so the deck sets trtol to 1 (design notes 8 and 11).
+# the controller, so the deck integrates with Gear. Gear at ngspice's default
+# truncation-error tolerance (trtol 7) let the controller's flip-flops race through at
+# ff_hot; trtol 3 with the KLU solver counted every conversion there and costs half
+# the CPU of trtol 1 (design notes 8, 11 and 13).
 MAX_STEP = 2e-9
-TRTOL = 1
+TRTOL = 3
 
 
 #------------------------------------------------------------------------------
@@ -115,7 +116,7 @@ xdut vin vrefh vrefl vcm clk rst_n start trim0 trim1 trim2 trim3 trim4 trim5 tri
 cloaddone done 0 5f
 
 .save {saved}
-.options method=gear trtol={TRTOL}
+.options method=gear trtol={TRTOL} klu
 .tran 0.5n {stop:.6e} 0 {MAX_STEP:g}
 .control
 set num_threads=1

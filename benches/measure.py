@@ -74,6 +74,14 @@ def crossings(times, values, level, rising=True):
     return found
 
 
+def first_crossing_after(times, values, level, after, rising=True):
+    """First crossing of a level in one direction after an instant."""
+    later = [instant for instant in crossings(times, values, level, rising) if instant > after]
+    if not later:
+        raise MeasurementError(f"the waveform never crosses {level:g} {'up' if rising else 'down'} after {after:g} s")
+    return later[0]
+
+
 def value_at(times, values, instant):
     times, values = _finite("time", times), _finite("waveform", values)
     if not times[0] <= instant <= times[-1]:

@@ -76,6 +76,13 @@ xmid  mid_s  trk drv_en vtop_mid  vcm_mid  zero zero zero zero zero zero zero on
 vin_high high_s 0 {vrefl + 243*(vrefh - vrefl)/256}
 xhigh high_s trk drv_en vtop_high vcm_high one one zero zero one one one one vdd front
 
+* Hold. vin sits at vrefl and only bit 7 moves at 1.5T, from the sampled
+* vrefl to vrefh, so vtop steps about 0.5 V Ctot / (Ctot + Cp) above vcm and
+* must stay there while the switch is open. The step is taken at the first
+* comparator edge (2T) and held to the next DAC edge (2.5T).
+vin_hold hold_s 0 {vrefl}
+xhold hold_s trk drv_en vtop_hold vcm_hold zero zero zero zero zero zero zero one vdd front
+
 * Switch resistance near vcm, held closed and fed a small current both ways
 vron_cm  ron_cm_s 0 {vcm}
 rron_cm  ron_cm_s ron_cm {rsrc_ref}
@@ -103,6 +110,10 @@ xron     ron_top ron_cm ron_trk vdd 0 top_switch
 .meas tran high_cm0   find v(vcm_high) at={11*tper}
 .meas tran high_top1  find v(vtop_high) at={13*tper}
 .meas tran high_cm1   find v(vcm_high) at={13*tper}
+.meas tran hold_cm    find v(vcm_hold) at={2*tper}
+.meas tran hold_top0  find v(vtop_hold) at={2*tper}
+.meas tran hold_top1  find v(vtop_hold) at={2.5*tper}
+.meas tran hold_end   find v(vtop_hold) at={9.5*tper-1n}
 .meas tran up_top     find v(ron_top) at={4*tper}
 .meas tran up_cm      find v(ron_cm) at={4*tper}
 .meas tran down_top   find v(ron_top) at={9*tper}
@@ -119,9 +130,12 @@ xron     ron_top ron_cm ron_trk vdd 0 top_switch
 .meas tran injection_mid_mv  param='mid_shift*1e3'
 .meas tran injection_high_mv param='high_shift*1e3'
 .meas tran injection_mv      param='max(max(abs(low_shift), abs(mid_shift)), abs(high_shift))*1e3'
+.meas tran step_mv           param='(hold_top0 - hold_cm)*1e3'
+.meas tran hold_pct          param='abs(hold_top1 - hold_top0)/abs(hold_top0 - hold_cm)*100'
+.meas tran droop_mv          param='(hold_end - hold_top0)*1e3'
 .meas tran ron_top_ohm       param='((up_top - up_cm) - (down_top - down_cm))/(2*itest)'
 
 .save v(vtop_fall) v(vcm_fall) v(vtop_rise) v(vcm_rise) v(vtop_low) v(vcm_low) v(vtop_mid) v(vcm_mid)
-+ v(vtop_high) v(vcm_high) v(ron_top) v(ron_cm)
++ v(vtop_high) v(vcm_high) v(vtop_hold) v(ron_top) v(ron_cm)
 .tran 0.1n {13.5*tper} 0 0.5n
 .end

@@ -156,3 +156,21 @@ def test_noise_rejects_garbled_sweep():
         measure.integrated_noise([3, 2, 1], [1e-9] * 3, 2)
     with pytest.raises(MeasurementError):
         measure.integrated_noise([1, 2, 3], [1e-9] * 3, 10)
+
+
+#------------------------------------------------------------------------------
+# First crossing after an instant
+#------------------------------------------------------------------------------
+def test_first_crossing_after_an_edge():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 1.0, 0.0, 0.0, 1.0, 1.0]
+    assert measure.first_crossing_after(times, values, 0.5, 0.0) == pytest.approx(0.5)
+    assert measure.first_crossing_after(times, values, 0.5, 1.0) == pytest.approx(3.5)
+    assert measure.first_crossing_after(times, values, 0.5, 0.0, rising=False) == pytest.approx(1.5)
+
+
+def test_no_crossing_after_the_edge_fails():
+    with pytest.raises(MeasurementError):
+        measure.first_crossing_after([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], 0.5, 1.0)
+    with pytest.raises(MeasurementError):
+        measure.first_crossing_after([0.0, 1.0], [0.0, float("nan")], 0.5, 0.0)
