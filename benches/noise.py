@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import netlist  # noqa: E402
 import ngspice  # noqa: E402
 
 INPUT_STEP = 1e-3
@@ -32,7 +33,13 @@ xload clk cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 """
 
 
-def transient_deck(conditions, path):
+def probes(conditions):
+    """Instance paths of the held nets below xcmp, in whichever netlist the bench is given."""
+    text = conditions["netlist"].read_text()
+    return {node: "xcmp." + netlist.inner_net(text, "comparator", ["xsa", node]) for node in HELD}
+
+
+def transient_deck(conditions, path, probe):
     """One decision with inp 1 mV above inn, to find the integration time and the
     discharge nodes' voltages half-way through it."""
     period = 1 / conditions["fclk"]
@@ -44,17 +51,17 @@ def transient_deck(conditions, path):
 {common(conditions, FLOATING)}
 vclk clk_s 0 pulse(0 {{vdd}} {edge - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {period / 2 - ramp:.6e} {period:.6e})
 rclk clk_s clk {{rsrc_pin}}
-.save v(clk) {' '.join(f'v(xcmp.xsa.{node})' for node in HELD)}
+.save v(clk) {' '.join(f'v({probe[node]})' for node in HELD)}
 .end
 """)
     return edge, edge + period / 2
 
 
-def noise_deck(conditions, path, levels):
+def noise_deck(conditions, path, probe, levels):
     """The clock held high and the discharge nodes and outputs held by sources at their
     mid-integration voltages. The differential current into the holding sources is the
     output, so the input pair and tail are what is referred to the input."""
-    holds = "\n".join(f"vhold_{node} xcmp.xsa.{node} 0 {levels[node]:.9f}" for node in HELD)
+    holds = "\n".join(f"vhold_{node} {probe[node]} 0 {levels[node]:.9f}" for node in HELD)
     path.write_text(f"""* ricsar comparator noise at mid-integration
 .include {conditions['header']}
 .include {conditions['netlist']}
@@ -72,15 +79,16 @@ rsense sense 0 1meg
 def main():
     conditions = ngspice.bench_conditions()
     folder = conditions["dir"]
+    probe = probes(conditions)
     session = ngspice.Session(folder / "ngspice.log")
 
     # integration time from the transient
-    edge, stop = transient_deck(conditions, folder / "noise_transient.sp")
+    edge, stop = transient_deck(conditions, folder / "noise_transient.sp", probe)
     session.load(folder / "noise_transient.sp")
     session.run(f"tran 0.02n {stop:.6e} 0 0.05n")
     times = session.vector("time")
     clock = measure.crossings(times, session.vector("v(clk)"), conditions["vdd"] / 2, rising=True)
-    outp, outn = session.vector("v(xcmp.xsa.outp)"), session.vector("v(xcmp.xsa.outn)")
+    outp, outn = session.vector(f"v({probe['outp']})"), session.vector(f"v({probe['outn']})")
     difference = [abs(high - low) for high, low in zip(outp, outn)]
     decided = measure.crossings(times, difference, conditions["vdd"] / 2, rising=True)
     if not clock or not decided:
@@ -89,10 +97,10 @@ def main():
     if integration <= 0:
         raise ngspice.SimulationError("the decision came before the clock edge")
     middle = clock[0] + integration / 2
-    levels = {node: measure.value_at(times, session.vector(f"v(xcmp.xsa.{node})"), middle) for node in HELD}
+    levels = {node: measure.value_at(times, session.vector(f"v({probe[node]})"), middle) for node in HELD}
 
     # .noise at that bias
-    noise_deck(conditions, folder / "noise_small_signal.sp", levels)
+    noise_deck(conditions, folder / "noise_small_signal.sp", probe, levels)
     session.load(folder / "noise_small_signal.sp")
     session.run("noise v(sense) vinp dec 40 1k 100G")
     session.command("setplot noise1")
@@ -111,6 +119,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, measure.MeasurementError) as failure:
+    except (ngspice.SimulationError, measure.MeasurementError, netlist.NetlistError) as failure:
         print(f"noise bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

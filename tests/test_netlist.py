@@ -1,0 +1,45 @@
+#------------------------------------------------------------------------------
+# test_netlist.py    Tests of the inner net lookup
+#------------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+import netlist
+
+CASES = Path(__file__).resolve().parent / "cases" / "netlist"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_hierarchical_net_keeps_its_dots():
+    assert netlist.inner_net(read("hierarchical.spice"), "comparator", ["xsa", "dp"]) == "xsa.dp"
+
+
+def test_flat_net_takes_underscores():
+    assert netlist.inner_net(read("flat.spice"), "comparator", ["xsa", "dp"]) == "xsa_dp"
+
+
+def test_continuation_lines_are_joined():
+    body = netlist.subcircuits(read("hierarchical.spice"))["inner"]
+    assert any("l=1" in line and line.startswith("m2") for line in body)
+
+
+@pytest.mark.parametrize("name", ["hierarchical.spice", "flat.spice"])
+def test_missing_net_fails(name):
+    with pytest.raises(netlist.NetlistError):
+        netlist.inner_net(read(name), "comparator", ["xsa", "dn"])
+
+
+def test_missing_cell_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.inner_net(read("flat.spice"), "strongarm", ["xsa", "dp"])
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.inner_net(read("unclosed.spice"), "comparator", ["xsa", "dp"])
+    with pytest.raises(netlist.NetlistError):
+        netlist.inner_net("", "comparator", ["xsa", "dp"])
