@@ -51,6 +51,9 @@ class Timing:
         return " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
 
 
+# The deck integrates with Gear at trtol 1. At ngspice's default of 7 one ff_hot
+# sample's trimmed offset moved by 0.2 mV and the forced history by 0.44 mV
+# (design note 14).
 def write_deck(conditions, timing, path):
     """inn is the 2.4 pF top plate. Its DC level comes through INN_HOLD, whose time
     constant is milliseconds, so the comparator's own kick and the residual of the
@@ -86,7 +89,7 @@ xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
 xload clkn cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .save v(cmp)
-.options method=gear
+.options method=gear trtol=1
 .end
 """)
 
