@@ -21,7 +21,7 @@ define need_file
 	@test -f "$(1)" || { echo "$(1) does not exist (is PDK_ROOT set?)" >&2; exit 1; }
 endef
 
-.PHONY: all convert test deps netlist logic-reset logic-conversion logic-gates test-netlist
+.PHONY: all convert test deps netlist logic-reset logic-conversion logic-gates test-netlist crossings
 
 #------------------------------------------------------------------------------
 # The two commands of the README
@@ -93,3 +93,25 @@ logic-gates: $(CTRL)/sar_ctrl.spice
 	$(call need_file,$(KIT_HD)/verilog/sky130_fd_sc_hd.v)
 	@iverilog -g2012 -DFUNCTIONAL -o $(CTRL)/gates_tb.vvp $(KIT_MODELS) $(CTRL)/sar_ctrl.v tests/sar_ctrl_conversion_tb.sv 2> $(CTRL)/gates_tb.log
 	@vvp -N $(CTRL)/gates_tb.vvp
+
+#------------------------------------------------------------------------------
+# Crossings outside CI
+#------------------------------------------------------------------------------
+# Slow devices hot and fast devices cold, each at its own corner's supply, and
+# fast devices hot at the low supply. Results go to build/crossings/; the README
+# records them.
+CROSSINGS     := ss_cold:temp=85 ff_hot:temp=-40 ff_hot:vdd=1.7
+CROSS_BENCHES := trim top_switch sampling_switch_ron bp_driver_settling
+
+crossings: deps netlist
+	$(call need_tool,signoff)
+	@mkdir -p $(BUILD)/crossings
+	@for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; at=$${crossing#*:}; name=$$corner-$${at/=/}; \
+	  echo "crossings: $$corner with $$at"; \
+	  signoff sim signoff/ricsar.toml $(CROSS_BENCHES) --corner $$corner --at $$at -j 4 \
+	    --out $(BUILD)/crossings/$$name > $(BUILD)/crossings/$$name.txt 2>&1 || exit 1; \
+	  signoff sim signoff/comparator.toml decision --corner $$corner --at $$at \
+	    --out $(BUILD)/crossings/$$name-decision >> $(BUILD)/crossings/$$name.txt 2>&1 || exit 1; \
+	  grep -E '^row' $(BUILD)/crossings/$$name.txt; \
+	done

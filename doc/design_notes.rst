@@ -7,13 +7,16 @@
 ricsar design notes
 =====================
 
-Each note is a failure that a simulation or a test showed while the first cut
-was built, its cause and the fix. Every figure is from a simulation of the
-schematic at the corner named (no layout exists yet, and no figure comes from
-the model). Notes 1 to 9 come from single-bench runs made while designing
+Each note is a failure that a simulation or a test showed while the converter
+was built, its cause and the fix. Notes 1 to 11 come from the first cut, and
+every figure in them is from a simulation of the schematic at the corner
+named. Notes 1 to 9 come from single-bench runs made while designing
 (``signoff sim signoff/ricsar.toml BENCH --corner C``, or a bench's deck run
 by hand in ngspice), whose outputs are not kept; notes 10 and 11 name the CI
 run that showed the failure, and say which runs outside CI found the cause.
+From note 12 on, each note names the runs it quotes and whether they
+simulated the schematic or the extracted comparator. No figure in these notes
+comes from the model.
 
 1 Sampling switch dead zone at ss_cold
 ======================================
@@ -256,3 +259,75 @@ Fix
    693 s before); the CPU times of the CI run are in the README. Gear at
    trtol 2 to 4 also counted right on the controller alone, but was not
    tried on the whole converter.
+
+12 Comparator benches held inn through 5 kOhm
+=============================================
+
+Failure
+   The comparator benches set inn through 5 kOhm on 2.4 pF (12 ns), while
+   the top plate floats in the converter. The hold drains about half of the
+   comparator's own evaluation kick on inn before the latch decides, so the
+   benches measured an offset that the converter does not see. With the
+   offset bench at tt, samples 1 and 2, schematic, Gear at trtol 1
+   (``signoff sim signoff/ricsar.toml offset --corner tt --samples 2``), the
+   5 kOhm hold gave 5.205 and 1.279 mV before trim and codes -6 and -2,
+   where a floating inn gives 6.006 and 2.100 mV and codes -7 and -3. The
+   code found with the hold is one step off in the converter.
+
+Cause
+   A bench that holds a node which floats in use.
+
+Fix
+   Every comparator bench (trim, offset, decision and the noise bench's bias
+   transient) sets inn's DC level through 1 GOhm on 2.4 pF, a time constant
+   of milliseconds, so the kick and a previous decision's residual stay on
+   it. The converter's ten codes at tt then all came out ideal (trim code
+   -3, largest error 0, the run of note 13), where the CI run of commit
+   e9b771e had code -2 and an error of 1 at 0.45 and 0.95 V.
+
+13 Converter run over its CPU budget at trtol 1
+===============================================
+
+Failure
+   The converter bench took 1281 to 1436 s of CPU a corner in the CI run of
+   commit e9b771e, against the plan's 15 min, after the deck moved to trtol 1
+   (note 11).
+
+Cause
+   trtol 1 makes the solver take about 65 % more time points at ff_hot, and
+   the direct solver spends most of the time on the large sparse matrix of
+   the CDAC, drivers and the gate-level controller.
+
+Fix
+   The converter deck runs Gear at trtol 3 with the KLU solver. On the whole
+   converter, schematic, at ff_hot and tt
+   (``signoff sim signoff/ricsar.toml converter --corner ff_hot,tt``) it
+   counted all ten conversions at both corners and took 705 s at ff_hot and
+   646 s at tt. The codes at ff_hot were 13, 38, 64, 89, 115, 140, 166, 192,
+   217, 243 (trim code -3, largest error 1 at 0.45 V) and at tt every code
+   was ideal. The race of note 11 did not return. The comparison with
+   trtol 1 at the same trim code was not run; the CI run of commit e9b771e
+   used trim code -2 and the old fixture (note 12).
+
+14 Comparator benches at the default truncation tolerance
+=========================================================
+
+Failure
+   One offset sample at ff_hot run at trtol 7 and at trtol 1 disagreed
+   (``signoff sim signoff/ricsar.toml offset --corner ff_hot --samples 2``,
+   schematic, inn floating). Sample 1 gave code -8, 0.627 mV after trim and
+   0.488 mV between the two forced histories at trtol 7, against code -7,
+   0.411 mV and -0.050 mV at trtol 1. Sample 2 gave code -3 at both, with
+   0.014 and 0.052 mV after trim. The offsets before trim agreed within
+   0.16 mV (7.705 against 7.861 mV, and 2.783 against 2.803 mV).
+
+Cause
+   At the default tolerance the solver takes long steps through the latch's
+   regeneration, which moves the threshold after a forced decision by a few
+   tenths of a millivolt: the same kind of error as the controller's race
+   in note 11, smaller.
+
+Fix
+   The comparator and kickback decks integrate with Gear at trtol 1. An
+   offset sample then took 109 to 111 s of CPU at ff_hot, against 83 to
+   95 s at trtol 7.
