@@ -3,22 +3,39 @@
 *------------------------------------------------------------------------------
 
 .subckt strongarm inp inn clk pon0 pon1 pon2 pon3 pon4 pon5 pon6
-+ non0 non1 non2 non3 non4 non5 non6 decp decn vdd vss tw=1 tl=0.15 cfw=1 cfl=1 pw=1.4 pl=2 qw=4.3 ql=4.3
++ non0 non1 non2 non3 non4 non5 non6 decp decn vdd vss
++ tw=10 tl=0.5 dw=0.5 sw=2 bl=20 cbw=4 cbl=4 cfw=1.33 cfl=1.33 pw=2.8 pl=1
 
 *------------------------------------------------------------------------------
 * Clock buffer
 *------------------------------------------------------------------------------
 xck1p clkb clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum logic
 xck1n clkb clk  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum logic
-xck2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives tail and reset gates
-xck2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives tail and reset gates
+xck2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives switch and reset gates
+xck2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives switch and reset gates
+
+*------------------------------------------------------------------------------
+* Tail bias
+*------------------------------------------------------------------------------
+* A long pfet with its gate on vss feeds the diode, 0.40 to 0.74 uA from ss_cold
+* to ff_hot. The tail is not a precise mirror of it (l=0.5, far lower vds), which
+* keeps its current near 14 uA at every corner. The bias capacitor holds the gate
+* against the kick of the sink node when the switch closes.
+xbsrc bias vss  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={bl}  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbdio bias bias vss vss sky130_fd_pr__nfet_01v8 w={dw}  l={tl}  ad={0.29*dw}  as={0.29*dw}  pd={2*(dw+0.29)}  ps={2*(dw+0.29)}
+xbcap vss  bias vss vss sky130_fd_pr__nfet_01v8 w={cbw} l={cbl} ad={0.29*cbw} as={0.29*cbw} pd={2*(cbw+0.29)} ps={2*(cbw+0.29)}
 
 *------------------------------------------------------------------------------
 * Tail and input pair
 *------------------------------------------------------------------------------
-xtail tail clki vss vss sky130_fd_pr__nfet_01v8 w={tw} l={tl} ad={0.29*tw} as={0.29*tw} pd={2*(tw+0.29)} ps={2*(tw+0.29)}  $ clocked tail; its current sets Id/gm of the pair and so the trim step
-xinp  dp   inp  tail vss sky130_fd_pr__nfet_01v8 w={pw} l={pl} ad={0.29*pw} as={0.29*pw} pd={2*(pw+0.29)} ps={2*(pw+0.29)}  $ 1 um2 for offset, Id/gm sets the trim step
-xinn  dn   inn  tail vss sky130_fd_pr__nfet_01v8 w={pw} l={pl} ad={0.29*pw} as={0.29*pw} pd={2*(pw+0.29)} ps={2*(pw+0.29)}  $ 1 um2 for offset, Id/gm sets the trim step
+* The tail saturates during integration, so the pair's source follows the common
+* mode and the trim step stays even in Vos. It is wide for a low vdsat, because at
+* ss_cold and code -64 the pair's overdrive and the tail's vds share about 0.2 V.
+* The switch sits above it, so the bias gate sees only the tail's small Cgd.
+xswitch tail clki sink vss sky130_fd_pr__nfet_01v8 w={sw} l=0.15  ad={0.29*sw} as={0.29*sw} pd={2*(sw+0.29)} ps={2*(sw+0.29)}  $ a few mV in triode
+xtail   sink bias vss  vss sky130_fd_pr__nfet_01v8 w={tw} l={tl}  ad={0.29*tw} as={0.29*tw} pd={2*(tw+0.29)} ps={2*(tw+0.29)}  $ current source, 20 diodes wide
+xinp    dp   inp  tail vss sky130_fd_pr__nfet_01v8 w={pw} l={pl}  ad={0.29*pw} as={0.29*pw} pd={2*(pw+0.29)} ps={2*(pw+0.29)}  $ 2.8 um2 for offset, short for low overdrive
+xinn    dn   inn  tail vss sky130_fd_pr__nfet_01v8 w={pw} l={pl}  ad={0.29*pw} as={0.29*pw} pd={2*(pw+0.29)} ps={2*(pw+0.29)}  $ 2.8 um2 for offset, short for low overdrive
 
 *------------------------------------------------------------------------------
 * Cross-coupled latch
@@ -39,13 +56,11 @@ xrop  outp clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 *------------------------------------------------------------------------------
 * Discharge node capacitance
 *------------------------------------------------------------------------------
-* Fixed capacitance is an nfet like the trim units, so the trim ratio tracks oxide
-* thickness across corners.
-xcfp vss dp vss vss sky130_fd_pr__nfet_01v8 w={cfw} l={cfl} ad={0.29*cfw} as={0.29*cfw} pd={2*(cfw+0.29)} ps={2*(cfw+0.29)}  $ 1 um2 of the trim unit's kind, so the ratio tracks the oxide
-xcfn vss dn vss vss sky130_fd_pr__nfet_01v8 w={cfw} l={cfl} ad={0.29*cfw} as={0.29*cfw} pd={2*(cfw+0.29)} ps={2*(cfw+0.29)}  $ 1 um2 of the trim unit's kind, so the ratio tracks the oxide
-
-xcqp vdd dp vdd vdd sky130_fd_pr__pfet_01v8 w={qw} l={ql} ad={0.29*qw} as={0.29*qw} pd={2*(qw+0.29)} ps={2*(qw+0.29)}  $ most of Csum, sized between reach at ss_cold and end step at ff_hot
-xcqn vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w={qw} l={ql} ad={0.29*qw} as={0.29*qw} pd={2*(qw+0.29)} ps={2*(qw+0.29)}  $ most of Csum, sized between reach at ss_cold and end step at ff_hot
+* The fixed capacitor is an inverted nfet like the trim units, so the trim ratio
+* tracks oxide thickness. It is 14.3 fF at every corner and falls by under 3 % over
+* the dp swing. It sets x(63) near 0.34, where the end step is 1.13 times the middle.
+xcfp vss dp vss vss sky130_fd_pr__nfet_01v8 w={cfw} l={cfl} ad={0.29*cfw} as={0.29*cfw} pd={2*(cfw+0.29)} ps={2*(cfw+0.29)}
+xcfn vss dn vss vss sky130_fd_pr__nfet_01v8 w={cfw} l={cfl} ad={0.29*cfw} as={0.29*cfw} pd={2*(cfw+0.29)} ps={2*(cfw+0.29)}
 
 xbankp dp pon0 pon1 pon2 pon3 pon4 pon5 pon6 vdd vss trim_bank
 xbankn dn non0 non1 non2 non3 non4 non5 non6 vdd vss trim_bank
