@@ -1,81 +1,163 @@
 #------------------------------------------------------------------------------
-# netlist.py    Inner net names in schematic or extracted netlists
+# netlist.py    Nets and devices in schematic or extracted netlists
 #------------------------------------------------------------------------------
 """The comparator reaches a bench either as its hierarchical schematic, where the
 discharge node is xsa.dp inside the comparator, or as the flat extracted netlist,
-where the same net is xsa_dp."""
+where the same net is xsa_dp and the devices are renumbered."""
+import re
+
+TRANSISTOR = re.compile(r"sky130_fd_pr__([np])fet_\w+")
+MAX_STACK = 4
 
 
 class NetlistError(ValueError):
     pass
 
 
-def subcircuits(text):
-    """Body lines of every subcircuit, continuation lines joined and comments dropped,
-    by lower-case name."""
-    lines = []
+#------------------------------------------------------------------------------
+# Reading
+#------------------------------------------------------------------------------
+def _statements(text):
+    """Lines of a SPICE netlist in lower case, continuations joined, comments cut."""
+    statements = []
     for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
+        line = raw.split("$")[0].strip().lower()
+        if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+        if line.startswith("+"):
+            if not statements:
+                raise NetlistError("the netlist starts with a continuation line")
+            statements[-1] += " " + line[1:]
         else:
-            lines.append(line)
-    found, name, body = {}, None, []
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if name is not None or len(words) < 2:
-                raise NetlistError(f"unexpected .subckt line: {line.strip()[:60]}")
-            name, body = words[1].lower(), [line]
-        elif keyword == ".ends":
-            if name is None:
+            statements.append(line)
+    return statements
+
+
+def subcircuits(text):
+    """Ports, instances (name, nodes, subcircuit) and all nets of every .subckt, by name."""
+    found, current = {}, None
+    for statement in _statements(text):
+        words = statement.split()
+        if words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise NetlistError(f"garbled .subckt line: {statement[:60]}")
+            current = words[1]
+            ports = [word for word in words[2:] if "=" not in word]
+            found[current] = {"ports": ports, "instances": [], "nets": set(ports)}
+        elif words[0] == ".ends":
+            if current is None:
                 raise NetlistError(".ends without .subckt")
-            found[name] = body
-            name = None
-        elif name is not None:
-            body.append(line)
-    if name is not None:
-        raise NetlistError(f"subcircuit {name} has no .ends")
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) < 2:
+                raise NetlistError(f"garbled element line: {statement[:60]}")
+            if words[0].startswith("x"):
+                found[current]["instances"].append((words[0], nodes[:-1], nodes[-1]))
+                found[current]["nets"].update(nodes[:-1])
+            else:
+                found[current]["nets"].update(nodes)
+    if current is not None:
+        raise NetlistError(f".subckt {current} has no .ends")
     return found
 
 
-def _nets(body):
-    words = set()
-    for line in body:
-        words.update(word.lower() for word in line.split() if "=" not in word)
-    return words
+def transistors(library, cell, path=(), nets=None):
+    """Kit transistors under a cell, flattened, as (path, model, drain, gate, source).
+    An internal net of instance x1 is named x1_net, as the extracted netlist names it."""
+    if cell not in library:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    if nets is None:
+        nets = {port: port for port in library[cell]["ports"]}
+    prefix = "".join(f"{name}_" for name in path)
+    found = []
+    for name, nodes, model in library[cell]["instances"]:
+        mapped = [nets.get(node, prefix + node) for node in nodes]
+        if TRANSISTOR.fullmatch(model):
+            if len(mapped) != 4:
+                raise NetlistError(f"transistor {'.'.join(path + (name,))} has {len(mapped)} terminals, not 4")
+            found.append((path + (name,), model, mapped[0], mapped[1], mapped[2]))
+        elif model in library:
+            ports = library[model]["ports"]
+            if len(ports) != len(mapped):
+                raise NetlistError(f"instance {name} has {len(mapped)} nodes, {model} has {len(ports)} ports")
+            found += transistors(library, model, path + (name,), dict(zip(ports, mapped)))
+    return found
 
 
-def _instance(body, name):
-    for line in body[1:]:
-        words = [word for word in line.split() if "=" not in word]
-        if words and words[0].lower() == name:
-            return words[-1].lower()
-    return None
-
-
+#------------------------------------------------------------------------------
+# Inner nets
+#------------------------------------------------------------------------------
 def inner_net(text, cell, path):
     """Name of net path[-1], inside the instances path[:-1] of 'cell', as ngspice
     names it below an instance of 'cell': dotted where the netlist keeps the
     hierarchy, joined with underscores where it is flat."""
-    cells = subcircuits(text)
-    if cell.lower() not in cells:
+    library = subcircuits(text)
+    cell, names = cell.lower(), [part.lower() for part in path]
+    if cell not in library:
         raise NetlistError(f"the netlist has no subcircuit {cell}")
-    names = [part.lower() for part in path]
-    body = cells[cell.lower()]
+    current = cell
     for part in names[:-1]:
-        child = _instance(body, part)
-        if child is None or child not in cells:
+        child = [model for name, _, model in library[current]["instances"] if name == part]
+        if not child or child[0] not in library:
             break
-        body = cells[child]
+        current = child[0]
     else:
-        if names[-1] in _nets(body):
+        if names[-1] in library[current]["nets"]:
             return ".".join(names)
         raise NetlistError(f"net {'.'.join(names)} is not in {cell}")
     flat = "_".join(names)
-    if flat in _nets(cells[cell.lower()]):
+    if flat in library[cell]["nets"]:
         return flat
     raise NetlistError(f"net {'.'.join(names)} is not in {cell}, hierarchical or flat")
+
+
+#------------------------------------------------------------------------------
+# Tail device
+#------------------------------------------------------------------------------
+def _one_of_each(devices):
+    """One device of each parallel group: a layout may draw one schematic device as
+    several with the same gate and the same two channel nets."""
+    seen, kept = set(), []
+    for device in devices:
+        key = (device[1], device[3], frozenset((device[2], device[4])))
+        if key not in seen:
+            seen.add(key)
+            kept.append(device)
+    return kept
+
+
+def tail_device(text, cell="comparator"):
+    """The tail current source: the nfet that reaches vss at the foot of the series stack
+    below the input pair's common source. Returns its instance path, its model and +1,
+    or -1 where the netlist gives the device with drain and source swapped, as an
+    extracted netlist may."""
+    library = subcircuits(text)
+    devices = transistors(library, cell)
+    for port in ("inp", "inn", "vss"):
+        if port not in library[cell]["ports"]:
+            raise NetlistError(f"{cell} has no port {port}")
+    nfets = _one_of_each([device for device in devices if TRANSISTOR.fullmatch(device[1]).group(1) == "n"])
+
+    pair = []
+    for gate in ("inp", "inn"):
+        matches = [device for device in nfets if device[3] == gate]
+        if len(matches) != 1:
+            raise NetlistError(f"{len(matches)} nfets have their gate on {gate}, not one")
+        pair += matches
+    shared = {pair[0][2], pair[0][4]} & {pair[1][2], pair[1][4]}
+    if len(shared) != 1:
+        raise NetlistError("the input pair shares no single source net")
+
+    net, used = shared.pop(), {device[0] for device in pair}
+    for _ in range(MAX_STACK):
+        below = [device for device in nfets if device[0] not in used and net in (device[2], device[4])]
+        if len(below) != 1:
+            raise NetlistError(f"{len(below)} nfets hang from net {net}, not one: no tail stack")
+        path, model, drain, _, source = below[0]
+        other = source if drain == net else drain
+        if other == "vss":
+            return path, model, 1 if drain == net else -1
+        net = other
+        used.add(path)
+    raise NetlistError(f"the tail stack does not reach vss within {MAX_STACK} devices")

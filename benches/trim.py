@@ -1,13 +1,13 @@
 #------------------------------------------------------------------------------
 # trim.py    Comparator offset at every trim code
 #------------------------------------------------------------------------------
-import re
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import comparator_bench  # noqa: E402
+import netlist  # noqa: E402
 import ngspice  # noqa: E402
 import offset_search  # noqa: E402
 
@@ -17,119 +17,10 @@ HISTORY = None
 FIRST_WIDTH = 10e-3
 STEP_GUESS = 1e-3
 MIDDLE = 8
-CELL = "comparator"
 INSTANCE = "xcmp"
 # The tail node has settled 1.5 ns after the clock edge; later in the integration
 # the margin shrinks slowly, and goes once the pair leaves saturation near the end.
 MARGIN_DELAY = 1.5e-9
-MAX_STACK = 4
-TRANSISTOR = re.compile(r"sky130_fd_pr__([np])fet_\w+")
-
-
-class NetlistError(ValueError):
-    pass
-
-
-#------------------------------------------------------------------------------
-# Tail device in the netlist
-#------------------------------------------------------------------------------
-def _statements(text):
-    """Lines of a SPICE netlist in lower case, continuations joined, comments cut."""
-    statements = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise NetlistError("the netlist starts with a continuation line")
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-    return statements
-
-
-def subcircuits(text):
-    """Ports and instances (name, nodes, subcircuit) of every .subckt, by name."""
-    found, current = {}, None
-    for statement in _statements(text):
-        words = statement.split()
-        if words[0] == ".subckt":
-            if current is not None or len(words) < 2:
-                raise NetlistError(f"garbled .subckt line: {statement[:60]}")
-            current = words[1]
-            found[current] = {"ports": [word for word in words[2:] if "=" not in word], "instances": []}
-        elif words[0] == ".ends":
-            if current is None:
-                raise NetlistError(".ends without .subckt")
-            current = None
-        elif current is not None and words[0].startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            if len(nodes) < 2:
-                raise NetlistError(f"garbled instance line: {statement[:60]}")
-            found[current]["instances"].append((words[0], nodes[:-1], nodes[-1]))
-    if current is not None:
-        raise NetlistError(f".subckt {current} has no .ends")
-    return found
-
-
-def transistors(library, cell, path=(), nets=None):
-    """Kit transistors under a cell, flattened, as (path, model, drain, gate, source).
-    An internal net of instance x1 is named x1_net, as the extracted netlist names it."""
-    if cell not in library:
-        raise NetlistError(f"the netlist has no subcircuit {cell}")
-    if nets is None:
-        nets = {port: port for port in library[cell]["ports"]}
-    prefix = "".join(f"{name}_" for name in path)
-    found = []
-    for name, nodes, model in library[cell]["instances"]:
-        mapped = [nets.get(node, prefix + node) for node in nodes]
-        if TRANSISTOR.fullmatch(model):
-            if len(mapped) != 4:
-                raise NetlistError(f"transistor {'.'.join(path + (name,))} has {len(mapped)} terminals, not 4")
-            found.append((path + (name,), model, mapped[0], mapped[1], mapped[2]))
-        elif model in library:
-            ports = library[model]["ports"]
-            if len(ports) != len(mapped):
-                raise NetlistError(f"instance {name} has {len(mapped)} nodes, {model} has {len(ports)} ports")
-            found += transistors(library, model, path + (name,), dict(zip(ports, mapped)))
-    return found
-
-
-def tail_device(text, cell=CELL):
-    """The tail current source: the nfet that reaches vss at the foot of the series stack
-    below the input pair's common source. Returns its instance path, its model and +1,
-    or -1 where the netlist gives the device with drain and source swapped, as an
-    extracted netlist may."""
-    library = subcircuits(text)
-    devices = transistors(library, cell)
-    for port in ("inp", "inn", "vss"):
-        if port not in library[cell]["ports"]:
-            raise NetlistError(f"{cell} has no port {port}")
-    nfets = [device for device in devices if TRANSISTOR.fullmatch(device[1]).group(1) == "n"]
-
-    pair = []
-    for gate in ("inp", "inn"):
-        matches = [device for device in nfets if device[3] == gate]
-        if len(matches) != 1:
-            raise NetlistError(f"{len(matches)} nfets have their gate on {gate}, not one")
-        pair += matches
-    shared = {pair[0][2], pair[0][4]} & {pair[1][2], pair[1][4]}
-    if len(shared) != 1:
-        raise NetlistError("the input pair shares no single source net")
-
-    net, used = shared.pop(), {device[0] for device in pair}
-    for _ in range(MAX_STACK):
-        below = [device for device in nfets if device[0] not in used and net in (device[2], device[4])]
-        if len(below) != 1:
-            raise NetlistError(f"{len(below)} nfets hang from net {net}, not one: no tail stack")
-        path, model, drain, _, source = below[0]
-        other = source if drain == net else drain
-        if other == "vss":
-            return path, model, 1 if drain == net else -1
-        net = other
-        used.add(path)
-    raise NetlistError(f"the tail stack does not reach vss within {MAX_STACK} devices")
 
 
 def vector_names(path, model):
@@ -186,7 +77,7 @@ def tail_margins(bench, offsets, device):
 def main():
     conditions = ngspice.bench_conditions()
     started = time.process_time()
-    device = tail_device(conditions["netlist"].read_text())
+    device = netlist.tail_device(conditions["netlist"].read_text())
     bench = comparator_bench.ComparatorBench(conditions)
     bench.session.command("save v(cmp) " + " ".join(vector_names(device[0], device[1])))
     offsets = sweep(bench)

@@ -23,8 +23,10 @@ def test_flat_net_takes_underscores():
 
 
 def test_continuation_lines_are_joined():
-    body = netlist.subcircuits(read("hierarchical.spice"))["inner"]
-    assert any("l=1" in line and line.startswith("m2") for line in body)
+    library = netlist.subcircuits(read("hierarchical.spice"))
+    assert library["inner"]["ports"] == ["a", "b", "dp", "vdd", "vss"]
+    assert {"a", "b", "dp", "vdd", "vss"} <= library["inner"]["nets"]
+    assert "l=1" not in library["inner"]["nets"]
 
 
 @pytest.mark.parametrize("name", ["hierarchical.spice", "flat.spice"])

@@ -1,12 +1,13 @@
 #------------------------------------------------------------------------------
-# test_trim_tail.py    Tests of the tail device search in the trim bench
+# test_trim_tail.py    Tests of the tail device search and margin
 #------------------------------------------------------------------------------
 from pathlib import Path
 
 import pytest
 
+import netlist
 import trim
-from trim import NetlistError
+from netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -43,11 +44,17 @@ C0 xsa_dp vss 1.5f
 
 
 def test_schematic_tail_is_the_current_source():
-    assert trim.tail_device(SCHEMATIC) == (("xsa", "xcs"), NFET, 1)
+    assert netlist.tail_device(SCHEMATIC) == (("xsa", "xcs"), NFET, 1)
 
 
 def test_extracted_tail_is_found_reversed():
-    assert trim.tail_device(EXTRACTED) == (("x3",), NFET, -1)
+    assert netlist.tail_device(EXTRACTED) == (("x3",), NFET, -1)
+
+
+def test_devices_drawn_in_parallel_count_once():
+    split = EXTRACTED.replace("C0 xsa_dp vss 1.5f", f"X4 xsa_dp inp xsa_tail vss {NFET} w=1e+06u l=1e+06u\n"
+                                                 f"X5 vss xsa_bias xsa_sink vss {NFET} w=1e+06u l=1e+06u")
+    assert netlist.tail_device(split) == (("x3",), NFET, -1)
 
 
 def test_vector_names_follow_the_bench_instance():
@@ -59,7 +66,7 @@ def test_vector_names_follow_the_bench_instance():
 def test_project_netlist_has_a_saturating_tail():
     text = "\n".join((ROOT / "cells" / name).read_text()
                      for name in ("trim_bank.spice", "strongarm.spice", "sr_latch.spice", "comparator.spice"))
-    path, model, sign = trim.tail_device(text)
+    path, model, sign = netlist.tail_device(text)
     assert path == ("xsa", "xtail") and model == NFET and sign == 1
 
 
@@ -73,17 +80,17 @@ def test_worst_margin_in_either_order():
 def test_missing_tail_fails():
     no_tail = SCHEMATIC.replace(f"xcs  sink bias vss  vss {NFET} {SIZE}  $ the tail\n", "")
     with pytest.raises(NetlistError, match="tail stack"):
-        trim.tail_device(no_tail)
+        netlist.tail_device(no_tail)
 
 
 def test_missing_pair_fails():
     with pytest.raises(NetlistError, match="gate on inn"):
-        trim.tail_device(SCHEMATIC.replace("+ tail vss", "+ tail_x vss").replace("xb   dn   inn", "xb   dn   inx"))
+        netlist.tail_device(SCHEMATIC.replace("+ tail vss", "+ tail_x vss").replace("xb   dn   inn", "xb   dn   inx"))
 
 
 def test_missing_cell_fails():
     with pytest.raises(NetlistError, match="no subcircuit comparator"):
-        trim.tail_device(SCHEMATIC.replace("comparator", "other"))
+        netlist.tail_device(SCHEMATIC.replace("comparator", "other"))
 
 
 @pytest.mark.parametrize("text", [
@@ -95,4 +102,4 @@ def test_missing_cell_fails():
 ])
 def test_garbled_netlist_fails(text):
     with pytest.raises(NetlistError):
-        trim.tail_device(text)
+        netlist.tail_device(text)
