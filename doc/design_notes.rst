@@ -331,3 +331,74 @@ Fix
    The comparator and kickback decks integrate with Gear at trtol 1. An
    offset sample then took 109 to 111 s of CPU at ff_hot, against 83 to
    95 s at trtol 7.
+
+15 No room for a saturated tail at ss_cold
+==========================================
+
+Failure
+   With a tail current source below the 1.4 x 2 um input pair, the pair at
+   ss_cold and code -64 needed a gate-source voltage close to inn itself for a
+   few microamperes a side, and the tail left saturation. Reshaping the pair
+   to a lower overdrive then cut the trim step to 0.34 mV at ss_cold, because
+   the first cut's fixed capacitance held x(63) near 0.16, and minimum trim
+   units (0.42 x 0.15 um) could not reach about 0.27 even with no fixed
+   capacitance. Single-bench runs of the trim bench on the schematic
+   (``signoff sim signoff/ricsar.toml trim --corner tt,ss_cold,ff_hot``),
+   whose outputs are not kept.
+
+Cause
+   At ss_cold the pair's overdrive and the tail's vds share about 0.2 V, and
+   the step follows the pair's Id/gm, so lowering the overdrive lowers the
+   step unless x(63) rises.
+
+Fix
+   The pair keeps its 2.8 um2 of gate but is 2.8 x 1 um, four times the W/L,
+   so its overdrive is low and the tail (nfet 10 x 0.5 um) keeps a low vdsat.
+   The trim units are 0.42 x 0.3 um (0.75 fF on minus off), and the fixed
+   capacitance is one inverted nfet of 1.33 x 1.33 um a side (14.3 fF at
+   every corner, under 3 % change over the dp swing), which puts x(63) near
+   0.34. The first cut's depletion pfet (4.3 x 4.3 um) is gone: over a 0.6 V
+   fall of dp from vdd it went from 83 to 32 fF at ss_cold, 59 to 35 fF at tt
+   and 50 to 36 fF at ff_hot (small-signal sweep on the schematic), largest
+   at ss_cold, which widened the step's spread over the corners.
+
+16 Tail bias pulled down by the switched node
+=============================================
+
+Failure
+   With the clock switch below the current source, the bias gate fell by
+   90 mV at each clock edge, the tail was starved to 1.2 uA and cmp was still
+   between the rails at the read instant. With the switch above it and a
+   2 x 2 um bias capacitor, the tail's margin at ss_cold and code -64 fell to
+   14 mV. Single-bench runs of the trim bench on the schematic, not kept.
+
+Cause
+   Below the current source, the switched node is the current source's
+   source, so its 0.4 V swing couples through the whole Cgs. Above it, only
+   Cgd couples, which the bias capacitor must still absorb.
+
+Fix
+   The clock switch (nfet 2 x 0.15 um) sits between the pair's common source
+   and the current source's drain, and the bias node carries a 4 x 4 um nfet
+   capacitor. The bias is a pfet of 0.42 x 20 um with its gate on vss feeding
+   a diode nfet of 0.5 x 0.5 um, 0.40 to 0.74 uA from ss_cold to ff_hot. It
+   is no self-biased loop, so it needs no start-up circuit.
+
+17 Carry step low with minimum bit drivers
+==========================================
+
+Failure
+   The first cut's carry step at codes -1 to 0 was 22 % under the middle step
+   at tt (0.710 against 0.912 mV, CI run of commit e9b771e, schematic).
+
+Cause
+   Each bit's channel is pulled along with dp through its driver's
+   on-resistance, in proportion to the bit's capacitance. With every driver
+   at minimum size, the 64-unit bit lags most and counts about 0.3 % light,
+   which shows at the carry from 63 units to 64.
+
+Fix
+   Driver W/L is scaled with the bit's weight (0.42 x 0.6 um for bit 0 up to
+   6.72 x 0.15 um for bit 6), so every bit has the same time constant. On the
+   schematic the carry step then equals the middle step at every corner; the
+   trim bench's figures from CI are in the README.
