@@ -13,6 +13,8 @@ INN_HOLD = 1e9
 CDAC = 2.4e-12
 FIRST_EDGE = 5e-9
 READ_DELAY = 50e-9
+# The controller registers cmp on the falling clock edge, 100 ns after the rising one
+LATE_READ_DELAY = 95e-9
 LOGIC_SHARE = 0.1
 
 
@@ -21,6 +23,10 @@ def code_bits(code):
     if isinstance(code, bool) or not isinstance(code, int) or not -64 <= code <= 63:
         raise ValueError(f"trim code {code!r} is not an integer from -64 to 63")
     return [(code >> bit) & 1 for bit in range(7)]
+
+
+class Unresolved(ngspice.SimulationError):
+    pass
 
 
 class Timing:
@@ -39,6 +45,8 @@ class Timing:
         self.stop = self.read + 1e-9
         self.single_read = FIRST_EDGE + READ_DELAY
         self.single_stop = self.single_read + 1e-9
+        self.late_read = self.edge + LATE_READ_DELAY
+        self.single_late_read = FIRST_EDGE + LATE_READ_DELAY
 
     def inp_wave(self, vcm, previous):
         """inp steps FORCE away from vcm for the forced decision and returns to vcm at that
@@ -111,6 +119,7 @@ class ComparatorBench:
         self.session.load(deck)
         self.settings = {}
         self.runs = 0
+        self.late_runs = 0
 
     def _alter(self, key, command):
         if self.settings.get(key) != command:
@@ -139,10 +148,10 @@ class ComparatorBench:
             return True
         if level < LOGIC_SHARE * self.vdd:
             return False
-        raise ngspice.SimulationError(f"cmp is {level:.3f} V at the {what}, not a logic level")
+        raise Unresolved(f"cmp is {level:.3f} V at the {what}, not a logic level")
 
-    def simulate(self, v, code, previous):
-        """Time and cmp of one run."""
+    def simulate(self, v, code, previous, late=False):
+        """Time and cmp of one run, up to the usual read instant or the late one."""
         if previous not in (0, 1, None):
             raise ValueError(f"previous decision {previous!r} is not 0, 1 or None")
         self._alter("inn", f"alter vinn_src dc={self.vcm - float(v):.9f}")
@@ -150,19 +159,34 @@ class ComparatorBench:
         for bit, level in enumerate(code_bits(code)):
             self._alter(f"trim{bit}", f"alter vtrim{bit} dc={self.vdd * level:.6f}")
         self.session.command("destroy all")
-        stop = self.timing.single_stop if previous is None else self.timing.stop
+        if late:
+            stop = (self.timing.single_late_read if previous is None else self.timing.late_read) + 1e-9
+        else:
+            stop = self.timing.single_stop if previous is None else self.timing.stop
         self.session.run(f"tran 0.1n {stop:.6e} 0 0.5n")
         self.runs += 1
         return self.session.vector("time"), self.session.vector("v(cmp)")
 
     def decide(self, v, code, previous):
-        times, cmp = self.simulate(v, code, previous)
+        """Whether cmp is high. A run within microvolts of the threshold can still be
+        resolving at the usual read instant; it is run again up to the controller's own
+        read at the falling edge, and only a decision unresolved there fails."""
+        try:
+            return self._read(v, code, previous, late=False)
+        except Unresolved:
+            self.late_runs += 1
+            return self._read(v, code, previous, late=True)
+
+    def _read(self, v, code, previous, late):
+        times, cmp = self.simulate(v, code, previous, late)
         if previous is None:
-            return self._level(times, cmp, self.timing.single_read, "read instant")
+            read = self.timing.single_late_read if late else self.timing.single_read
+            return self._level(times, cmp, read, "late read instant" if late else "read instant")
         forced = self._level(times, cmp, self.timing.edge - 1e-9, "end of the forced cycle")
         if forced != bool(previous):
             raise ngspice.SimulationError(f"the forced decision gave {int(forced)}, not {previous}")
-        return self._level(times, cmp, self.timing.read, "read instant")
+        read = self.timing.late_read if late else self.timing.read
+        return self._level(times, cmp, read, "late read instant" if late else "read instant")
 
     def decision_time(self, v, code, previous):
         """Time from the measured clock edge to cmp crossing half the supply. The forced

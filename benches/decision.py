@@ -43,6 +43,7 @@ def main():
         found[previous] = (offset, bench.decision_time(offset + overdrive, CODE, previous))
 
     print(f"runs = {bench.runs}")
+    print(f"late_runs = {bench.late_runs}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
     print(f"offset_after_low_mv = {found[0][0] * 1e3:.4f}")
     print(f"offset_after_high_mv = {found[1][0] * 1e3:.4f}")

@@ -58,6 +58,7 @@ def main():
         drift.append(one_cycle_offset(bench, reference, UNTRIMMED_WIDTH))
 
     print(f"runs = {bench.runs}")
+    print(f"late_runs = {bench.late_runs}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
     print(f"before_mv = {abs(before) * 1e3:.4f}")
     print(f"code = {code}")

@@ -91,6 +91,7 @@ def main():
     largest = max(range(len(steps)), key=lambda index: steps[index])
 
     print(f"runs = {bench.runs}")
+    print(f"late_runs = {bench.late_runs}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
     print(f"vos_zero_mv = {zero * 1e3:.4f}")
     print(f"vos_low_mv = {offsets[offset_search.CODE_LOW] * 1e3:.4f}")
