@@ -305,9 +305,10 @@ Fix
    counted all ten conversions at both corners and took 705 s at ff_hot and
    646 s at tt. The codes at ff_hot were 13, 38, 64, 89, 115, 140, 166, 192,
    217, 243 (trim code -3, largest error 1 at 0.45 V) and at tt every code
-   was ideal. The race of note 11 did not return. The comparison with
-   trtol 1 at the same trim code was not run; the CI run of commit e9b771e
-   used trim code -2 and the old fixture (note 12).
+   was ideal. The race of note 11 did not return. The same comparator and
+   fixture at trtol 1 without KLU gave the same ten codes at ff_hot in
+   1330 s. Both runs used the first cut's comparator; the saturating tail
+   came after them.
 
 14 Comparator benches at the default truncation tolerance
 =========================================================
@@ -402,3 +403,23 @@ Fix
    6.72 x 0.15 um for bit 6), so every bit has the same time constant. On the
    schematic the carry step then equals the middle step at every corner; the
    trim bench's figures from CI are in the README.
+
+18 Offset search stopped on a slow decision
+==========================================
+
+Failure
+   The offset bench at ss_cold, sample 3, schematic, with the saturating tail
+   (``signoff sim signoff/ricsar.toml offset --corner ss_cold --samples 3``)
+   stopped with "cmp is 1.074 V at the read instant, not a logic level"
+   during a bisection after a forced decision.
+
+Cause
+   A bisection point lay within microvolts of the threshold, and the latch
+   was still regenerating 50 ns after the clock edge, where the bench reads
+   cmp. The converter reads it only at the falling edge, 100 ns after.
+
+Fix
+   A decision that is between the rails at 50 ns is run again up to 95 ns and
+   read there, and only one still unresolved then fails. The benches print
+   how many runs needed the late read (late_runs). The same sample then
+   finished with one late run.
