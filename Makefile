@@ -9,6 +9,9 @@ KIT_HD     = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_SPICE  = $(KIT_HD)/spice/sky130_fd_sc_hd.spice
 KIT_LIB    = $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_MODELS = $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    := $(BUILD)/layout
+PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
 
 # abc fails on a long TMPDIR
 export TMPDIR := /tmp
@@ -21,7 +24,7 @@ define need_file
 	@test -f "$(1)" || { echo "$(1) does not exist (is PDK_ROOT set?)" >&2; exit 1; }
 endef
 
-.PHONY: all convert test deps netlist logic-reset logic-conversion logic-gates test-netlist
+.PHONY: all convert test deps netlist logic-reset logic-conversion logic-gates test-netlist layout layout-png
 
 #------------------------------------------------------------------------------
 # The two commands of the README
@@ -93,3 +96,22 @@ logic-gates: $(CTRL)/sar_ctrl.spice
 	$(call need_file,$(KIT_HD)/verilog/sky130_fd_sc_hd.v)
 	@iverilog -g2012 -DFUNCTIONAL -o $(CTRL)/gates_tb.vvp $(KIT_MODELS) $(CTRL)/sar_ctrl.v tests/sar_ctrl_conversion_tb.sv 2> $(CTRL)/gates_tb.log
 	@vvp -N $(CTRL)/gates_tb.vvp
+
+#------------------------------------------------------------------------------
+# Comparator layout
+#------------------------------------------------------------------------------
+# Magic writes comparator.mag, its subcells and comparator.gds into build/layout
+layout: $(LAYOUT)/comparator.mag
+
+$(LAYOUT)/comparator.mag: layout/comparator.tcl
+	$(call need_tool,magic)
+	$(call need_file,$(MAGICRC))
+	@mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1 \
+		|| { grep -i "error\|conflict" $(LAYOUT)/magic.log >&2; exit 1; }
+	@test -f $@ || { grep -i "error" $(LAYOUT)/magic.log >&2; exit 1; }
+
+layout-png: doc/comparator_layout.png
+
+doc/comparator_layout.png: $(LAYOUT)/comparator.mag layout/comparator_png.py
+	$(PYTHON_KLAYOUT) layout/comparator_png.py $(LAYOUT)/comparator.gds $@

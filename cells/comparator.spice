@@ -34,16 +34,4 @@ xsa inp inn clk
 
 xlatch decp decn cmp vdd vss sr_latch
 
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-cw_trim0 trim0 vss 2f
-cw_trim1 trim1 vss 2f
-cw_trim2 trim2 vss 2f
-cw_trim3 trim3 vss 2f
-cw_trim4 trim4 vss 2f
-cw_trim5 trim5 vss 2f
-cw_trim6 trim6 vss 2f
-cw_cmp   cmp   vss 3f
-
 .ends comparator

@@ -36,12 +36,4 @@ xoqn q     qr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xobp qspare qs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ matches the q inverter
 xobn qspare qs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches the q inverter
 
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-cw_set    set    vss 1f
-cw_reset  reset  vss 1f
-cw_q      q      vss 3f
-cw_qspare qspare vss 1f
-
 .ends sr_latch

@@ -59,17 +59,4 @@ xonn decp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xopp decn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum logic
 xopn decn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum logic
 
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-cw_dp   dp   vss 2f
-cw_dn   dn   vss 2f
-cw_outp outp vss 1f
-cw_outn outn vss 1f
-cw_inp  inp  vss 2f
-cw_inn  inn  vss 2f
-cw_clk  clk  vss 2f
-cw_decp decp vss 1f
-cw_decn decn vss 1f
-
 .ends strongarm

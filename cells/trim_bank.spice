@@ -75,15 +75,4 @@ xb6 node ch6 vss trim_unit64
 xdummy0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as a unit
 xdummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as a unit
 
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-cw_on0 on0 vss 1f
-cw_on1 on1 vss 1f
-cw_on2 on2 vss 1f
-cw_on3 on3 vss 1f
-cw_on4 on4 vss 1f
-cw_on5 on5 vss 1f
-cw_on6 on6 vss 1f
-
 .ends trim_bank

@@ -1,0 +1,788 @@
+#------------------------------------------------------------------------------
+# comparator.tcl    Magic layout of the trimmed StrongARM comparator
+#------------------------------------------------------------------------------
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+
+#------------------------------------------------------------------------------
+# Tail and clock buffer sizes
+#------------------------------------------------------------------------------
+set tail_w      1.0
+set tail_l      0.15
+set clock1_n_w  0.42
+set clock1_p_w  0.84
+set clock2_n_w  0.84
+set clock2_p_w  1.68
+
+#------------------------------------------------------------------------------
+# Grid and routing pitches (um)
+#------------------------------------------------------------------------------
+set track_pitch 0.66
+set device_gap  0.40
+set unit_pitch_x 1.0
+set unit_pitch_y 1.3
+set mixed_pitch_x 2.0
+
+set out_dir build/layout
+if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
+file mkdir $out_dir
+cd $out_dir
+
+# Cells left by an earlier run would be read back instead of drawn.
+foreach stale [glob -nocomplain *.mag] {file delete $stale}
+
+#------------------------------------------------------------------------------
+# Paint helpers
+#------------------------------------------------------------------------------
+proc on_grid {value} {expr {round($value * 200.0) / 200.0}}
+proc um {value} {format %.3fum [on_grid $value]}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# Metal around a via grows along the given axis (v, h or none) to meet the
+# 0.085 um end enclosure.
+proc via1 {x y {m1 v} {m2 v}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach {layer axis} [list m1 $m1 m2 $m2] {
+        switch $axis {
+            v {rect $layer [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]}
+            h {rect $layer [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]}
+        }
+    }
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+}
+
+#------------------------------------------------------------------------------
+# Route bookkeeping
+#------------------------------------------------------------------------------
+# Every routed shape is recorded with its net, so that shorts and spacing
+# between nets on m2 to m4 are caught here: Magic's DRC cannot see a short.
+set shapes {}
+proc record {layer net x0 y0 x1 y1} {
+    global shapes
+    lappend shapes [list $layer $net [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
+}
+
+proc check_shorts {} {
+    global shapes
+    array set space {m2 0.14 m3 0.3 m4 0.3}
+    set count 0
+    set total [llength $shapes]
+    for {set i 0} {$i < $total} {incr i} {
+        lassign [lindex $shapes $i] layer net ax0 ay0 ax1 ay1
+        for {set j [expr {$i + 1}]} {$j < $total} {incr j} {
+            lassign [lindex $shapes $j] other_layer other_net bx0 by0 bx1 by1
+            if {$layer ne $other_layer || $net eq $other_net} continue
+            set gap $space($layer)
+            if {$ax0 < $bx1 + $gap - 0.001 && $bx0 < $ax1 + $gap - 0.001 &&
+                $ay0 < $by1 + $gap - 0.001 && $by0 < $ay1 + $gap - 0.001} {
+                puts stderr "route conflict on $layer: $net \[$ax0 $ay0 $ax1 $ay1\] and $other_net \[$bx0 $by0 $bx1 $by1\]"
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+#------------------------------------------------------------------------------
+# Channels, stubs and trunks
+#------------------------------------------------------------------------------
+# A channel is a band of horizontal m3 tracks. Pins reach their net's track by
+# an m2 stub; a net on several channels is joined by one vertical m4 trunk.
+# Nets grouped in braces share one track line and must not overlap in x.
+proc channel {name y nets} {
+    global track_y track_pitch channel_nets
+    set channel_nets($name) {}
+    set index 0
+    foreach group $nets {
+        foreach net $group {
+            set track_y($name,$net) [expr {$y + $track_pitch * ($index + 0.5)}]
+            lappend channel_nets($name) $net
+        }
+        incr index
+    }
+    return [expr {$y + $track_pitch * $index}]
+}
+
+proc extend {name net x} {
+    global extent
+    if {[info exists extent($name,$net)]} {
+        lassign $extent($name,$net) x0 x1
+        set extent($name,$net) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        set extent($name,$net) [list $x $x]
+    }
+}
+
+proc stub {name net x y} {
+    global track_y
+    if {![info exists track_y($name,$net)]} {error "no track for $net in channel $name"}
+    set ty $track_y($name,$net)
+    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $ty
+    record m2 $net [expr {$x - 0.14}] [expr {min($y, $ty) - 0.19}] [expr {$x + 0.14}] [expr {max($y, $ty) + 0.19}]
+    via2 $x $ty
+    extend $name $net $x
+    lappend ::pins($net) $x
+}
+
+set trunks {}
+proc trunk {net x {channels {}}} {
+    global trunks
+    lappend trunks [list $net $x $channels]
+}
+
+# The pair is given the mirror image of the union of both extents, so that the
+# two tracks have the same length.
+proc mirror_tracks {name left right} {
+    global extent
+    if {![info exists extent($name,$left)] || ![info exists extent($name,$right)]} return
+    lassign $extent($name,$left) a0 a1
+    lassign $extent($name,$right) b0 b1
+    set x0 [expr {min($a0, -$b1)}]
+    set x1 [expr {max($a1, -$b0)}]
+    set extent($name,$left) [list $x0 $x1]
+    set extent($name,$right) [list [expr {-$x1}] [expr {-$x0}]]
+}
+
+proc draw_trunks {} {
+    global trunks extent track_y
+    foreach entry $trunks {
+        lassign $entry net x channels
+        set ys {}
+        foreach key [array names extent "*,$net"] {
+            set name [lindex [split $key ,] 0]
+            if {$channels ne {} && [lsearch $channels $name] < 0} continue
+            extend $name $net $x
+            lappend ys $track_y($name,$net)
+        }
+        if {[llength $ys] < 2} {error "trunk of $net joins fewer than two channels"}
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        rect m4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+        record m4 $net [expr {$x - 0.165}] [expr {$y0 - 0.165}] [expr {$x + 0.165}] [expr {$y1 + 0.165}]
+        foreach y $ys {via3 $x $y}
+    }
+}
+
+proc draw_tracks {} {
+    global extent track_y
+    foreach key [array names extent] {
+        lassign [split $key ,] name net
+        lassign $extent($key) x0 x1
+        if {$x1 - $x0 < 0.4 && ![string match spine* $name]} {
+            set middle [expr {($x0 + $x1) / 2.0}]
+            set x0 [expr {$middle - 0.2}]
+            set x1 [expr {$middle + 0.2}]
+        }
+        set y $track_y($key)
+        rect m3 [expr {$x0 - 0.21}] [expr {$y - 0.165}] [expr {$x1 + 0.21}] [expr {$y + 0.165}]
+        record m3 $net [expr {$x0 - 0.21}] [expr {$y - 0.165}] [expr {$x1 + 0.21}] [expr {$y + 0.165}]
+    }
+}
+
+#------------------------------------------------------------------------------
+# Devices
+#------------------------------------------------------------------------------
+# One kit device cell for each size and gate side, drawn once and placed by
+# its origin. With guard 0 the device is centred on its channel in x, and its
+# channel sits off the origin in y towards the side without a gate contact.
+proc device_cell {type w l side} {
+    global device_cells
+    set key $type,$w,$l,$side
+    if {![info exists device_cells($key)]} {
+        box 0 0 0 0
+        set top [expr {$side > 0}]
+        magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch w $w l $l nf 1 \
+            guard 0 topc $top botc [expr {1 - $top}]
+        set device_cells($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    return $device_cells($key)
+}
+
+proc place {cell name x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# Geometry of a single-finger device: channel offset from the origin, gap
+# from the channel to its gate contact, and half width of the gate pad.
+proc channel_offset {type} {expr {$type eq "nfet" ? 0.155 : 0.18}}
+proc contact_gap {type} {expr {$type eq "nfet" ? 0.16 : 0.205}}
+proc pin_offset {l} {expr {$l / 2.0 + 0.145}}
+proc item_width {item} {
+    switch [lindex $item 0] {
+        nfet - pfet - dummy {return [expr {[lindex $item 3] + 0.58}]}
+        ptap - ntap {return 0.6}
+        gap {return [lindex $item 1]}
+    }
+}
+
+#------------------------------------------------------------------------------
+# Rows
+#------------------------------------------------------------------------------
+# A row is a list of items placed left to right, each
+#   {nfet|pfet name w l left gate right}, {dummy name w l net},
+#   {ptap|ntap net [gate]} or {gap width}. A tap goes to the pin channel
+#   unless it is marked gate.
+# A dummy nfet has its source, drain and gate joined in m1 over the gate.
+# side +1 puts the gate contacts on top and the channels' lower edges on ref;
+# side -1 mirrors that. Gate pins go to gate_channel on the gate side, source
+# and drain pins and taps to pin_channel on the other.
+proc row_span {items} {
+    global device_gap
+    set width 0
+    foreach item $items {set width [expr {$width + [item_width $item] + $device_gap}]}
+    return [expr {$width - $device_gap}]
+}
+
+proc row_reach {items} {
+    set reach 0.6
+    foreach item $items {
+        if {[lindex $item 0] ni {nfet pfet dummy}} continue
+        lassign $item type name w l
+        set reach [expr {max($reach, $w + [contact_gap $type] + 0.115 + 0.18)}]
+    }
+    return $reach
+}
+
+proc row {items x0 ref side gate_channel pin_channel} {
+    global device_gap row_boxes
+    set x $x0
+    foreach item $items {
+        set width [item_width $item]
+        set xc [expr {$x + $width / 2.0}]
+        switch [lindex $item 0] {
+            nfet - pfet {
+                lassign $item type name w l left gate right
+                set y0 [expr {$ref + $side * ($w / 2.0 + [channel_offset $type])}]
+                place [device_cell $type $w $l $side] $name $xc $y0
+                set ypin [expr {$ref + $side * 0.13}]
+                set xpin [pin_offset $l]
+                via1 [expr {$xc - $xpin}] $ypin
+                via1 [expr {$xc + $xpin}] $ypin
+                stub $pin_channel $left [expr {$xc - $xpin}] $ypin
+                stub $pin_channel $right [expr {$xc + $xpin}] $ypin
+                set ygate [expr {$ref + $side * ($w + [contact_gap $type] + 0.115)}]
+                via1 $xc $ygate h v
+                stub $gate_channel $gate $xc $ygate
+                lappend row_boxes [list $type [expr {$xc - $width / 2.0}] \
+                    [expr {min($ref, $ygate)}] [expr {$xc + $width / 2.0}] [expr {max($ref, $ygate)}]]
+            }
+            dummy {
+                lassign $item kind name w l net
+                set y0 [expr {$ref + $side * ($w / 2.0 + [channel_offset nfet])}]
+                place [device_cell nfet $w $l $side] $name $xc $y0
+                set xpin [expr {[pin_offset $l] + 0.115}]
+                set ygate [expr {$ref + $side * ($w + [contact_gap nfet] + 0.115)}]
+                rect m1 [expr {$xc - $xpin}] [expr {$ref + $side * ($w - 0.1)}] \
+                    [expr {$xc + $xpin}] [expr {$ygate + $side * 0.115}]
+                via1 $xc $ygate h v
+                stub $gate_channel $net $xc $ygate
+            }
+            ptap - ntap {
+                lassign $item kind net towards
+                set yc [expr {$ref + $side * 0.3}]
+                tap $kind $xc $yc
+                stub [expr {$towards eq "gate" ? $gate_channel : $pin_channel}] $net $xc $yc
+                lappend row_boxes [list [lindex $item 0] [expr {$xc - 0.3}] [expr {$yc - 0.4}] \
+                    [expr {$xc + 0.3}] [expr {$yc + 0.4}]]
+            }
+        }
+        set x [expr {$x + $width + $device_gap}]
+    }
+}
+
+proc tap {type x y} {
+    set contact [expr {$type eq "ptap" ? "psc" : "nsc"}]
+    set diffusion [expr {$type eq "ptap" ? "psd" : "nsd"}]
+    rect $diffusion [expr {$x - 0.205}] [expr {$y - 0.375}] [expr {$x + 0.205}] [expr {$y + 0.375}]
+    rect $contact [expr {$x - 0.085}] [expr {$y - 0.25}] [expr {$x + 0.085}] [expr {$y + 0.25}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.33}] [expr {$x + 0.085}] [expr {$y + 0.33}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+}
+
+# An n-well over every pfet and n-tap of a span of rows.
+proc well {x0 y0 x1 y1} {
+    global row_boxes
+    set found 0
+    foreach entry $row_boxes {
+        lassign $entry type bx0 by0 bx1 by1
+        if {$type ni {pfet ntap}} continue
+        if {$bx0 < $x0 || $bx1 > $x1 || $by0 < $y0 || $by1 > $y1} continue
+        set found 1
+    }
+    if {!$found} {error "no pfet under the well at $x0 $y0"}
+    rect nwell $x0 $y0 $x1 $y1
+}
+
+#------------------------------------------------------------------------------
+# Trim unit cells
+#------------------------------------------------------------------------------
+# A unit is a minimum nfet whose source and drain are strapped below the
+# channel and whose gate pad widens into a bar across the cell, so that a row
+# of cells joins its gates. The bank draws the via from the strap to its bit.
+set bar_y0    0.215
+set bar_y1    0.445
+set strap_y0 -0.625
+set strap_y1 -0.365
+
+proc unit_cell {name bar fill fill_height} {
+    global bar_y0 bar_y1 strap_y0 strap_y1 unit_pitch_x unit_pitch_y
+    load $name -force
+    set device [device_cell nfet 0.42 0.15 1]
+    place $device unit 0 0
+    set half [expr {$unit_pitch_x / 2.0}]
+    switch $bar {
+        full  {set bx0 -$half; set bx1 $half}
+        left  {set bx0 -$half; set bx1 0.36}
+        right {set bx0 -0.36; set bx1 $half}
+    }
+    rect m1 $bx0 $bar_y0 $bx1 $bar_y1
+    rect m1 -0.335 $strap_y0 0.335 $strap_y1
+    # A dummy ties its gate to its source and drain, so that LVS drops it.
+    if {$fill ne "none"} {
+        if {$fill_height eq "full"} {
+            set fy0 [expr {$bar_y1 - $unit_pitch_y}]; set fy1 $bar_y1
+        } else {
+            set fy0 $strap_y0; set fy1 $bar_y1
+        }
+        if {$fill eq "left"} {
+            rect m1 -$half $fy0 -0.105 $fy1
+        } else {
+            rect m1 0.105 $fy0 $half $fy1
+        }
+    }
+    save $name
+    return $name
+}
+
+#------------------------------------------------------------------------------
+# Trim bank
+#------------------------------------------------------------------------------
+# Columns from the inner edge outwards. Bit 6 takes the outer and middle
+# columns; the mixed column M holds bits 2, 1 and 0 and one dummy tied to the
+# gate net, bit 2 at both ends and bit 1 in the middle.
+set bank_columns {6 5 6 4 6 5 6 3 M 6 5 6 4 6 5 6}
+set mixed_rows   {2 1 2 0 D 2 1 2}
+set mixed_tracks {0 -0.5 1 0 2 0.5}
+
+# Columns' centres from the inner edge, dummy columns included.
+proc bank_columns_u {} {
+    global bank_columns unit_pitch_x mixed_pitch_x
+    set u 0
+    set centres [list $u]
+    set previous $unit_pitch_x
+    foreach column $bank_columns {
+        set width [expr {$column eq "M" ? $mixed_pitch_x : $unit_pitch_x}]
+        set u [expr {$u + ($previous + $width) / 2.0}]
+        lappend centres $u
+        set previous $width
+    }
+    lappend centres [expr {$u + ($previous + $unit_pitch_x) / 2.0}]
+    return $centres
+}
+
+# side -1 draws the dp bank left of the axis, +1 the dn bank right of it.
+# inner is the bank's edge towards the axis (|x|), y0 the lower dummy row's
+# origin, and bus the channel below that holds each bit's channel net.
+proc bank {side inner y0 node bus} {
+    global bank_columns mixed_rows mixed_tracks unit_pitch_y bar_y0 bar_y1 strap_y0 strap_y1
+    set centres [bank_columns_u]
+    set last [expr {[llength $centres] - 1}]
+    set suffix [expr {$side < 0 ? "p" : "n"}]
+    set outer_fill [expr {$side < 0 ? "left" : "right"}]
+    set inner_fill [expr {$side < 0 ? "right" : "left"}]
+    set rows [expr {[llength $mixed_rows] + 2}]
+    set strap_mid [expr {($strap_y0 + $strap_y1) / 2.0}]
+    set bar_mid [expr {($bar_y0 + $bar_y1) / 2.0}]
+
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$y0 + $r * $unit_pitch_y}]
+        set edge_row [expr {$r == 0 || $r == $rows - 1}]
+        for {set c 0} {$c <= $last} {incr c} {
+            set x [expr {$side * ($inner + [lindex $centres $c])}]
+            set name u${suffix}_${r}_$c
+            if {$c == 0 || $c == $last} {
+                set fill [expr {$c == 0 ? $inner_fill : $outer_fill}]
+                place [expr {$edge_row ? "trim_corner_$fill" : "trim_edge_$fill"}] $name $x $y
+                continue
+            }
+            if {$edge_row} {
+                place trim_dummy_$outer_fill $name $x $y
+                if {[lindex $bank_columns [expr {$c - 1}]] eq "M"} {
+                    rect m1 [expr {$x - 1.0}] [expr {$y + $bar_y0}] [expr {$x + 1.0}] [expr {$y + $bar_y1}]
+                }
+                continue
+            }
+            place trim_unit $name $x $y
+            set column [lindex $bank_columns [expr {$c - 1}]]
+            set bit $column
+            set dx 0
+            if {$column eq "M"} {
+                set bit [lindex $mixed_rows [expr {$r - 1}]]
+                rect m1 [expr {$x - 1.0}] [expr {$y + $bar_y0}] [expr {$x + 1.0}] [expr {$y + $bar_y1}]
+                rect m1 [expr {$x - 0.7}] [expr {$y + $strap_y0}] [expr {$x + 0.7}] [expr {$y + $strap_y1}]
+                if {$bit eq "D"} {
+                    rect m1 [expr {$x + $side * 0.52}] [expr {$y + $strap_y0}] \
+                        [expr {$x + $side * 0.7}] [expr {$y + $bar_y1}]
+                    continue
+                }
+                set dx [expr {$side * [dict get $mixed_tracks $bit]}]
+            }
+            set xt [expr {$x + $dx}]
+            set yt [expr {$y + $strap_mid}]
+            via1 $xt $yt h v
+            set key $c,$bit
+            set track_x($key) $xt
+            if {![info exists track_top($key)] || $track_top($key) < $yt} {set track_top($key) $yt}
+        }
+    }
+
+    # bit tracks down to the bus
+    foreach key [array names track_x] {
+        set bit [lindex [split $key ,] 1]
+        set x $track_x($key)
+        rect m2 [expr {$x - 0.07}] $track_top($key) [expr {$x + 0.07}] $y0
+        record m2 ch${bit}_$suffix [expr {$x - 0.14}] [expr {$y0 - 0.19}] [expr {$x + 0.14}] [expr {$track_top($key) + 0.19}]
+        stub $bus ch${bit}_$suffix $x $y0
+    }
+
+    # gate bars to the spine, stacked vias between the two inner real columns
+    set spine [expr {$side * ($inner - 1.0)}]
+    set hop [expr {$side * ($inner + ([lindex $centres 1] + [lindex $centres 2]) / 2.0)}]
+    for {set r 1} {$r < $rows - 1} {incr r} {
+        set y [expr {$y0 + $r * $unit_pitch_y + $bar_mid}]
+        via1 $hop $y h v
+        via2 $hop $y
+        rect m3 $spine [expr {$y - 0.15}] $hop [expr {$y + 0.15}]
+        record m3 $node [expr {min($spine, $hop) - 0.19}] [expr {$y - 0.165}] [expr {max($spine, $hop) + 0.19}] [expr {$y + 0.165}]
+    }
+    set ylow [expr {$y0 + $unit_pitch_y + $bar_mid}]
+    set yhigh [expr {$y0 + ($rows - 2) * $unit_pitch_y + $bar_mid}]
+    # The spine is as wide as a via pad, so that track ends and pads on it
+    # leave no notches.
+    rect m3 [expr {$spine - 0.21}] [expr {$ylow - 0.165}] [expr {$spine + 0.21}] [expr {$yhigh + 0.165}]
+    record m3 $node [expr {$spine - 0.21}] [expr {$ylow - 0.165}] [expr {$spine + 0.21}] [expr {$yhigh + 0.165}]
+
+    # substrate taps along both sides, joined to the dummy ring
+    set ty0 [expr {$y0 + $strap_y0}]
+    set ty1 [expr {$y0 + ($rows - 1) * $unit_pitch_y + $bar_y1}]
+    foreach u [list -0.9 [expr {[lindex $centres $last] + 0.9}]] edge [list -0.5 [expr {[lindex $centres $last] + 0.5}]] {
+        set x [expr {$side * ($inner + $u)}]
+        rect psd [expr {$x - 0.205}] $ty0 [expr {$x + 0.205}] $ty1
+        rect psc [expr {$x - 0.085}] [expr {$ty0 + 0.125}] [expr {$x + 0.085}] [expr {$ty1 - 0.125}]
+        rect li [expr {$x - 0.085}] [expr {$ty0 + 0.045}] [expr {$x + 0.085}] [expr {$ty1 - 0.045}]
+        rect mcon [expr {$x - 0.085}] [expr {$ty0 + 0.2}] [expr {$x + 0.085}] [expr {$ty1 - 0.2}]
+        set xe [expr {$side * ($inner + $edge)}]
+        rect m1 [expr {min($x - 0.115, $xe)}] [expr {$ty0 + 0.14}] [expr {max($x + 0.115, $xe)}] [expr {$ty1 - 0.14}]
+    }
+
+    # dummy ring to vss from the lower outer corner
+    set xc [expr {$side * ($inner + [lindex $centres $last])}]
+    via1 $xc [expr {$y0 + $bar_mid}] h v
+    rect m2 [expr {$xc - 0.07}] [expr {$y0 + $bar_mid}] [expr {$xc + 0.07}] $y0
+    stub $bus vss $xc $y0
+
+    return [list $spine $ylow [expr {$side * ($inner + [lindex $centres $last] + 0.5)}]]
+}
+
+#------------------------------------------------------------------------------
+# Tail and clock buffer
+#------------------------------------------------------------------------------
+# The tail sits on the axis of the second core row, and the clock buffer at
+# the middle of the logic row, so that clki comes down the axis.
+proc tail_items {} {
+    global tail_w tail_l
+    return [list [list nfet xtail $tail_w $tail_l vss clki tail]]
+}
+
+proc clock_items {type} {
+    global clock1_n_w clock1_p_w clock2_n_w clock2_p_w
+    if {$type eq "pfet"} {
+        return [list [list pfet xck2p $clock2_p_w 0.15 vdd clkb clki] \
+                     [list pfet xck1p $clock1_p_w 0.15 vdd clk clkb]]
+    }
+    return [list [list nfet xck1n $clock1_n_w 0.15 clkb clk vss] \
+                 [list nfet xck2n $clock2_n_w 0.15 clki clkb vss]]
+}
+
+#------------------------------------------------------------------------------
+# Rows of devices
+#------------------------------------------------------------------------------
+set quad_items [list {ptap vss gate} \
+    {dummy xdummy_left 0.7 2 vss} \
+    {nfet xinp_a 0.7 2 tail inp dp} \
+    {nfet xinn_a 0.7 2 tail inn dn} \
+    {nfet xinn_b 0.7 2 dn inn tail} \
+    {nfet xinp_b 0.7 2 dp inp tail} \
+    {dummy xdummy_right 0.7 2 vss} \
+    {ptap vss gate}]
+
+set latch_n_items [concat [list {ptap vss} \
+    {nfet xcfp 1 1 vss dp vss} \
+    {nfet xlnn 1 0.5 dp outp outn}] \
+    [tail_items] \
+    [list {nfet xlnp 1 0.5 outp outn dn} \
+    {nfet xcfn 1 1 vss dn vss} \
+    {ptap vss}]]
+
+set latch_p_items [list {ntap vdd} \
+    {pfet xrdp 0.42 0.15 dp clki vdd} \
+    {pfet xron 0.42 0.15 vdd clki outn} \
+    {pfet xlpn 0.84 0.3 outn outp vdd} \
+    {pfet xlpp 0.84 0.3 vdd outn outp} \
+    {pfet xrop 0.42 0.15 outp clki vdd} \
+    {pfet xrdn 0.42 0.15 vdd clki dn} \
+    {ntap vdd}]
+
+set cap_items [list {ntap vdd} \
+    {pfet xcqp 4.3 4.3 vdd dp vdd} \
+    {pfet xcqn 4.3 4.3 vdd dn vdd} \
+    {ntap vdd}]
+
+set logic_p_items [concat [list {ntap vdd} \
+    {pfet xobp 0.84 0.15 vdd qs qspare} \
+    {pfet xoqp 0.84 0.15 vdd qr cmp} \
+    {pfet xrp2 0.84 0.15 vdd qs qr} \
+    {pfet xrp1 0.84 0.15 vdd resetb qr} \
+    {pfet xsp2 0.84 0.15 vdd qr qs} \
+    {pfet xsp1 0.84 0.15 vdd setb qs} \
+    {pfet xirp 0.84 0.15 vdd decn resetb} \
+    {pfet xisp 0.84 0.15 vdd decp setb} \
+    {pfet xopp 0.84 0.15 vdd outp decn} \
+    {pfet xonp 0.84 0.15 vdd outn decp}] \
+    [clock_items pfet]]
+
+set logic_n_items [concat [clock_items nfet] [list \
+    {nfet xonn 0.42 0.15 decp outn vss} \
+    {nfet xopn 0.42 0.15 decn outp vss} \
+    {nfet xisn 0.42 0.15 setb decp vss} \
+    {nfet xirn 0.42 0.15 resetb decn vss} \
+    {nfet xsn1 0.84 0.15 qs setb sn} \
+    {nfet xsn2 0.84 0.15 sn qr vss} \
+    {nfet xrn1 0.84 0.15 qr resetb rn} \
+    {nfet xrn2 0.84 0.15 rn qs vss} \
+    {nfet xoqn 0.42 0.15 cmp qr vss} \
+    {nfet xobn 0.42 0.15 qspare qs vss} \
+    {ptap vss}]]
+
+set inverter_p_items {}
+set inverter_n_items {}
+for {set bit 6} {$bit >= 0} {incr bit -1} {
+    lappend inverter_p_items [list pfet xtp$bit 0.84 0.15 vdd trim$bit trimb$bit]
+}
+for {set bit 0} {$bit < 7} {incr bit} {
+    lappend inverter_n_items [list nfet xtn$bit 0.42 0.15 trimb$bit trim$bit vss]
+}
+set inverter_items [concat [list {ntap vdd}] $inverter_p_items [list {gap 1.2}] $inverter_n_items [list {ptap vss}]]
+
+# Bit drivers of one bank, outer end first. The dn bank takes the trim pins
+# for bits 0 to 5 and their inverse for bit 6, the dp bank the other way.
+proc driver_items {suffix} {
+    set items [list {ntap vdd}]
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        set on [expr {($suffix eq "p") == ($bit < 6) ? "trimb$bit" : "trim$bit"}]
+        lappend items [list pfet xdp${bit}_$suffix 0.42 0.15 vdd $on ch${bit}_$suffix]
+    }
+    lappend items {gap 1.2}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set on [expr {($suffix eq "p") == ($bit < 6) ? "trimb$bit" : "trim$bit"}]
+        lappend items [list nfet xdn${bit}_$suffix 0.42 0.15 ch${bit}_$suffix $on vss]
+    }
+    lappend items {ptap vss}
+    return $items
+}
+
+#------------------------------------------------------------------------------
+# Cells
+#------------------------------------------------------------------------------
+unit_cell trim_unit         full  none  full
+unit_cell trim_dummy_left   full  left  short
+unit_cell trim_dummy_right  full  right short
+unit_cell trim_corner_left  full  left  full
+unit_cell trim_corner_right full  right full
+unit_cell trim_edge_left    left  left  full
+unit_cell trim_edge_right   right right full
+
+load comparator -force
+set row_boxes {}
+
+#------------------------------------------------------------------------------
+# Floorplan from the bottom up
+#------------------------------------------------------------------------------
+set trim_nets {}
+for {set bit 0} {$bit < 7} {incr bit} {lappend trim_nets trim$bit}
+for {set bit 0} {$bit < 7} {incr bit} {lappend trim_nets trimb$bit}
+set inverse_nets [lrange $trim_nets 7 end]
+
+# trim inverters and the trim bus
+set y [channel inverter_pins 0 [concat vss vdd $inverse_nets]]
+set ref [expr {$y + 0.15}]
+set inverter_well [expr {$y - 0.2}]
+set trim_bottom [expr {$ref + [row_reach $inverter_items] + 0.1}]
+set base [channel trim $trim_bottom $trim_nets]
+row $inverter_items [expr {-[row_span $inverter_items] / 2.0}] $ref 1 trim inverter_pins
+
+# core rows
+set core_half [expr {max([row_span $quad_items], [row_span $latch_n_items], [row_span $latch_p_items], [row_span $cap_items]) / 2.0 + 0.5}]
+set spine_x [expr {$core_half + 1.0}]
+set inner [expr {$core_half + 2.0}]
+
+# An empty line keeps dp and dn from facing different neighbours.
+set y [channel quad_pins $base {{} dp tail dn}]
+set ref [expr {$y + 0.15}]
+set y [channel quad_gates [expr {$ref + [row_reach $quad_items] + 0.1}] {inp inn vss}]
+row $quad_items [expr {-[row_span $quad_items] / 2.0}] $ref 1 quad_gates quad_pins
+
+set y [channel latch_n_pins $y {{} dp outn tail vss outp dn}]
+set ref [expr {$y + 0.15}]
+set y [channel latch_n_gates [expr {$ref + [row_reach $latch_n_items] + 0.1}] {{dp dn} outp clki outn}]
+row $latch_n_items [expr {-[row_span $latch_n_items] / 2.0}] $ref 1 latch_n_gates latch_n_pins
+
+set y [channel latch_p_pins $y {{dp dn} vdd outn outp}]
+set ref [expr {$y + 0.15}]
+set well_bottom [expr {$ref - 0.6}]
+set y [channel latch_p_gates [expr {$ref + [row_reach $latch_p_items] + 0.1}] {clki outp outn vdd}]
+row $latch_p_items [expr {-[row_span $latch_p_items] / 2.0}] $ref 1 latch_p_gates latch_p_pins
+
+set logic_nets {vss vdd clkb clki decp decn setb resetb qs qr sn rn cmp qspare}
+set ref [expr {$y + 0.15}]
+set well_top [expr {$ref + [row_reach $cap_items] + 0.1}]
+set y [channel cap_gates $well_top [concat [list {dp dn}] $logic_nets]]
+row $cap_items [expr {-[row_span $cap_items] / 2.0}] $ref 1 cap_gates latch_p_gates
+well [expr {-$core_half + 0.2}] $well_bottom [expr {$core_half - 0.2}] $well_top
+
+# logic row: pfets left of the axis, nfets right, the clock buffer between
+set logic_items [concat $logic_p_items [list {gap 1.2}] $logic_n_items]
+set logic_x [expr {-[row_span $logic_p_items] - 0.6}]
+set ref [expr {$y + 0.15}]
+set logic_top [expr {$ref + [row_reach $logic_items] + 0.1}]
+set top [channel logic_gates $logic_top {clk clkb outn outp decp decn setb resetb qs qr}]
+row $logic_items $logic_x $ref 1 logic_gates cap_gates
+rect nwell [expr {$logic_x - 0.4}] [expr {$ref - 0.6}] -0.2 $logic_top
+
+# banks: drivers above the trim bus, their channel nets above, the array on top
+set centres [bank_columns_u]
+set outer [expr {$inner + [lindex $centres end] + 0.5}]
+foreach side {-1 1} suffix {p n} node {dp dn} {
+    set items [driver_items $suffix]
+    set span [row_span $items]
+    set ref [expr {$base + [row_reach $items] + 0.1}]
+    if {$side < 0} {
+        set x0 [expr {-$outer - 1.0 - $span}]
+    } else {
+        set items [lreverse $items]
+        set x0 [expr {$outer + 1.0}]
+    }
+    set nets [list vss vdd]
+    for {set bit 0} {$bit < 7} {incr bit} {lappend nets ch${bit}_$suffix}
+    set y [channel bus_$suffix [expr {$ref + 0.2}] $nets]
+    row $items $x0 $ref -1 trim bus_$suffix
+    set pfets [expr {[row_span [lrange [driver_items $suffix] 0 7]] + 0.4}]
+    if {$side < 0} {
+        rect nwell [expr {$x0 - 0.4}] [expr {$base + 0.1}] [expr {$x0 + $pfets}] [expr {$ref + 0.6}]
+    } else {
+        rect nwell [expr {$x0 + $span + 0.4}] [expr {$base + 0.1}] [expr {$x0 + $span - $pfets}] [expr {$ref + 0.6}]
+    }
+    lassign [bank $side $inner [expr {$y + 0.8}] $node bus_$suffix] spine spine_y edge
+    set track_y(spine_$suffix,$node) $spine_y
+    extend spine_$suffix $node $spine
+    set bank_top [expr {$y + 0.8 + ([llength $mixed_rows] + 1) * $unit_pitch_y + 0.6}]
+    trunk vss [expr {$side * ($outer + 1.0 + 0.3)}] [list inverter_pins bus_$suffix]
+    trunk vdd [expr {$side * ($outer + 1.0 + $span - 0.3)}] [list inverter_pins bus_$suffix]
+}
+
+# well taps of the trim inverters
+set span [row_span $inverter_items]
+set pfets [expr {[row_span [lrange $inverter_items 0 7]] + 0.4}]
+rect nwell [expr {-$span / 2.0 - 0.4}] $inverter_well \
+    [expr {-$span / 2.0 + $pfets}] [expr {$trim_bottom - 0.1}]
+
+#------------------------------------------------------------------------------
+# Trunks
+#------------------------------------------------------------------------------
+trunk dp   [expr {-$spine_x}]
+trunk dn   $spine_x
+trunk tail 0
+trunk clki 0
+trunk outn -1.0
+trunk outp 1.0
+# Supply trunks stand on both sides, so that dp and dn see the same ones.
+foreach side {-1 1} {
+    trunk vss [expr {$side * ($core_half + 0.2)}] {inverter_pins quad_gates latch_n_pins cap_gates}
+    trunk vdd [expr {$side * ($core_half - 0.5)}] {inverter_pins latch_p_pins latch_p_gates cap_gates}
+}
+
+# The remaining trunks stand on one of their own pins, at least one m4 pitch
+# from every trunk placed before.
+set taken {0 -1.0 1.0}
+foreach side {-1 1} {
+    lappend taken [expr {$side * ($core_half + 0.2)}] [expr {$side * ($core_half - 0.5)}]
+}
+foreach net [concat $inverse_nets {clkb decp decn setb resetb qs qr}] {
+    set placed 0
+    foreach x [lsort -real -unique $pins($net)] {
+        set clear 1
+        foreach other $taken {
+            if {abs($x - $other) < 0.7} {set clear 0; break}
+        }
+        if {$clear} {
+            trunk $net $x
+            lappend taken $x
+            set placed 1
+            break
+        }
+    }
+    if {!$placed} {error "no room for the trunk of $net"}
+}
+
+draw_trunks
+foreach name [array names channel_nets] {mirror_tracks $name dp dn}
+draw_tracks
+
+#------------------------------------------------------------------------------
+# Ports
+#------------------------------------------------------------------------------
+set ports {inp quad_gates inn quad_gates clk logic_gates
+    trim0 trim trim1 trim trim2 trim trim3 trim trim4 trim trim5 trim trim6 trim
+    cmp cap_gates vdd inverter_pins vss inverter_pins}
+set index 0
+foreach {net name} $ports {
+    lassign $extent($name,$net) x0 x1
+    set xm [expr {($x0 + $x1) / 2.0}]
+    set ym $track_y($name,$net)
+    box [um [expr {$xm - 0.1}]] [um [expr {$ym - 0.1}]] [um [expr {$xm + 0.1}]] [um [expr {$ym + 0.1}]]
+    label $net c m3
+    port make [incr index]
+}
+
+set conflicts [check_shorts]
+if {$conflicts > 0} {puts stderr "$conflicts route conflicts"}
+
+select top cell
+puts "comparator bounding box: [box values]"
+save comparator
+writeall force
+gds write comparator
+if {$conflicts > 0} {exit 1}
+quit -noprompt
