@@ -141,10 +141,12 @@ proc stub {name net x y} {
     lappend ::pins($net) $x
 }
 
+# A trunk may run on past its last track to reach, without a via, the height
+# given as reach.
 set trunks {}
-proc trunk {net x {channels {}}} {
+proc trunk {net x {channels {}} {reach {}}} {
     global trunks
-    lappend trunks [list $net $x $channels]
+    lappend trunks [list $net $x $channels $reach]
 }
 
 # The pair is given the mirror image of the union of both extents, so that the
@@ -163,7 +165,7 @@ proc mirror_tracks {name left right} {
 proc draw_trunks {} {
     global trunks extent track_y
     foreach entry $trunks {
-        lassign $entry net x channels
+        lassign $entry net x channels reach
         set ys {}
         foreach key [array names extent "*,$net"] {
             set name [lindex [split $key ,] 0]
@@ -173,10 +175,13 @@ proc draw_trunks {} {
         }
         if {[llength $ys] < 2} {error "trunk of $net joins fewer than two channels"}
         set y0 [tcl::mathfunc::min {*}$ys]
-        set y1 [tcl::mathfunc::max {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys {*}$reach]
         rect m4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
         record m4 $net [expr {$x - 0.165}] [expr {$y0 - 0.165}] [expr {$x + 0.165}] [expr {$y1 + 0.165}]
         foreach y $ys {via3 $x $y}
+        if {$reach ne {} && $reach > [tcl::mathfunc::max {*}$ys]} {
+            rect m4 [expr {$x - 0.165}] [expr {$reach - 0.165}] [expr {$x + 0.165}] [expr {$reach + 0.165}]
+        }
     }
 }
 
@@ -509,11 +514,14 @@ proc bank {side inner y0 node bus} {
 #------------------------------------------------------------------------------
 # Tail and clock buffer
 #------------------------------------------------------------------------------
-# The tail sits on the axis of the second core row, and the clock buffer at
-# the middle of the logic row, so that clki comes down the axis.
+# The tail sits on the axis of the second core row as two mirrored halves,
+# and the clock buffer at the middle of the logic row, so that clki comes
+# down the axis.
 proc tail_items {} {
     global tail_w tail_l
-    return [list [list nfet xtail $tail_w $tail_l vss clki tail]]
+    set half [expr {$tail_w / 2.0}]
+    return [list [list nfet xtail_a $half $tail_l vss clki tail] \
+                 [list nfet xtail_b $half $tail_l tail clki vss]]
 }
 
 proc clock_items {type} {
@@ -540,18 +548,22 @@ set quad_items [list {ptap vss gate} \
 
 set latch_n_items [concat [list {ptap vss} \
     {nfet xcfp 1 1 vss dp vss} \
+    {nfet xonn 0.42 0.15 vss outn decp} \
     {nfet xlnn 1 0.5 dp outp outn}] \
     [tail_items] \
     [list {nfet xlnp 1 0.5 outp outn dn} \
+    {nfet xopn 0.42 0.15 decn outp vss} \
     {nfet xcfn 1 1 vss dn vss} \
     {ptap vss}]]
 
 set latch_p_items [list {ntap vdd} \
     {pfet xrdp 0.42 0.15 dp clki vdd} \
+    {pfet xonp 0.84 0.15 vdd outn decp} \
     {pfet xron 0.42 0.15 vdd clki outn} \
     {pfet xlpn 0.84 0.3 outn outp vdd} \
     {pfet xlpp 0.84 0.3 vdd outn outp} \
     {pfet xrop 0.42 0.15 outp clki vdd} \
+    {pfet xopp 0.84 0.15 decn outp vdd} \
     {pfet xrdn 0.42 0.15 vdd clki dn} \
     {ntap vdd}]
 
@@ -568,14 +580,10 @@ set logic_p_items [concat [list {ntap vdd} \
     {pfet xsp2 0.84 0.15 vdd qr qs} \
     {pfet xsp1 0.84 0.15 vdd setb qs} \
     {pfet xirp 0.84 0.15 vdd decn resetb} \
-    {pfet xisp 0.84 0.15 vdd decp setb} \
-    {pfet xopp 0.84 0.15 vdd outp decn} \
-    {pfet xonp 0.84 0.15 vdd outn decp}] \
+    {pfet xisp 0.84 0.15 vdd decp setb}] \
     [clock_items pfet]]
 
 set logic_n_items [concat [clock_items nfet] [list \
-    {nfet xonn 0.42 0.15 decp outn vss} \
-    {nfet xopn 0.42 0.15 decn outp vss} \
     {nfet xisn 0.42 0.15 setb decp vss} \
     {nfet xirn 0.42 0.15 resetb decn vss} \
     {nfet xsn1 0.84 0.15 qs setb sn} \
@@ -654,18 +662,18 @@ set ref [expr {$y + 0.15}]
 set y [channel quad_gates [expr {$ref + [row_reach $quad_items] + 0.1}] {inp inn vss}]
 row $quad_items [expr {-[row_span $quad_items] / 2.0}] $ref 1 quad_gates quad_pins
 
-set y [channel latch_n_pins $y {{} dp outn tail vss outp dn}]
+set y [channel latch_n_pins $y {{decp decn} vss {} {dp dn} {outn outp} tail}]
 set ref [expr {$y + 0.15}]
 set y [channel latch_n_gates [expr {$ref + [row_reach $latch_n_items] + 0.1}] {{dp dn} outp clki outn}]
 row $latch_n_items [expr {-[row_span $latch_n_items] / 2.0}] $ref 1 latch_n_gates latch_n_pins
 
-set y [channel latch_p_pins $y {{dp dn} vdd outn outp}]
+set y [channel latch_p_pins $y {{decp decn} {} {dp dn} {outn outp} vdd}]
 set ref [expr {$y + 0.15}]
 set well_bottom [expr {$ref - 0.6}]
-set y [channel latch_p_gates [expr {$ref + [row_reach $latch_p_items] + 0.1}] {clki outp outn vdd}]
+set y [channel latch_p_gates [expr {$ref + [row_reach $latch_p_items] + 0.1}] {{} outn clki outp {} {} vdd}]
 row $latch_p_items [expr {-[row_span $latch_p_items] / 2.0}] $ref 1 latch_p_gates latch_p_pins
 
-set logic_nets {vss vdd clkb clki decp decn setb resetb qs qr sn rn cmp qspare}
+set logic_nets {vss vdd clkb clki setb resetb qs qr sn rn cmp qspare}
 set ref [expr {$y + 0.15}]
 set well_top [expr {$ref + [row_reach $cap_items] + 0.1}]
 set y [channel cap_gates $well_top [concat [list {dp dn}] $logic_nets]]
@@ -677,7 +685,7 @@ set logic_items [concat $logic_p_items [list {gap 1.2}] $logic_n_items]
 set logic_x [expr {-[row_span $logic_p_items] - 0.6}]
 set ref [expr {$y + 0.15}]
 set logic_top [expr {$ref + [row_reach $logic_items] + 0.1}]
-set top [channel logic_gates $logic_top {clk clkb outn outp decp decn setb resetb qs qr}]
+set top [channel logic_gates $logic_top {clk clkb decp decn setb resetb qs qr}]
 row $logic_items $logic_x $ref 1 logic_gates cap_gates
 rect nwell [expr {$logic_x - 0.4}] [expr {$ref - 0.6}] -0.2 $logic_top
 
@@ -725,21 +733,27 @@ trunk dp   [expr {-$spine_x}]
 trunk dn   $spine_x
 trunk tail 0
 trunk clki 0
-trunk outn -1.0
-trunk outp 1.0
+# Both latch outputs run up to the same height, so that each crosses the
+# same tracks.
+set outputs_top [expr {max($track_y(latch_p_gates,outp), $track_y(latch_p_gates,outn))}]
+trunk outn -1.0 {} $outputs_top
+trunk outp 1.0 {} $outputs_top
 # Supply trunks stand on both sides, so that dp and dn see the same ones.
 foreach side {-1 1} {
     trunk vss [expr {$side * ($core_half + 0.2)}] {inverter_pins quad_gates latch_n_pins cap_gates}
     trunk vdd [expr {$side * ($core_half - 0.5)}] {inverter_pins latch_p_pins latch_p_gates cap_gates}
 }
+trunk decp [expr {-$core_half + 1.2}]
+trunk decn [expr {$core_half - 1.2}]
 
 # The remaining trunks stand on one of their own pins, at least one m4 pitch
 # from every trunk placed before.
 set taken {0 -1.0 1.0}
 foreach side {-1 1} {
-    lappend taken [expr {$side * ($core_half + 0.2)}] [expr {$side * ($core_half - 0.5)}]
+    lappend taken [expr {$side * ($core_half + 0.2)}] [expr {$side * ($core_half - 0.5)}] \
+        [expr {$side * ($core_half - 1.2)}]
 }
-foreach net [concat $inverse_nets {clkb decp decn setb resetb qs qr}] {
+foreach net [concat $inverse_nets {clkb setb resetb qs qr}] {
     set placed 0
     foreach x [lsort -real -unique $pins($net)] {
         set clear 1
@@ -755,6 +769,12 @@ foreach net [concat $inverse_nets {clkb decp decn setb resetb qs qr}] {
     }
     if {!$placed} {error "no room for the trunk of $net"}
 }
+
+# The outn gate stubs cross the clki track of the lower gate channel and the
+# outp stubs that of the upper one, so both tracks get the same length.
+lassign $extent(latch_p_gates,clki) x0 x1
+extend latch_n_gates clki $x0
+extend latch_n_gates clki $x1
 
 draw_trunks
 foreach name [array names channel_nets] {mirror_tracks $name dp dn}
