@@ -134,8 +134,10 @@ proc stub {name net x y} {
     global track_y
     if {![info exists track_y($name,$net)]} {error "no track for $net in channel $name"}
     set ty $track_y($name,$net)
-    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $ty
-    record m2 $net [expr {$x - 0.14}] [expr {min($y, $ty) - 0.19}] [expr {$x + 0.14}] [expr {max($y, $ty) + 0.19}]
+    set end $ty
+    if {[info exists ::stub_reach($name,$net)]} {set end $::stub_reach($name,$net)}
+    rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $end
+    record m2 $net [expr {$x - 0.14}] [expr {min($y, $end) - 0.19}] [expr {$x + 0.14}] [expr {max($y, $end) + 0.19}]
     via2 $x $ty
     extend $name $net $x
     lappend ::pins($net) $x
@@ -174,12 +176,12 @@ proc draw_trunks {} {
             lappend ys $track_y($name,$net)
         }
         if {[llength $ys] < 2} {error "trunk of $net joins fewer than two channels"}
-        set y0 [tcl::mathfunc::min {*}$ys]
+        set y0 [tcl::mathfunc::min {*}$ys {*}$reach]
         set y1 [tcl::mathfunc::max {*}$ys {*}$reach]
         rect m4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
         record m4 $net [expr {$x - 0.165}] [expr {$y0 - 0.165}] [expr {$x + 0.165}] [expr {$y1 + 0.165}]
         foreach y $ys {via3 $x $y}
-        if {$reach ne {} && $reach > [tcl::mathfunc::max {*}$ys]} {
+        if {$reach ne {} && [lsearch -real $ys $reach] < 0} {
             rect m4 [expr {$x - 0.165}] [expr {$reach - 0.165}] [expr {$x + 0.165}] [expr {$reach + 0.165}]
         }
     }
@@ -190,7 +192,7 @@ proc draw_tracks {} {
     foreach key [array names extent] {
         lassign [split $key ,] name net
         lassign $extent($key) x0 x1
-        if {$x1 - $x0 < 0.4 && ![string match spine* $name]} {
+        if {$x1 - $x0 < 0.4} {
             set middle [expr {($x0 + $x1) / 2.0}]
             set x0 [expr {$middle - 0.2}]
             set x1 [expr {$middle + 0.2}]
@@ -508,7 +510,7 @@ proc bank {side inner y0 node bus} {
     rect m2 [expr {$xc - 0.07}] [expr {$y0 + $bar_mid}] [expr {$xc + 0.07}] $y0
     stub $bus vss $xc $y0
 
-    return [list $spine $ylow [expr {$side * ($inner + [lindex $centres $last] + 0.5)}]]
+    return [list $spine $ylow $yhigh]
 }
 
 #------------------------------------------------------------------------------
@@ -539,10 +541,10 @@ proc clock_items {type} {
 #------------------------------------------------------------------------------
 set quad_items [list {ptap vss gate} \
     {dummy xdummy_left 0.7 2 vss} \
-    {nfet xinp_a 0.7 2 tail inp dp} \
+    {nfet xinp_a 0.7 2 dp inp tail} \
     {nfet xinn_a 0.7 2 tail inn dn} \
     {nfet xinn_b 0.7 2 dn inn tail} \
-    {nfet xinp_b 0.7 2 dp inp tail} \
+    {nfet xinp_b 0.7 2 tail inp dp} \
     {dummy xdummy_right 0.7 2 vss} \
     {ptap vss gate}]
 
@@ -656,8 +658,11 @@ set core_half [expr {max([row_span $quad_items], [row_span $latch_n_items], [row
 set spine_x [expr {$core_half + 1.0}]
 set inner [expr {$core_half + 2.0}]
 
-# An empty line keeps dp and dn from facing different neighbours.
-set y [channel quad_pins $base {{} dp tail dn}]
+# The tail stubs and trunk run on past the tail track as deep as the dp
+# track, so that they cross dp as often as dn. Empty lines keep dp off the
+# trim bus.
+set y [channel quad_pins $base {{} {} dp tail dn}]
+set stub_reach(quad_pins,tail) $track_y(quad_pins,dp)
 set ref [expr {$y + 0.15}]
 set y [channel quad_gates [expr {$ref + [row_reach $quad_items] + 0.1}] {inp inn vss}]
 row $quad_items [expr {-[row_span $quad_items] / 2.0}] $ref 1 quad_gates quad_pins
@@ -712,9 +717,8 @@ foreach side {-1 1} suffix {p n} node {dp dn} {
     } else {
         rect nwell [expr {$x0 + $span + 0.4}] [expr {$base + 0.1}] [expr {$x0 + $span - $pfets}] [expr {$ref + 0.6}]
     }
-    lassign [bank $side $inner [expr {$y + 0.8}] $node bus_$suffix] spine spine_y edge
-    set track_y(spine_$suffix,$node) $spine_y
-    extend spine_$suffix $node $spine
+    lassign [bank $side $inner [expr {$y + 0.8}] $node bus_$suffix] spine spine_low spine_high
+    set spine_span($node) [list $spine $spine_low $spine_high]
     set bank_top [expr {$y + 0.8 + ([llength $mixed_rows] + 1) * $unit_pitch_y + 0.6}]
     trunk vss [expr {$side * ($outer + 1.0 + 0.3)}] [list inverter_pins bus_$suffix]
     trunk vdd [expr {$side * ($outer + 1.0 + $span - 0.3)}] [list inverter_pins bus_$suffix]
@@ -731,7 +735,7 @@ rect nwell [expr {-$span / 2.0 - 0.4}] $inverter_well \
 #------------------------------------------------------------------------------
 trunk dp   [expr {-$spine_x}]
 trunk dn   $spine_x
-trunk tail 0
+trunk tail 0 {} $track_y(quad_pins,dp)
 trunk clki 0
 # Both latch outputs run up to the same height, so that each crosses the
 # same tracks.
@@ -775,10 +779,32 @@ foreach net [concat $inverse_nets {clkb setb resetb qs qr}] {
 lassign $extent(latch_p_gates,clki) x0 x1
 extend latch_n_gates clki $x0
 extend latch_n_gates clki $x1
+lassign $extent(quad_gates,inp) x0 x1
+extend quad_gates inn $x0
+extend quad_gates inn $x1
 
 draw_trunks
 foreach name [array names channel_nets] {mirror_tracks $name dp dn}
 draw_tracks
+
+# The core's dp and dn tracks end on the spines. A spine is lengthened over
+# every track that ends just past it, which would otherwise leave a notch, and
+# to the nearest track when none lands within its rows.
+foreach node {dp dn} {
+    lassign $spine_span($node) x y0 y1
+    set low $y0
+    set high $y1
+    set nearest {}
+    foreach key [array names track_y "*,$node"] {
+        set y $track_y($key)
+        if {$y > $y0 - 0.8 && $y < $y0} {set low [expr {min($low, $y)}]}
+        if {$y < $y1 + 0.8 && $y > $y1} {set high [expr {max($high, $y)}]}
+        if {$nearest eq {} || abs($y - ($y0 + $y1) / 2.0) < abs($nearest - ($y0 + $y1) / 2.0)} {set nearest $y}
+    }
+    set low [expr {min($low, $nearest)}]
+    set high [expr {max($high, $nearest)}]
+    rect m3 [expr {$x - 0.21}] [expr {$low - 0.165}] [expr {$x + 0.21}] [expr {$high + 0.165}]
+}
 
 #------------------------------------------------------------------------------
 # Ports
