@@ -20,7 +20,7 @@ set clock2_p_w  1.68
 set track_pitch 0.66
 set device_gap  0.40
 set unit_pitch_x 1.0
-set unit_pitch_y 1.3
+set unit_pitch_y 1.6
 set mixed_pitch_x 2.0
 
 set out_dir build/layout
@@ -804,6 +804,45 @@ foreach node {dp dn} {
     set low [expr {min($low, $nearest)}]
     set high [expr {max($high, $nearest)}]
     rect m3 [expr {$x - 0.21}] [expr {$low - 0.165}] [expr {$x + 0.21}] [expr {$high + 0.165}]
+}
+
+#------------------------------------------------------------------------------
+# Substrate ring
+#------------------------------------------------------------------------------
+# A p-tap ring 1 um outside everything drawn, joined to the vss track of the
+# bottom channel at both sides.
+select top cell
+units microns
+lassign [box values] x0 y0 x1 y1
+units internal
+set x0 [expr {$x0 - 1.0}]
+set y0 [expr {$y0 - 1.0}]
+set x1 [expr {$x1 + 1.0}]
+set y1 [expr {$y1 + 1.0}]
+foreach {ax0 ay0 ax1 ay1} [list $x0 $y0 $x1 [expr {$y0 + 0.41}] \
+        $x0 [expr {$y1 - 0.41}] $x1 $y1 \
+        $x0 $y0 [expr {$x0 + 0.41}] $y1 \
+        [expr {$x1 - 0.41}] $y0 $x1 $y1] {
+    rect psd $ax0 $ay0 $ax1 $ay1
+    rect li [expr {$ax0 + 0.12}] [expr {$ay0 + 0.12}] [expr {$ax1 - 0.12}] [expr {$ay1 - 0.12}]
+    rect m1 [expr {$ax0 + 0.09}] [expr {$ay0 + 0.09}] [expr {$ax1 - 0.09}] [expr {$ay1 - 0.09}]
+    # contacts stop short of the corners, where li and m1 could not end past them
+    if {$ax1 - $ax0 > $ay1 - $ay0} {
+        set cx0 [expr {$ax0 + 0.5}]; set cx1 [expr {$ax1 - 0.5}]
+        set cy0 [expr {$ay0 + 0.12}]; set cy1 [expr {$ay1 - 0.12}]
+    } else {
+        set cx0 [expr {$ax0 + 0.12}]; set cx1 [expr {$ax1 - 0.12}]
+        set cy0 [expr {$ay0 + 0.5}]; set cy1 [expr {$ay1 - 0.5}]
+    }
+    rect psc $cx0 $cy0 $cx1 $cy1
+    rect mcon $cx0 $cy0 $cx1 $cy1
+}
+set y $track_y(inverter_pins,vss)
+lassign $extent(inverter_pins,vss) tx0 tx1
+foreach x [list [expr {$x0 + 0.205}] [expr {$x1 - 0.205}]] end [list [expr {$tx0 - 0.21}] [expr {$tx1 + 0.21}]] {
+    rect m3 $x [expr {$y - 0.165}] $end [expr {$y + 0.165}]
+    via1 $x $y v v
+    via2 $x $y
 }
 
 #------------------------------------------------------------------------------
