@@ -694,34 +694,36 @@ set top [channel logic_gates $logic_top {clk clkb decp decn setb resetb qs qr}]
 row $logic_items $logic_x $ref 1 logic_gates cap_gates
 rect nwell [expr {$logic_x - 0.4}] [expr {$ref - 0.6}] -0.2 $logic_top
 
-# banks: drivers above the trim bus, their channel nets above, the array on top
+# banks: drivers under the array with their own channel, the array's bit bus
+# above that, each bit joined across by a trunk
 set centres [bank_columns_u]
-set outer [expr {$inner + [lindex $centres end] + 0.5}]
 foreach side {-1 1} suffix {p n} node {dp dn} {
     set items [driver_items $suffix]
     set span [row_span $items]
+    set middle [expr {$side * ($inner + [lindex $centres end] / 2.0)}]
+    set x0 [expr {$middle - $span / 2.0}]
+    if {$side > 0} {set items [lreverse $items]}
     set ref [expr {$base + [row_reach $items] + 0.1}]
-    if {$side < 0} {
-        set x0 [expr {-$outer - 1.0 - $span}]
-    } else {
-        set items [lreverse $items]
-        set x0 [expr {$outer + 1.0}]
-    }
     set nets [list vss vdd]
     for {set bit 0} {$bit < 7} {incr bit} {lappend nets ch${bit}_$suffix}
-    set y [channel bus_$suffix [expr {$ref + 0.2}] $nets]
-    row $items $x0 $ref -1 trim bus_$suffix
+    set y [channel drivers_$suffix [expr {$ref + 0.2}] $nets]
+    row $items $x0 $ref -1 trim drivers_$suffix
     set pfets [expr {[row_span [lrange [driver_items $suffix] 0 7]] + 0.4}]
     if {$side < 0} {
         rect nwell [expr {$x0 - 0.4}] [expr {$base + 0.1}] [expr {$x0 + $pfets}] [expr {$ref + 0.6}]
+        set ptap_x [expr {$x0 + $span - 0.3}]
+        set ntap_x [expr {$x0 + 0.3}]
     } else {
         rect nwell [expr {$x0 + $span + 0.4}] [expr {$base + 0.1}] [expr {$x0 + $span - $pfets}] [expr {$ref + 0.6}]
+        set ptap_x [expr {$x0 + 0.3}]
+        set ntap_x [expr {$x0 + $span - 0.3}]
     }
+    set y [channel bus_$suffix $y [concat vss [lrange $nets 2 end]]]
     lassign [bank $side $inner [expr {$y + 0.8}] $node bus_$suffix] spine spine_low spine_high
     set spine_span($node) [list $spine $spine_low $spine_high]
-    set bank_top [expr {$y + 0.8 + ([llength $mixed_rows] + 1) * $unit_pitch_y + 0.6}]
-    trunk vss [expr {$side * ($outer + 1.0 + 0.3)}] [list inverter_pins bus_$suffix]
-    trunk vdd [expr {$side * ($outer + 1.0 + $span - 0.3)}] [list inverter_pins bus_$suffix]
+    trunk vss $ptap_x [list inverter_pins drivers_$suffix bus_$suffix]
+    trunk vdd $ntap_x [list inverter_pins drivers_$suffix]
+    lappend bank_trunks $ptap_x $ntap_x
 }
 
 # well taps of the trim inverters
@@ -757,7 +759,12 @@ foreach side {-1 1} {
     lappend taken [expr {$side * ($core_half + 0.2)}] [expr {$side * ($core_half - 0.5)}] \
         [expr {$side * ($core_half - 1.2)}]
 }
-foreach net [concat $inverse_nets {clkb setb resetb qs qr}] {
+set taken [concat $taken $bank_trunks]
+set bank_nets {}
+foreach suffix {p n} {
+    for {set bit 0} {$bit < 7} {incr bit} {lappend bank_nets ch${bit}_$suffix}
+}
+foreach net [concat $inverse_nets {clkb setb resetb qs qr} $bank_nets] {
     set placed 0
     foreach x [lsort -real -unique $pins($net)] {
         set clear 1
