@@ -1,8 +1,6 @@
 #------------------------------------------------------------------------------
 # comparator.tcl    Magic layout of the trimmed StrongARM comparator
 #------------------------------------------------------------------------------
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
 
 #------------------------------------------------------------------------------
 # Tail and clock buffer sizes
@@ -23,10 +21,11 @@ set unit_pitch_x 1.0
 set unit_pitch_y 1.6
 set mixed_pitch_x 2.0
 
-set out_dir build/layout
-if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
-file mkdir $out_dir
-cd $out_dir
+#------------------------------------------------------------------------------
+# Output folder
+#------------------------------------------------------------------------------
+file mkdir build/layout
+cd build/layout
 
 # Cells left by an earlier run would be read back instead of drawn.
 foreach stale [glob -nocomplain *.mag] {file delete $stale}
@@ -70,8 +69,8 @@ proc via3 {x y} {
 #------------------------------------------------------------------------------
 # Route bookkeeping
 #------------------------------------------------------------------------------
-# Every routed shape is recorded with its net, so that shorts and spacing
-# between nets on m2 to m4 are caught here: Magic's DRC cannot see a short.
+# Routed shapes are recorded with their nets so that shorts and spacing on m2
+# to m4 are caught here, because Magic's DRC cannot see a short.
 set shapes {}
 proc record {layer net x0 y0 x1 y1} {
     global shapes
@@ -103,9 +102,10 @@ proc check_shorts {} {
 #------------------------------------------------------------------------------
 # Channels, stubs and trunks
 #------------------------------------------------------------------------------
-# A channel is a band of horizontal m3 tracks. Pins reach their net's track by
-# an m2 stub; a net on several channels is joined by one vertical m4 trunk.
-# Nets grouped in braces share one track line and must not overlap in x.
+# A channel is a band of horizontal m3 tracks, one line per net, listed
+# bottom up. Pins reach their net's track by an m2 stub, and a net on several
+# channels is joined by a vertical m4 trunk. Nets in braces share one line and
+# must not overlap in x, and {} leaves a line empty.
 proc channel {name y nets} {
     global track_y track_pitch channel_nets
     set channel_nets($name) {}
@@ -230,8 +230,7 @@ proc place {cell name x y} {
     identify $name
 }
 
-# Geometry of a single-finger device: channel offset from the origin, gap
-# from the channel to its gate contact, and half width of the gate pad.
+# single-finger device geometry
 proc channel_offset {type} {expr {$type eq "nfet" ? 0.155 : 0.18}}
 proc contact_gap {type} {expr {$type eq "nfet" ? 0.16 : 0.205}}
 proc pin_offset {l} {expr {$l / 2.0 + 0.145}}
@@ -516,24 +515,27 @@ proc bank {side inner y0 node bus} {
 #------------------------------------------------------------------------------
 # Tail and clock buffer
 #------------------------------------------------------------------------------
-# The tail sits on the axis of the second core row as two mirrored halves,
-# and the clock buffer at the middle of the logic row, so that clki comes
-# down the axis.
-proc tail_items {} {
-    global tail_w tail_l
-    set half [expr {$tail_w / 2.0}]
-    return [list [list nfet xtail_a $half $tail_l vss clki tail] \
-                 [list nfet xtail_b $half $tail_l tail clki vss]]
-}
-
-proc clock_items {type} {
-    global clock1_n_w clock1_p_w clock2_n_w clock2_p_w
-    if {$type eq "pfet"} {
-        return [list [list pfet xck2p $clock2_p_w 0.15 vdd clkb clki] \
-                     [list pfet xck1p $clock1_p_w 0.15 vdd clk clkb]]
+# Items of the tail (the middle of the second core row, split in two mirrored
+# halves) and of the clock buffer (the middle of the logic row, pfets and
+# nfets), so that clki comes down the axis. The tail is being redrawn, so
+# every size stays in the variables at the top.
+proc tail_and_clock {slot} {
+    global tail_w tail_l clock1_n_w clock1_p_w clock2_n_w clock2_p_w
+    switch $slot {
+        tail {
+            set half [expr {$tail_w / 2.0}]
+            return [list [list nfet xtail_a $half $tail_l vss clki tail] \
+                         [list nfet xtail_b $half $tail_l tail clki vss]]
+        }
+        pfet {
+            return [list [list pfet xck2p $clock2_p_w 0.15 vdd clkb clki] \
+                         [list pfet xck1p $clock1_p_w 0.15 vdd clk clkb]]
+        }
+        nfet {
+            return [list [list nfet xck1n $clock1_n_w 0.15 clkb clk vss] \
+                         [list nfet xck2n $clock2_n_w 0.15 clki clkb vss]]
+        }
     }
-    return [list [list nfet xck1n $clock1_n_w 0.15 clkb clk vss] \
-                 [list nfet xck2n $clock2_n_w 0.15 clki clkb vss]]
 }
 
 #------------------------------------------------------------------------------
@@ -552,7 +554,7 @@ set latch_n_items [concat [list {ptap vss} \
     {nfet xcfp 1 1 vss dp vss} \
     {nfet xonn 0.42 0.15 vss outn decp} \
     {nfet xlnn 1 0.5 dp outp outn}] \
-    [tail_items] \
+    [tail_and_clock tail] \
     [list {nfet xlnp 1 0.5 outp outn dn} \
     {nfet xopn 0.42 0.15 decn outp vss} \
     {nfet xcfn 1 1 vss dn vss} \
@@ -583,9 +585,9 @@ set logic_p_items [concat [list {ntap vdd} \
     {pfet xsp1 0.84 0.15 vdd setb qs} \
     {pfet xirp 0.84 0.15 vdd decn resetb} \
     {pfet xisp 0.84 0.15 vdd decp setb}] \
-    [clock_items pfet]]
+    [tail_and_clock pfet]]
 
-set logic_n_items [concat [clock_items nfet] [list \
+set logic_n_items [concat [tail_and_clock nfet] [list \
     {nfet xisn 0.42 0.15 setb decp vss} \
     {nfet xirn 0.42 0.15 resetb decn vss} \
     {nfet xsn1 0.84 0.15 qs setb sn} \
@@ -872,7 +874,9 @@ set conflicts [check_shorts]
 if {$conflicts > 0} {puts stderr "$conflicts route conflicts"}
 
 select top cell
-puts "comparator bounding box: [box values]"
+units microns
+puts "comparator bounding box (um): [box values]"
+units internal
 save comparator
 writeall force
 gds write comparator
