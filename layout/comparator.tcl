@@ -518,10 +518,14 @@ proc bank {side inner y0 node bus} {
 # Items of the tail (the middle of the second core row, split in two mirrored
 # halves) and of the clock buffer (the middle of the logic row, pfets and
 # nfets), so that clki comes down the axis. The tail is being redrawn, so
-# every size stays in the variables at the top.
+# every size stays in the variables at the top. A new tail net gets a line
+# from pin_nets or gate_nets in that row's channels, and a trunk if it is on
+# both.
 proc tail_and_clock {slot} {
     global tail_w tail_l clock1_n_w clock1_p_w clock2_n_w clock2_p_w
     switch $slot {
+        pin_nets {return {}}
+        gate_nets {return {}}
         tail {
             set half [expr {$tail_w / 2.0}]
             return [list [list nfet xtail_a $half $tail_l vss clki tail] \
@@ -669,9 +673,10 @@ set ref [expr {$y + 0.15}]
 set y [channel quad_gates [expr {$ref + [row_reach $quad_items] + 0.1}] {inp inn vss}]
 row $quad_items [expr {-[row_span $quad_items] / 2.0}] $ref 1 quad_gates quad_pins
 
-set y [channel latch_n_pins $y {{decp decn} vss {} {dp dn} {outn outp} tail}]
+set y [channel latch_n_pins $y [concat {{decp decn} vss {} {dp dn} {outn outp} tail} [tail_and_clock pin_nets]]]
 set ref [expr {$y + 0.15}]
-set y [channel latch_n_gates [expr {$ref + [row_reach $latch_n_items] + 0.1}] {{dp dn} outp clki outn}]
+set y [channel latch_n_gates [expr {$ref + [row_reach $latch_n_items] + 0.1}] \
+    [concat {{dp dn} outp clki outn} [tail_and_clock gate_nets]]]
 row $latch_n_items [expr {-[row_span $latch_n_items] / 2.0}] $ref 1 latch_n_gates latch_n_pins
 
 set y [channel latch_p_pins $y {{decp decn} {} {dp dn} {outn outp} vdd}]
@@ -766,7 +771,9 @@ set bank_nets {}
 foreach suffix {p n} {
     for {set bit 0} {$bit < 7} {incr bit} {lappend bank_nets ch${bit}_$suffix}
 }
-foreach net [concat $inverse_nets {clkb setb resetb qs qr} $bank_nets] {
+set tail_nets [lsort -unique [concat [tail_and_clock pin_nets] [tail_and_clock gate_nets]]]
+foreach net [concat $inverse_nets {clkb setb resetb qs qr} $bank_nets $tail_nets] {
+    if {[llength [array names extent "*,$net"]] < 2} continue
     set placed 0
     foreach x [lsort -real -unique $pins($net)] {
         set clear 1
