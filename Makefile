@@ -33,7 +33,7 @@ endef
 # against the ideal code
 all: convert
 
-convert: deps netlist
+convert: deps netlist layout
 	$(call need_tool,signoff)
 	signoff sim signoff/ricsar.toml converter --corner tt
 
