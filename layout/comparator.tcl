@@ -208,15 +208,17 @@ proc draw_tracks {} {
 #------------------------------------------------------------------------------
 # One kit device cell for each size and gate side, drawn once and placed by
 # its origin. With guard 0 the device is centred on its channel in x, and its
-# channel sits off the origin in y towards the side without a gate contact.
+# channel sits off the origin in y towards the side without a gate contact
+# (side 0 draws no gate contact and centres the channel).
 proc device_cell {type w l side} {
     global device_cells
     set key $type,$w,$l,$side
     if {![info exists device_cells($key)]} {
         box 0 0 0 0
         set top [expr {$side > 0}]
+        set bottom [expr {$side < 0}]
         magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch w $w l $l nf 1 \
-            guard 0 topc $top botc [expr {1 - $top}]
+            guard 0 topc $top botc $bottom
         set device_cells($key) [instance list celldef scratch]
         select cell scratch
         delete
@@ -344,39 +346,49 @@ proc well {x0 y0 x1 y1} {
 #------------------------------------------------------------------------------
 # Trim unit cells
 #------------------------------------------------------------------------------
-# A unit is a minimum nfet whose source and drain are strapped below the
-# channel and whose gate pad widens into a bar across the cell, so that a row
-# of cells joins its gates. The bank draws the via from the strap to its bit.
-set bar_y0    0.215
-set bar_y1    0.445
-set strap_y0 -0.625
-set strap_y1 -0.365
+# A unit is a minimum nfet without a gate contact. Its gate runs up into a
+# poly strip across the cell, so that a row of cells shares one gate line
+# with a single contact, and its source and drain are strapped below the
+# channel. The bank draws the via from the strap to the unit's bit.
+set strip_y0  0.425
+set strip_y1  0.575
+set contact_y 0.5
+set strap_y0 -0.47
+set strap_y1 -0.21
 
-proc unit_cell {name bar fill fill_height} {
-    global bar_y0 bar_y1 strap_y0 strap_y1 unit_pitch_x unit_pitch_y
+# poly contact on the strip at x, up to m1
+proc strip_contact {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+
+# strip: full, or cut short of the inner neighbour (left or right end kept).
+# fill: the side where a dummy joins gate, source and drain to its rail.
+proc unit_cell {name strip fill fill_height} {
+    global strip_y0 strip_y1 contact_y strap_y0 strap_y1 unit_pitch_x unit_pitch_y
     load $name -force
-    set device [device_cell nfet 0.42 0.15 1]
-    place $device unit 0 0
+    place [device_cell nfet 0.42 0.15 0] unit 0 0
     set half [expr {$unit_pitch_x / 2.0}]
-    switch $bar {
-        full  {set bx0 -$half; set bx1 $half}
-        left  {set bx0 -$half; set bx1 0.36}
-        right {set bx0 -0.36; set bx1 $half}
+    switch $strip {
+        full  {set sx0 -$half; set sx1 $half}
+        left  {set sx0 -$half; set sx1 0.29}
+        right {set sx0 -0.29; set sx1 $half}
     }
-    rect m1 $bx0 $bar_y0 $bx1 $bar_y1
+    rect poly -0.075 0.3 0.075 $strip_y1
+    rect poly $sx0 $strip_y0 $sx1 $strip_y1
     rect m1 -0.335 $strap_y0 0.335 $strap_y1
-    # A dummy ties its gate to its source and drain, so that LVS drops it.
     if {$fill ne "none"} {
-        if {$fill_height eq "full"} {
-            set fy0 [expr {$bar_y1 - $unit_pitch_y}]; set fy1 $bar_y1
-        } else {
-            set fy0 $strap_y0; set fy1 $bar_y1
-        }
-        if {$fill eq "left"} {
-            rect m1 -$half $fy0 -0.105 $fy1
-        } else {
-            rect m1 0.105 $fy0 $half $fy1
-        }
+        set top [expr {$contact_y + 0.13}]
+        set fy0 [expr {$fill_height eq "full" ? $top - $unit_pitch_y : $strap_y0}]
+        set sign [expr {$fill eq "left" ? -1 : 1}]
+        # the contact's poly reaches the gate, which leaves no notch
+        rect poly [expr {$sign * 0.075}] [expr {$contact_y - 0.165}] [expr {$sign * 0.495}] [expr {$contact_y + 0.165}]
+        strip_contact [expr {$sign * 0.33}] $contact_y
+        rect m1 [expr {$sign * $half}] $fy0 [expr {$sign * 0.105}] $top
+        if {$strip eq "full"} {rect m1 -$half [expr {$contact_y - 0.13}] $half $top}
     }
     save $name
     return $name
@@ -412,7 +424,7 @@ proc bank_columns_u {} {
 # inner is the bank's edge towards the axis (|x|), y0 the lower dummy row's
 # origin, and bus the channel below that holds each bit's channel net.
 proc bank {side inner y0 node bus} {
-    global bank_columns mixed_rows mixed_tracks unit_pitch_y bar_y0 bar_y1 strap_y0 strap_y1
+    global bank_columns mixed_rows mixed_tracks unit_pitch_y strip_y0 strip_y1 contact_y strap_y0 strap_y1
     set centres [bank_columns_u]
     set last [expr {[llength $centres] - 1}]
     set suffix [expr {$side < 0 ? "p" : "n"}]
@@ -420,7 +432,6 @@ proc bank {side inner y0 node bus} {
     set inner_fill [expr {$side < 0 ? "right" : "left"}]
     set rows [expr {[llength $mixed_rows] + 2}]
     set strap_mid [expr {($strap_y0 + $strap_y1) / 2.0}]
-    set bar_mid [expr {($bar_y0 + $bar_y1) / 2.0}]
 
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$y0 + $r * $unit_pitch_y}]
@@ -436,7 +447,8 @@ proc bank {side inner y0 node bus} {
             if {$edge_row} {
                 place trim_dummy_$outer_fill $name $x $y
                 if {[lindex $bank_columns [expr {$c - 1}]] eq "M"} {
-                    rect m1 [expr {$x - 1.0}] [expr {$y + $bar_y0}] [expr {$x + 1.0}] [expr {$y + $bar_y1}]
+                    rect poly [expr {$x - 1.0}] [expr {$y + $strip_y0}] [expr {$x + 1.0}] [expr {$y + $strip_y1}]
+                    rect m1 [expr {$x - 1.0}] [expr {$y + $contact_y - 0.13}] [expr {$x + 1.0}] [expr {$y + $contact_y + 0.13}]
                 }
                 continue
             }
@@ -446,11 +458,12 @@ proc bank {side inner y0 node bus} {
             set dx 0
             if {$column eq "M"} {
                 set bit [lindex $mixed_rows [expr {$r - 1}]]
-                rect m1 [expr {$x - 1.0}] [expr {$y + $bar_y0}] [expr {$x + 1.0}] [expr {$y + $bar_y1}]
+                rect poly [expr {$x - 1.0}] [expr {$y + $strip_y0}] [expr {$x + 1.0}] [expr {$y + $strip_y1}]
                 rect m1 [expr {$x - 0.7}] [expr {$y + $strap_y0}] [expr {$x + 0.7}] [expr {$y + $strap_y1}]
                 if {$bit eq "D"} {
-                    rect m1 [expr {$x + $side * 0.52}] [expr {$y + $strap_y0}] \
-                        [expr {$x + $side * 0.7}] [expr {$y + $bar_y1}]
+                    strip_contact [expr {$x + $side * 0.75}] [expr {$y + $contact_y}]
+                    rect m1 [expr {$x + $side * 0.6}] [expr {$y + $strap_y0}] \
+                        [expr {$x + $side * 0.9}] [expr {$y + $contact_y}]
                     continue
                 }
                 set dx [expr {$side * [dict get $mixed_tracks $bit]}]
@@ -473,18 +486,20 @@ proc bank {side inner y0 node bus} {
         stub $bus ch${bit}_$suffix $x $y0
     }
 
-    # gate bars to the spine, stacked vias between the two inner real columns
+    # gate strips to the spine, one contact and via stack per row between the
+    # two inner real columns
     set spine [expr {$side * ($inner - 1.0)}]
     set hop [expr {$side * ($inner + ([lindex $centres 1] + [lindex $centres 2]) / 2.0)}]
     for {set r 1} {$r < $rows - 1} {incr r} {
-        set y [expr {$y0 + $r * $unit_pitch_y + $bar_mid}]
-        via1 $hop $y h v
+        set y [expr {$y0 + $r * $unit_pitch_y + $contact_y}]
+        strip_contact $hop $y
+        via1 $hop $y none v
         via2 $hop $y
         rect m3 $spine [expr {$y - 0.15}] $hop [expr {$y + 0.15}]
         record m3 $node [expr {min($spine, $hop) - 0.19}] [expr {$y - 0.165}] [expr {max($spine, $hop) + 0.19}] [expr {$y + 0.165}]
     }
-    set ylow [expr {$y0 + $unit_pitch_y + $bar_mid}]
-    set yhigh [expr {$y0 + ($rows - 2) * $unit_pitch_y + $bar_mid}]
+    set ylow [expr {$y0 + $unit_pitch_y + $contact_y}]
+    set yhigh [expr {$y0 + ($rows - 2) * $unit_pitch_y + $contact_y}]
     # The spine is as wide as a via pad, so that track ends and pads on it
     # leave no notches.
     rect m3 [expr {$spine - 0.21}] [expr {$ylow - 0.165}] [expr {$spine + 0.21}] [expr {$yhigh + 0.165}]
@@ -492,7 +507,7 @@ proc bank {side inner y0 node bus} {
 
     # substrate taps along both sides, joined to the dummy ring
     set ty0 [expr {$y0 + $strap_y0}]
-    set ty1 [expr {$y0 + ($rows - 1) * $unit_pitch_y + $bar_y1}]
+    set ty1 [expr {$y0 + ($rows - 1) * $unit_pitch_y + $contact_y + 0.13}]
     foreach u [list -0.9 [expr {[lindex $centres $last] + 0.9}]] edge [list -0.5 [expr {[lindex $centres $last] + 0.5}]] {
         set x [expr {$side * ($inner + $u)}]
         rect psd [expr {$x - 0.205}] $ty0 [expr {$x + 0.205}] $ty1
@@ -505,8 +520,8 @@ proc bank {side inner y0 node bus} {
 
     # dummy ring to vss from the lower outer corner
     set xc [expr {$side * ($inner + [lindex $centres $last])}]
-    via1 $xc [expr {$y0 + $bar_mid}] h v
-    rect m2 [expr {$xc - 0.07}] [expr {$y0 + $bar_mid}] [expr {$xc + 0.07}] $y0
+    via1 $xc [expr {$y0 + $contact_y}] h v
+    rect m2 [expr {$xc - 0.07}] [expr {$y0 + $contact_y}] [expr {$xc + 0.07}] $y0
     stub $bus vss $xc $y0
 
     return [list $spine $ylow $yhigh]
