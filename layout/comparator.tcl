@@ -18,7 +18,7 @@ set clock2_p_w  1.68
 set track_pitch 0.66
 set device_gap  0.40
 set unit_pitch_x 1.0
-set unit_pitch_y 1.6
+set pair_gap     1.2
 set mixed_pitch_x 2.0
 
 #------------------------------------------------------------------------------
@@ -226,9 +226,9 @@ proc device_cell {type w l side} {
     return $device_cells($key)
 }
 
-proc place {cell name x y} {
+proc place {cell name x y {orientation {}}} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell {*}$orientation child 0 0 parent [um $x] [um $y]
     identify $name
 }
 
@@ -367,8 +367,8 @@ proc strip_contact {x y} {
 
 # strip: full, or cut short of the inner neighbour (left or right end kept).
 # fill: the side where a dummy joins gate, source and drain to its rail.
-proc unit_cell {name strip fill fill_height} {
-    global strip_y0 strip_y1 contact_y strap_y0 strap_y1 unit_pitch_x unit_pitch_y
+proc unit_cell {name strip fill} {
+    global strip_y0 strip_y1 contact_y strap_y0 strap_y1 unit_pitch_x
     load $name -force
     place [device_cell nfet 0.42 0.15 0] unit 0 0
     set half [expr {$unit_pitch_x / 2.0}]
@@ -382,7 +382,7 @@ proc unit_cell {name strip fill fill_height} {
     rect m1 -0.335 $strap_y0 0.335 $strap_y1
     if {$fill ne "none"} {
         set top [expr {$contact_y + 0.13}]
-        set fy0 [expr {$fill_height eq "full" ? $top - $unit_pitch_y : $strap_y0}]
+        set fy0 $strap_y0
         set sign [expr {$fill eq "left" ? -1 : 1}]
         # the contact's poly reaches the gate, which leaves no notch
         rect poly [expr {$sign * 0.075}] [expr {$contact_y - 0.165}] [expr {$sign * 0.495}] [expr {$contact_y + 0.165}]
@@ -424,7 +424,7 @@ proc bank_columns_u {} {
 # inner is the bank's edge towards the axis (|x|), y0 the lower dummy row's
 # origin, and bus the channel below that holds each bit's channel net.
 proc bank {side inner y0 node bus} {
-    global bank_columns mixed_rows mixed_tracks unit_pitch_y strip_y0 strip_y1 contact_y strap_y0 strap_y1
+    global bank_columns mixed_rows mixed_tracks pair_gap strip_y0 strip_y1 contact_y strap_y0 strap_y1
     set centres [bank_columns_u]
     set last [expr {[llength $centres] - 1}]
     set suffix [expr {$side < 0 ? "p" : "n"}]
@@ -433,48 +433,71 @@ proc bank {side inner y0 node bus} {
     set rows [expr {[llength $mixed_rows] + 2}]
     set strap_mid [expr {($strap_y0 + $strap_y1) / 2.0}]
 
+    # Real rows come in pairs, the upper one flipped, that share one gate
+    # strip. Each dummy row keeps its own strip.
+    set rows_y {0}
+    set flips {1}
+    set y 1.3
+    for {set r 1} {$r < $rows - 1} {incr r 2} {
+        lappend rows_y $y [expr {$y + 2 * $contact_y}]
+        lappend flips 1 -1
+        set y [expr {$y + 2 * $contact_y + $pair_gap}]
+    }
+    lappend rows_y [expr {[lindex $rows_y end] + 1.3}]
+    lappend flips -1
+
     for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$y0 + $r * $unit_pitch_y}]
+        set y [expr {$y0 + [lindex $rows_y $r]}]
+        set flip [lindex $flips $r]
+        set orientation [expr {$flip < 0 ? "v" : ""}]
         set edge_row [expr {$r == 0 || $r == $rows - 1}]
         for {set c 0} {$c <= $last} {incr c} {
             set x [expr {$side * ($inner + [lindex $centres $c])}]
             set name u${suffix}_${r}_$c
             if {$c == 0 || $c == $last} {
                 set fill [expr {$c == 0 ? $inner_fill : $outer_fill}]
-                place [expr {$edge_row ? "trim_corner_$fill" : "trim_edge_$fill"}] $name $x $y
+                place [expr {$edge_row ? "trim_dummy_$fill" : "trim_edge_$fill"}] $name $x $y $orientation
                 continue
             }
             if {$edge_row} {
-                place trim_dummy_$outer_fill $name $x $y
+                place trim_dummy_$outer_fill $name $x $y $orientation
                 if {[lindex $bank_columns [expr {$c - 1}]] eq "M"} {
-                    rect poly [expr {$x - 1.0}] [expr {$y + $strip_y0}] [expr {$x + 1.0}] [expr {$y + $strip_y1}]
-                    rect m1 [expr {$x - 1.0}] [expr {$y + $contact_y - 0.13}] [expr {$x + 1.0}] [expr {$y + $contact_y + 0.13}]
+                    rect poly [expr {$x - 1.0}] [expr {$y + $flip * $strip_y0}] [expr {$x + 1.0}] [expr {$y + $flip * $strip_y1}]
+                    rect m1 [expr {$x - 1.0}] [expr {$y + $flip * ($contact_y - 0.13)}] \
+                        [expr {$x + 1.0}] [expr {$y + $flip * ($contact_y + 0.13)}]
                 }
                 continue
             }
-            place trim_unit $name $x $y
+            place trim_unit $name $x $y $orientation
             set column [lindex $bank_columns [expr {$c - 1}]]
             set bit $column
             set dx 0
             if {$column eq "M"} {
                 set bit [lindex $mixed_rows [expr {$r - 1}]]
-                rect poly [expr {$x - 1.0}] [expr {$y + $strip_y0}] [expr {$x + 1.0}] [expr {$y + $strip_y1}]
-                rect m1 [expr {$x - 0.7}] [expr {$y + $strap_y0}] [expr {$x + 0.7}] [expr {$y + $strap_y1}]
+                rect poly [expr {$x - 1.0}] [expr {$y + $flip * $strip_y0}] [expr {$x + 1.0}] [expr {$y + $flip * $strip_y1}]
+                rect m1 [expr {$x - 0.7}] [expr {$y + $flip * $strap_y0}] [expr {$x + 0.7}] [expr {$y + $flip * $strap_y1}]
                 if {$bit eq "D"} {
-                    strip_contact [expr {$x + $side * 0.75}] [expr {$y + $contact_y}]
-                    rect m1 [expr {$x + $side * 0.6}] [expr {$y + $strap_y0}] \
-                        [expr {$x + $side * 0.9}] [expr {$y + $contact_y}]
+                    strip_contact [expr {$x + $side * 0.75}] [expr {$y + $flip * $contact_y}]
+                    rect m1 [expr {$x + $side * 0.6}] [expr {$y + $flip * $strap_y0}] \
+                        [expr {$x + $side * 0.9}] [expr {$y + $flip * $contact_y}]
                     continue
                 }
                 set dx [expr {$side * [dict get $mixed_tracks $bit]}]
             }
             set xt [expr {$x + $dx}]
-            set yt [expr {$y + $strap_mid}]
+            set yt [expr {$y + $flip * $strap_mid}]
             via1 $xt $yt h v
             set key $c,$bit
             set track_x($key) $xt
             if {![info exists track_top($key)] || $track_top($key) < $yt} {set track_top($key) $yt}
         }
+    }
+    set y_top [expr {$y0 + [lindex $rows_y end] - $strap_y0}]
+
+    # dummy columns' rails, which join every dummy's gate, source and drain
+    foreach c [list 0 $last] sign [list [expr {-$side}] $side] {
+        set x [expr {$side * ($inner + [lindex $centres $c])}]
+        rect m1 [expr {$x + $sign * 0.5}] [expr {$y0 + $strap_y0}] [expr {$x + $sign * 0.105}] $y_top
     }
 
     # bit tracks down to the bus
@@ -490,16 +513,18 @@ proc bank {side inner y0 node bus} {
     # two inner real columns
     set spine [expr {$side * ($inner - 1.0)}]
     set hop [expr {$side * ($inner + ([lindex $centres 1] + [lindex $centres 2]) / 2.0)}]
-    for {set r 1} {$r < $rows - 1} {incr r} {
-        set y [expr {$y0 + $r * $unit_pitch_y + $contact_y}]
+    set strips {}
+    for {set r 1} {$r < $rows - 1} {incr r 2} {
+        set y [expr {$y0 + [lindex $rows_y $r] + $contact_y}]
+        lappend strips $y
         strip_contact $hop $y
         via1 $hop $y none v
         via2 $hop $y
         rect m3 $spine [expr {$y - 0.15}] $hop [expr {$y + 0.15}]
         record m3 $node [expr {min($spine, $hop) - 0.19}] [expr {$y - 0.165}] [expr {max($spine, $hop) + 0.19}] [expr {$y + 0.165}]
     }
-    set ylow [expr {$y0 + $unit_pitch_y + $contact_y}]
-    set yhigh [expr {$y0 + ($rows - 2) * $unit_pitch_y + $contact_y}]
+    set ylow [lindex $strips 0]
+    set yhigh [lindex $strips end]
     # The spine is as wide as a via pad, so that track ends and pads on it
     # leave no notches.
     rect m3 [expr {$spine - 0.21}] [expr {$ylow - 0.165}] [expr {$spine + 0.21}] [expr {$yhigh + 0.165}]
@@ -507,7 +532,7 @@ proc bank {side inner y0 node bus} {
 
     # substrate taps along both sides, joined to the dummy ring
     set ty0 [expr {$y0 + $strap_y0}]
-    set ty1 [expr {$y0 + ($rows - 1) * $unit_pitch_y + $contact_y + 0.13}]
+    set ty1 $y_top
     foreach u [list -0.9 [expr {[lindex $centres $last] + 0.9}]] edge [list -0.5 [expr {[lindex $centres $last] + 0.5}]] {
         set x [expr {$side * ($inner + $u)}]
         rect psd [expr {$x - 0.205}] $ty0 [expr {$x + 0.205}] $ty1
@@ -647,13 +672,11 @@ proc driver_items {suffix} {
 #------------------------------------------------------------------------------
 # Cells
 #------------------------------------------------------------------------------
-unit_cell trim_unit         full  none  full
-unit_cell trim_dummy_left   full  left  short
-unit_cell trim_dummy_right  full  right short
-unit_cell trim_corner_left  full  left  full
-unit_cell trim_corner_right full  right full
-unit_cell trim_edge_left    left  left  full
-unit_cell trim_edge_right   right right full
+unit_cell trim_unit         full  none
+unit_cell trim_dummy_left   full  left
+unit_cell trim_dummy_right  full  right
+unit_cell trim_edge_left    left  left
+unit_cell trim_edge_right   right right
 
 load comparator -force
 set row_boxes {}
