@@ -669,6 +669,19 @@ proc driver_items {suffix} {
     return $items
 }
 
+# the same row seen in a mirror: order reversed, source and drain swapped
+proc mirror_items {items} {
+    set mirrored {}
+    foreach item [lreverse $items] {
+        if {[lindex $item 0] in {nfet pfet}} {
+            lassign $item type name w l left gate right
+            set item [list $type $name $w $l $right $gate $left]
+        }
+        lappend mirrored $item
+    }
+    return $mirrored
+}
+
 #------------------------------------------------------------------------------
 # Cells
 #------------------------------------------------------------------------------
@@ -747,7 +760,7 @@ foreach side {-1 1} suffix {p n} node {dp dn} {
     set span [row_span $items]
     set middle [expr {$side * ($inner + [lindex $centres end] / 2.0)}]
     set x0 [expr {$middle - $span / 2.0}]
-    if {$side > 0} {set items [lreverse $items]}
+    if {$side > 0} {set items [mirror_items $items]}
     set ref [expr {$base + [row_reach $items] + 0.1}]
     set nets [list vss vdd]
     for {set bit 0} {$bit < 7} {incr bit} {lappend nets ch${bit}_$suffix}
@@ -813,7 +826,9 @@ set tail_nets [lsort -unique [concat [tail_and_clock pin_nets] [tail_and_clock g
 foreach net [concat $inverse_nets {clkb setb resetb qs qr} $bank_nets $tail_nets] {
     if {[llength [array names extent "*,$net"]] < 2} continue
     set placed 0
-    foreach x [lsort -real -unique $pins($net)] {
+    # the dn bank searches from its outer edge too, so its trunks mirror the dp bank's
+    set order [expr {[string match *_n $net] ? "-decreasing" : "-increasing"}]
+    foreach x [lsort -real -unique $order $pins($net)] {
         set clear 1
         foreach other $taken {
             if {abs($x - $other) < 0.7} {set clear 0; break}
