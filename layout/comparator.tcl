@@ -380,14 +380,14 @@ proc unit_cell {name strip fill} {
     rect poly -0.075 0.3 0.075 $strip_y1
     rect poly $sx0 $strip_y0 $sx1 $strip_y1
     rect m1 -0.335 $strap_y0 0.335 $strap_y1
+    # A dummy ties its gate, source and drain to its rail, so that LVS drops
+    # it. The contact's poly reaches the gate, which leaves no notch.
     if {$fill ne "none"} {
         set top [expr {$contact_y + 0.13}]
-        set fy0 $strap_y0
         set sign [expr {$fill eq "left" ? -1 : 1}]
-        # the contact's poly reaches the gate, which leaves no notch
         rect poly [expr {$sign * 0.075}] [expr {$contact_y - 0.165}] [expr {$sign * 0.495}] [expr {$contact_y + 0.165}]
         strip_contact [expr {$sign * 0.33}] $contact_y
-        rect m1 [expr {$sign * $half}] $fy0 [expr {$sign * 0.105}] $top
+        rect m1 [expr {$sign * $half}] $strap_y0 [expr {$sign * 0.105}] $top
         if {$strip eq "full"} {rect m1 -$half [expr {$contact_y - 0.13}] $half $top}
     }
     save $name
