@@ -9,6 +9,9 @@ KIT_HD     = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_SPICE  = $(KIT_HD)/spice/sky130_fd_sc_hd.spice
 KIT_LIB    = $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_MODELS = $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    := $(BUILD)/layout
+PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
 
 # abc fails on a long TMPDIR
 export TMPDIR := /tmp
@@ -21,7 +24,7 @@ define need_file
 	@test -f "$(1)" || { echo "$(1) does not exist (is PDK_ROOT set?)" >&2; exit 1; }
 endef
 
-.PHONY: all convert test deps netlist logic-reset logic-conversion logic-gates test-netlist crossings
+.PHONY: all convert test deps netlist logic-reset logic-conversion logic-gates test-netlist layout layout-png crossings
 
 #------------------------------------------------------------------------------
 # The two commands of the README
@@ -30,7 +33,7 @@ endef
 # against the ideal code
 all: convert
 
-convert: deps netlist
+convert: deps netlist layout
 	$(call need_tool,signoff)
 	signoff sim signoff/ricsar.toml converter --corner tt
 
@@ -95,6 +98,24 @@ logic-gates: $(CTRL)/sar_ctrl.spice
 	@vvp -N $(CTRL)/gates_tb.vvp
 
 #------------------------------------------------------------------------------
+# Comparator layout
+#------------------------------------------------------------------------------
+# Magic writes comparator.mag, its subcells and comparator.gds into build/layout
+layout: $(LAYOUT)/comparator.mag
+
+$(LAYOUT)/comparator.mag: layout/comparator.tcl
+	$(call need_tool,magic)
+	$(call need_file,$(MAGICRC))
+	@mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1 \
+		|| { grep -i "error\|conflict" $(LAYOUT)/magic.log >&2; exit 1; }
+	@test -f $@ || { grep -i "error" $(LAYOUT)/magic.log >&2; exit 1; }
+
+layout-png: doc/comparator_layout.png
+
+doc/comparator_layout.png: $(LAYOUT)/comparator.mag layout/comparator_png.py
+	$(PYTHON_KLAYOUT) layout/comparator_png.py $(LAYOUT)/comparator.gds $@
+
 # Crossings outside CI
 #------------------------------------------------------------------------------
 # Slow devices hot and fast devices cold, each at its own corner's supply, and
@@ -103,7 +124,7 @@ logic-gates: $(CTRL)/sar_ctrl.spice
 CROSSINGS     := ss_cold:temp=85 ff_hot:temp=-40 ff_hot:vdd=1.7
 CROSS_BENCHES := trim top_switch sampling_switch_ron bp_driver_settling
 
-crossings: deps netlist
+crossings: deps netlist layout
 	$(call need_tool,signoff)
 	@mkdir -p $(BUILD)/crossings
 	@for crossing in $(CROSSINGS); do \
