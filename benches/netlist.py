@@ -8,6 +8,9 @@ import re
 
 TRANSISTOR = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 MAX_STACK = 4
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*")
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+         "g": 1e9, "t": 1e12}
 
 
 class NetlistError(ValueError):
@@ -33,8 +36,17 @@ def _statements(text):
     return statements
 
 
+def spice_number(text):
+    """Value of a SPICE number such as 1.5f, 2e-15 or 3meg."""
+    match = NUMBER.fullmatch(text.lower())
+    if not match:
+        raise NetlistError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
 def subcircuits(text):
-    """Ports, instances (name, nodes, subcircuit) and all nets of every .subckt, by name."""
+    """Ports, instances (name, nodes, subcircuit), capacitors (node, node, farads) and
+    all nets of every .subckt, by name."""
     found, current = {}, None
     for statement in _statements(text):
         words = statement.split()
@@ -43,7 +55,7 @@ def subcircuits(text):
                 raise NetlistError(f"garbled .subckt line: {statement[:60]}")
             current = words[1]
             ports = [word for word in words[2:] if "=" not in word]
-            found[current] = {"ports": ports, "instances": [], "nets": set(ports)}
+            found[current] = {"ports": ports, "instances": [], "capacitors": [], "nets": set(ports)}
         elif words[0] == ".ends":
             if current is None:
                 raise NetlistError(".ends without .subckt")
@@ -55,6 +67,9 @@ def subcircuits(text):
             if words[0].startswith("x"):
                 found[current]["instances"].append((words[0], nodes[:-1], nodes[-1]))
                 found[current]["nets"].update(nodes[:-1])
+            elif words[0].startswith("c") and len(nodes) == 3:
+                found[current]["capacitors"].append((nodes[0], nodes[1], spice_number(nodes[2])))
+                found[current]["nets"].update(nodes[:2])
             else:
                 found[current]["nets"].update(nodes)
     if current is not None:
@@ -88,11 +103,9 @@ def transistors(library, cell, path=(), nets=None):
 #------------------------------------------------------------------------------
 # Inner nets
 #------------------------------------------------------------------------------
-def inner_net(text, cell, path):
-    """Name of net path[-1], inside the instances path[:-1] of 'cell', as ngspice
-    names it below an instance of 'cell': dotted where the netlist keeps the
-    hierarchy, joined with underscores where it is flat."""
-    library = subcircuits(text)
+def _resolve(library, cell, path):
+    """The subcircuit that holds the net and the net's name there, and the name
+    ngspice gives it below an instance of 'cell'."""
     cell, names = cell.lower(), [part.lower() for part in path]
     if cell not in library:
         raise NetlistError(f"the netlist has no subcircuit {cell}")
@@ -104,12 +117,27 @@ def inner_net(text, cell, path):
         current = child[0]
     else:
         if names[-1] in library[current]["nets"]:
-            return ".".join(names)
+            return current, names[-1], ".".join(names)
         raise NetlistError(f"net {'.'.join(names)} is not in {cell}")
     flat = "_".join(names)
     if flat in library[cell]["nets"]:
-        return flat
+        return cell, flat, flat
     raise NetlistError(f"net {'.'.join(names)} is not in {cell}, hierarchical or flat")
+
+
+def inner_net(text, cell, path):
+    """Name of net path[-1], inside the instances path[:-1] of 'cell', as ngspice
+    names it below an instance of 'cell': dotted where the netlist keeps the
+    hierarchy, joined with underscores where it is flat."""
+    return _resolve(subcircuits(text), cell, path)[2]
+
+
+def wiring(text, cell, path):
+    """Capacitance of the capacitor elements on a net, in farads: an extraction's
+    wiring to every other net. A schematic's net has none."""
+    library = subcircuits(text)
+    holder, net, _ = _resolve(library, cell, path)
+    return sum(farads for first, second, farads in library[holder]["capacitors"] if net in (first, second))
 
 
 #------------------------------------------------------------------------------

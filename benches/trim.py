@@ -77,7 +77,9 @@ def tail_margins(bench, offsets, device):
 def main():
     conditions = ngspice.bench_conditions()
     started = time.process_time()
-    device = netlist.tail_device(conditions["netlist"].read_text())
+    text = conditions["netlist"].read_text()
+    device = netlist.tail_device(text)
+    wiring = {node: netlist.wiring(text, "comparator", ["xsa", node]) for node in ("dp", "dn")}
     bench = comparator_bench.ComparatorBench(conditions)
     bench.session.command("save v(cmp) " + " ".join(vector_names(device[0], device[1])))
     offsets = sweep(bench)
@@ -107,6 +109,9 @@ def main():
     print(f"tail_margin_low_mv = {margins[offset_search.CODE_LOW] * 1e3:.2f}")
     print(f"tail_margin_high_mv = {margins[offset_search.CODE_HIGH] * 1e3:.2f}")
     print(f"tail_margin_mv = {worst_margin(margins) * 1e3:.2f}")
+    print(f"dp_wiring_ff = {wiring['dp'] * 1e15:.3f}")
+    print(f"dn_wiring_ff = {wiring['dn'] * 1e15:.3f}")
+    print(f"wiring_difference_ff = {(wiring['dp'] - wiring['dn']) * 1e15:.3f}")
     print(f"tail device {'.'.join(device[0])} ({device[1]})", file=sys.stderr)
     with open(conditions["dir"] / "trim_offsets.csv", "w") as table:
         table.write("code,vos_mv\n")

@@ -45,3 +45,31 @@ def test_garbled_netlist_fails():
         netlist.inner_net(read("unclosed.spice"), "comparator", ["xsa", "dp"])
     with pytest.raises(netlist.NetlistError):
         netlist.inner_net("", "comparator", ["xsa", "dp"])
+
+
+#------------------------------------------------------------------------------
+# Wiring capacitance
+#------------------------------------------------------------------------------
+def test_spice_numbers():
+    assert netlist.spice_number("1.5f") == pytest.approx(1.5e-15)
+    assert netlist.spice_number("2e-15") == pytest.approx(2e-15)
+    assert netlist.spice_number("3meg") == pytest.approx(3e6)
+    assert netlist.spice_number("4.7pF") == pytest.approx(4.7e-12)
+    with pytest.raises(netlist.NetlistError):
+        netlist.spice_number("f1")
+
+
+def test_flat_wiring_sums_every_capacitor_on_the_net():
+    text = read("flat.spice").replace("C0 xsa_dp vss 1.5f", "C0 xsa_dp vss 1.5f\nC1 inp xsa_dp 0.25f\nC2 inp vss 9f")
+    assert netlist.wiring(text, "comparator", ["xsa", "dp"]) == pytest.approx(1.75e-15)
+
+
+def test_schematic_net_has_no_wiring():
+    assert netlist.wiring(read("hierarchical.spice"), "comparator", ["xsa", "dp"]) == 0.0
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.wiring(read("flat.spice").replace("1.5f", "lots"), "comparator", ["xsa", "dp"])
+    with pytest.raises(netlist.NetlistError):
+        netlist.wiring(read("flat.spice"), "comparator", ["xsa", "dq"])
