@@ -61,7 +61,7 @@ class Timing:
 
 # The deck integrates with Gear at trtol 1. At ngspice's default of 7 one ff_hot
 # sample's trimmed offset moved by 0.2 mV and the forced history by 0.44 mV
-# (design note 14).
+# (design note 14). KLU saves about a fifth of the CPU on the extracted netlist.
 def write_deck(conditions, timing, path):
     """inn is the 2.4 pF top plate. Its DC level comes through INN_HOLD, whose time
     constant is milliseconds, so the comparator's own kick and the residual of the
@@ -97,7 +97,7 @@ xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
 xload clkn cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .save v(cmp)
-.options method=gear trtol=1
+.options method=gear trtol=1 klu
 .end
 """)
 

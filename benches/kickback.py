@@ -67,7 +67,7 @@ xcmp vcm vtop clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
 xload clk cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .save v(vtop) v(vcm) v(cmp)
-.options method=gear trtol=1
+.options method=gear trtol=1 klu
 .end
 """)
     return path, first_edge, period, stop

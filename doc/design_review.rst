@@ -176,3 +176,124 @@ fix taken and the test or run that covers it. "CI run" means
        the CI run of commit e9b771e 5.94 kOhm at ss_cold and 0.69 kOhm
        at ff_hot, so about 1.9 uA of tracking current leaves vtop about
        11 mV from vcm at ss_cold, which the model must carry.
+   * - C1
+     - The comparator benches held inn through 5 kOhm on 2.4 pF, which
+       drains about half of the comparator's own kick before the latch
+       decides, while vtop floats in the converter. The code found that
+       way leaves about one step of offset in the converter.
+     - serious
+     - Every comparator bench sets inn's DC level through 1 GOhm on
+       2.4 pF, so the kick and a previous decision's residual stay on it
+       (design note 12).
+     - CI run, benches trim, offset, decision and noise on that fixture
+       at every corner and sample. Before and after: design note 12
+       (codes -6 and -2 held, -7 and -3 floating, tt samples 1 and 2).
+   * - C2
+     - The triode tail made the step rise with code (0.91 to 1.31 mV at
+       ff_hot), and the reach at ss_cold and the largest step at ff_hot
+       were met by under 1 % and 4 %.
+     - serious
+     - A current-source tail below a clocked switch, biased from a
+       0.4 to 0.74 uA pfet-fed diode, saturates during integration at
+       both end codes (design notes 15 and 16).
+     - CI run, bench trim at every corner on the extracted comparator
+       (tail_margin_mv, the steps and the reach). @@C2
+   * - C3
+     - Reasons beside devices did not hold: the input pair said 1 um2 but
+       was 2.8 um2, the depletion pfet's C(V) was not stated, and minimum
+       trim drivers left the carry step 22 % under the middle step.
+     - minor
+     - The pair's comment gives 2.8 um2. The depletion pfet is gone, and
+       its C(V) at the three corners is recorded in design note 15. Bit
+       drivers are scaled with the bit's weight (design note 17).
+     - CI run, bench trim (step_carry_zero_mv against step_mid_mv). @@C3
+   * - C4
+     - The comparator benches ran at ngspice's default trtol of 7, at
+       which the controller had raced through, and nothing showed that
+       their latch did not.
+     - serious
+     - One offset sample at ff_hot at trtol 1 and 7 moved by 0.2 mV after
+       trim and by 0.44 mV between histories, so the comparator and
+       kickback decks run at trtol 1 (design note 14).
+     - The two runs of design note 14; CI runs the benches at trtol 1.
+   * - C5
+     - CI took 34 minutes, 18 of them the converter alone at the end.
+     - minor
+     - The converter deck runs at trtol 3 with KLU, shown to give the
+       same codes at ff_hot as trtol 1 on the whole converter (design
+       note 13), and the converter bench is listed first.
+     - The CPU table in the README. @@C5
+   * - R6
+     - At ss_cold and code -64 about 0.21 V is left for the pair's
+       overdrive and a saturated tail.
+     - serious
+     - The pair is 2.8 x 1 um for a low overdrive, the tail 10 x 0.5 um
+       for a low vdsat, and x(63) sits near 0.32 (design note 15).
+     - CI run, bench trim (tail_margin_low_mv and tail_margin_high_mv at
+       codes -64 and 63). @@R6
+   * - R7
+     - The model's comparator had the offset's sign reversed.
+     - serious
+     - cmp = (vcm - vtop - Vos) > 0 in the plan.
+     - Not built yet; the model is in signoff/pending.
+   * - R8
+     - The planted top-switch fault (pfet gate on trk) would not be
+       caught by settling or injection, since the lvt nfet alone settles
+       vtop and a pfet left on lowers the injection.
+     - serious
+     - An own row top_switch_hold: after bit 7 switches, vtop keeps its
+       step within 1 % for 100 ns at every corner. The deck also prints
+       the droop over a conversion (droop_mv).
+     - CI run, bench top_switch (row top_switch_hold) and the fault
+       tests/faults/top_switch_pfet_gate.patch. @@R8
+   * - R9
+     - The plan's per-run budgets added to 228 CPU minutes, and a model
+       bench that searches its trim code at every sample would take CI
+       to 48 to 71 minutes.
+     - serious
+     - Budgets per run, the converter first, and the model bench to
+       simulate only what mismatch moves at each sample.
+     - The CPU table in the README; the model bench is not built yet.
+   * - R10
+     - A plain decision-time deck applies 0.1 mV against zero, not
+       against the threshold, so -0.1 mV never flips.
+     - serious
+     - A command bench bisects the threshold after each forced history
+       and applies 0.1 mV past it on the side that flips the output.
+     - ``signoff run signoff/comparator.toml``, bench decision (row
+       decision_time) on the extracted comparator. @@R10
+   * - M8
+     - An ff_hot middle step budget of 1.25 mV gave a 1.33 mV end step.
+     - minor
+     - The ff_hot middle step is budgeted at 1.20 mV.
+     - CI run, bench trim at ff_hot. @@M8
+   * - M9
+     - The model's trim law was a constant step.
+     - minor
+     - The artanh law fitted to bisections at five codes.
+     - Not built yet; the model is in signoff/pending.
+   * - M10
+     - C_k from one .ac needs each bottom plate on its own 0 V source.
+     - minor
+     - Stated in the plan for the model bench.
+     - Not built yet; the model is in signoff/pending.
+   * - M11
+     - The noise bench's held nets change names in the flat extracted
+       netlist (xsa.dp becomes xsa_dp).
+     - minor
+     - The bench finds each net by name in the netlist it is given and
+       fails where one is missing (benches/netlist.py).
+     - CI run, bench noise on the extracted comparator, and
+       tests/test_netlist.py.
+   * - M12
+     - The plan did not state the first cut's CI time.
+     - minor
+     - Stated: 34 minutes on 8 cores.
+     - The README's CPU table gives this CI run's time.
+   * - M13
+     - A decision budget of 30 ns for 0.1 mV left no room for a slower
+       saturating tail.
+     - minor
+     - 50 ns at every corner, half of the 100 ns that the controller
+       gives a decision.
+     - As R10.
