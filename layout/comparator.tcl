@@ -3,10 +3,20 @@
 #------------------------------------------------------------------------------
 
 #------------------------------------------------------------------------------
-# Tail and clock buffer sizes
+# Tail, bias and clock buffer sizes
 #------------------------------------------------------------------------------
-set tail_w      1.0
-set tail_l      0.15
+# Devices split in parts are drawn as parallel parts of equal size, which LVS
+# merges (switch and bias capacitor in halves, tail in quarters).
+set switch_w    1.0
+set switch_l    0.15
+set tail_w      2.5
+set tail_l      0.5
+set diode_w     0.5
+set diode_l     0.5
+set bias_cap_w  2.0
+set bias_cap_l  4.0
+set source_w    0.42
+set source_l    20
 set clock1_n_w  0.42
 set clock1_p_w  0.84
 set clock2_n_w  0.84
@@ -17,7 +27,8 @@ set clock2_p_w  1.68
 #------------------------------------------------------------------------------
 set track_pitch 0.66
 set device_gap  0.40
-set unit_pitch_x 1.0
+set unit_pitch_x 1.2
+set unit_l       0.35
 set pair_gap     1.2
 set mixed_pitch_x 2.0
 
@@ -346,7 +357,7 @@ proc well {x0 y0 x1 y1} {
 #------------------------------------------------------------------------------
 # Trim unit cells
 #------------------------------------------------------------------------------
-# A unit is a minimum nfet without a gate contact. Its gate runs up into a
+# A unit is a narrow nfet without a gate contact. Its gate runs up into a
 # poly strip across the cell, so that a row of cells shares one gate line
 # with a single contact, and its source and drain are strapped below the
 # channel. The bank draws the via from the strap to the unit's bit.
@@ -368,24 +379,26 @@ proc strip_contact {x y} {
 # strip: full, or cut short of the inner neighbour (left or right end kept).
 # fill: the side where a dummy joins gate, source and drain to its rail.
 proc unit_cell {name strip fill} {
-    global strip_y0 strip_y1 contact_y strap_y0 strap_y1 unit_pitch_x
+    global strip_y0 strip_y1 contact_y strap_y0 strap_y1 unit_pitch_x unit_l
     load $name -force
-    place [device_cell nfet 0.42 0.15 0] unit 0 0
+    place [device_cell nfet 0.42 $unit_l 0] unit 0 0
     set half [expr {$unit_pitch_x / 2.0}]
+    set gate [expr {$unit_l / 2.0}]
+    set strap [expr {[pin_offset $unit_l] + 0.115}]
     switch $strip {
         full  {set sx0 -$half; set sx1 $half}
         left  {set sx0 -$half; set sx1 0.29}
         right {set sx0 -0.29; set sx1 $half}
     }
-    rect poly -0.075 0.3 0.075 $strip_y1
+    rect poly -$gate 0.3 $gate $strip_y1
     rect poly $sx0 $strip_y0 $sx1 $strip_y1
-    rect m1 -0.335 $strap_y0 0.335 $strap_y1
+    rect m1 -$strap $strap_y0 $strap $strap_y1
     # A dummy ties its gate, source and drain to its rail, so that LVS drops
     # it. The contact's poly reaches the gate, which leaves no notch.
     if {$fill ne "none"} {
         set top [expr {$contact_y + 0.13}]
         set sign [expr {$fill eq "left" ? -1 : 1}]
-        rect poly [expr {$sign * 0.075}] [expr {$contact_y - 0.165}] [expr {$sign * 0.495}] [expr {$contact_y + 0.165}]
+        rect poly [expr {$sign * $gate}] [expr {$contact_y - 0.165}] [expr {$sign * 0.495}] [expr {$contact_y + 0.165}]
         strip_contact [expr {$sign * 0.33}] $contact_y
         rect m1 [expr {$sign * $half}] $strap_y0 [expr {$sign * 0.105}] $top
         if {$strip eq "full"} {rect m1 -$half [expr {$contact_y - 0.13}] $half $top}
@@ -424,7 +437,7 @@ proc bank_columns_u {} {
 # inner is the bank's edge towards the axis (|x|), y0 the lower dummy row's
 # origin, and bus the channel below that holds each bit's channel net.
 proc bank {side inner y0 node bus} {
-    global bank_columns mixed_rows mixed_tracks pair_gap strip_y0 strip_y1 contact_y strap_y0 strap_y1
+    global bank_columns mixed_rows mixed_tracks pair_gap strip_y0 strip_y1 contact_y strap_y0 strap_y1 unit_pitch_x
     set centres [bank_columns_u]
     set last [expr {[llength $centres] - 1}]
     set suffix [expr {$side < 0 ? "p" : "n"}]
@@ -497,7 +510,7 @@ proc bank {side inner y0 node bus} {
     # dummy columns' rails, which join every dummy's gate, source and drain
     foreach c [list 0 $last] sign [list [expr {-$side}] $side] {
         set x [expr {$side * ($inner + [lindex $centres $c])}]
-        rect m1 [expr {$x + $sign * 0.5}] [expr {$y0 + $strap_y0}] [expr {$x + $sign * 0.105}] $y_top
+        rect m1 [expr {$x + $sign * $unit_pitch_x / 2.0}] [expr {$y0 + $strap_y0}] [expr {$x + $sign * 0.105}] $y_top
     }
 
     # bit tracks down to the bus
@@ -533,7 +546,9 @@ proc bank {side inner y0 node bus} {
     # substrate taps along both sides, joined to the dummy ring
     set ty0 [expr {$y0 + $strap_y0}]
     set ty1 $y_top
-    foreach u [list -0.9 [expr {[lindex $centres $last] + 0.9}]] edge [list -0.5 [expr {[lindex $centres $last] + 0.5}]] {
+    set half [expr {$unit_pitch_x / 2.0}]
+    set far [expr {$half + 0.4}]
+    foreach u [list -$far [expr {[lindex $centres $last] + $far}]] edge [list -$half [expr {[lindex $centres $last] + $half}]] {
         set x [expr {$side * ($inner + $u)}]
         rect psd [expr {$x - 0.205}] $ty0 [expr {$x + 0.205}] $ty1
         rect psc [expr {$x - 0.085}] [expr {$ty0 + 0.125}] [expr {$x + 0.085}] [expr {$ty1 - 0.125}]
@@ -553,24 +568,31 @@ proc bank {side inner y0 node bus} {
 }
 
 #------------------------------------------------------------------------------
-# Tail and clock buffer
+# Tail, bias and clock buffer
 #------------------------------------------------------------------------------
-# Items of the tail (the middle of the second core row, split in two mirrored
-# halves) and of the clock buffer (the middle of the logic row, pfets and
-# nfets), so that clki comes down the axis. The tail is being redrawn, so
-# every size stays in the variables at the top. A new tail net gets a line
-# from pin_nets or gate_nets in that row's channels, and a trunk if it is on
-# both.
+# The tail stack is the middle of the second core row: the diode on the axis,
+# the switch halves either side of it and the tail quarters outside them. The
+# bias capacitor halves close that row at its ends, and the long bias source
+# has a row of its own above the latch pfets, inside their well. The clock
+# buffer is the middle of the logic row, so that clki comes down the axis.
 proc tail_and_clock {slot} {
-    global tail_w tail_l clock1_n_w clock1_p_w clock2_n_w clock2_p_w
+    global switch_w switch_l tail_w tail_l diode_w diode_l bias_cap_w bias_cap_l
+    global source_w source_l clock1_n_w clock1_p_w clock2_n_w clock2_p_w
     switch $slot {
-        pin_nets {return {}}
-        gate_nets {return {}}
+        pin_nets {return {sink bias}}
+        gate_nets {return {bias}}
         tail {
-            set half [expr {$tail_w / 2.0}]
-            return [list [list nfet xtail_a $half $tail_l vss clki tail] \
-                         [list nfet xtail_b $half $tail_l tail clki vss]]
+            return [list [list nfet xtail_a $tail_w $tail_l vss bias sink] \
+                         [list nfet xtail_b $tail_w $tail_l sink bias vss] \
+                         [list nfet xswitch_a $switch_w $switch_l sink clki tail] \
+                         [list nfet xbdio $diode_w $diode_l vss bias bias] \
+                         [list nfet xswitch_b $switch_w $switch_l tail clki sink] \
+                         [list nfet xtail_c $tail_w $tail_l vss bias sink] \
+                         [list nfet xtail_d $tail_w $tail_l sink bias vss]]
         }
+        cap_left {return [list [list nfet xbcap_a $bias_cap_w $bias_cap_l vss bias vss]]}
+        cap_right {return [list [list nfet xbcap_b $bias_cap_w $bias_cap_l vss bias vss]]}
+        source {return [list [list pfet xbsrc $source_w $source_l vdd vss bias]]}
         pfet {
             return [list [list pfet xck2p $clock2_p_w 0.15 vdd clkb clki] \
                          [list pfet xck1p $clock1_p_w 0.15 vdd clk clkb]]
@@ -586,23 +608,23 @@ proc tail_and_clock {slot} {
 # Rows of devices
 #------------------------------------------------------------------------------
 set quad_items [list {ptap vss gate} \
-    {dummy xdummy_left 0.7 2 vss} \
-    {nfet xinp_a 0.7 2 dp inp tail} \
-    {nfet xinn_a 0.7 2 tail inn dn} \
-    {nfet xinn_b 0.7 2 dn inn tail} \
-    {nfet xinp_b 0.7 2 tail inp dp} \
-    {dummy xdummy_right 0.7 2 vss} \
+    {dummy xdummy_left 1.4 1 vss} \
+    {nfet xinp_a 1.4 1 dp inp tail} \
+    {nfet xinn_a 1.4 1 tail inn dn} \
+    {nfet xinn_b 1.4 1 dn inn tail} \
+    {nfet xinp_b 1.4 1 tail inp dp} \
+    {dummy xdummy_right 1.4 1 vss} \
     {ptap vss gate}]
 
-set latch_n_items [concat [list {ptap vss} \
-    {nfet xcfp 1 1 vss dp vss} \
-    {nfet xonn 0.42 0.15 vss outn decp} \
+set latch_n_items [concat [list {ptap vss}] \
+    [tail_and_clock cap_left] \
+    [list {nfet xonn 0.42 0.15 vss outn decp} \
     {nfet xlnn 1 0.5 dp outp outn}] \
     [tail_and_clock tail] \
     [list {nfet xlnp 1 0.5 outp outn dn} \
-    {nfet xopn 0.42 0.15 decn outp vss} \
-    {nfet xcfn 1 1 vss dn vss} \
-    {ptap vss}]]
+    {nfet xopn 0.42 0.15 decn outp vss}] \
+    [tail_and_clock cap_right] \
+    [list {ptap vss}]]
 
 set latch_p_items [list {ntap vdd} \
     {pfet xrdp 0.42 0.15 dp clki vdd} \
@@ -615,10 +637,7 @@ set latch_p_items [list {ntap vdd} \
     {pfet xrdn 0.42 0.15 vdd clki dn} \
     {ntap vdd}]
 
-set cap_items [list {ntap vdd} \
-    {pfet xcqp 4.3 4.3 vdd dp vdd} \
-    {pfet xcqn 4.3 4.3 vdd dn vdd} \
-    {ntap vdd}]
+set source_items [concat [list {ntap vdd}] [tail_and_clock source] [list {ntap vdd}]]
 
 set logic_p_items [concat [list {ntap vdd} \
     {pfet xobp 0.84 0.15 vdd qs qspare} \
@@ -654,19 +673,37 @@ set inverter_items [concat [list {ntap vdd}] $inverter_p_items [list {gap 1.2}] 
 
 # Bit drivers of one bank, outer end first. The dn bank takes the trim pins
 # for bits 0 to 5 and their inverse for bit 6, the dp bank the other way.
+# Bit 6 is drawn in two parallel parts to keep the row low.
+set driver_sizes {
+    0 {0.42 0.6  1}
+    1 {0.42 0.3  1}
+    2 {0.42 0.15 1}
+    3 {0.84 0.15 1}
+    4 {1.68 0.15 1}
+    5 {3.36 0.15 1}
+    6 {3.36 0.15 2}
+}
+
 proc driver_items {suffix} {
-    set items [list {ntap vdd}]
-    for {set bit 6} {$bit >= 0} {incr bit -1} {
-        set on [expr {($suffix eq "p") == ($bit < 6) ? "trimb$bit" : "trim$bit"}]
-        lappend items [list pfet xdp${bit}_$suffix 0.42 0.15 vdd $on ch${bit}_$suffix]
-    }
-    lappend items {gap 1.2}
+    global driver_sizes
+    set pfets {}
+    set nfets {}
     for {set bit 0} {$bit < 7} {incr bit} {
         set on [expr {($suffix eq "p") == ($bit < 6) ? "trimb$bit" : "trim$bit"}]
-        lappend items [list nfet xdn${bit}_$suffix 0.42 0.15 ch${bit}_$suffix $on vss]
+        lassign [dict get $driver_sizes $bit] w l parts
+        for {set part 0} {$part < $parts} {incr part} {
+            set tag [expr {$parts > 1 ? "_[string index abcd $part]" : ""}]
+            set pfets [linsert $pfets 0 [list pfet xdp${bit}_$suffix$tag $w $l vdd $on ch${bit}_$suffix]]
+            lappend nfets [list nfet xdn${bit}_$suffix$tag $w $l ch${bit}_$suffix $on vss]
+        }
     }
-    lappend items {ptap vss}
-    return $items
+    return [concat [list {ntap vdd}] $pfets [list {gap 1.2}] $nfets [list {ptap vss}]]
+}
+
+# span of the pfets and n-tap at the outer end of a driver row
+proc driver_well_span {items} {
+    set end [expr {[lsearch -index 0 $items gap] - 1}]
+    return [expr {[row_span [lrange $items 0 $end]] + 0.4}]
 }
 
 # the same row seen in a mirror: order reversed, source and drain swapped
@@ -711,15 +748,16 @@ set base [channel trim $trim_bottom $trim_nets]
 row $inverter_items [expr {-[row_span $inverter_items] / 2.0}] $ref 1 trim inverter_pins
 
 # core rows
-set core_half [expr {max([row_span $quad_items], [row_span $latch_n_items], [row_span $latch_p_items], [row_span $cap_items]) / 2.0 + 0.5}]
+set core_half [expr {max([row_span $quad_items], [row_span $latch_n_items], [row_span $latch_p_items], [row_span $source_items]) / 2.0 + 0.5}]
 set spine_x [expr {$core_half + 1.0}]
 set inner [expr {$core_half + 2.0}]
 
-# The tail stubs and trunk run on past the tail track as deep as the dp
-# track, so that they cross dp as often as dn. Empty lines keep dp off the
-# trim bus.
-set y [channel quad_pins $base {{} {} dp tail dn}]
-set stub_reach(quad_pins,tail) $track_y(quad_pins,dp)
+# The tail stubs and trunk run on past the tail track as deep as the dn
+# track, so that they cross dn as often as dp. Empty lines keep dn off the
+# trim bus. dn takes the lower line because it balances the rest of the
+# drawing, which gives dp about 0.3 fF more than dn.
+set y [channel quad_pins $base {{} {} dn tail dp}]
+set stub_reach(quad_pins,tail) $track_y(quad_pins,dn)
 set ref [expr {$y + 0.15}]
 set y [channel quad_gates [expr {$ref + [row_reach $quad_items] + 0.1}] {inp inn vss}]
 row $quad_items [expr {-[row_span $quad_items] / 2.0}] $ref 1 quad_gates quad_pins
@@ -727,20 +765,20 @@ row $quad_items [expr {-[row_span $quad_items] / 2.0}] $ref 1 quad_gates quad_pi
 set y [channel latch_n_pins $y [concat {{decp decn} vss {} {dp dn} {outn outp} tail} [tail_and_clock pin_nets]]]
 set ref [expr {$y + 0.15}]
 set y [channel latch_n_gates [expr {$ref + [row_reach $latch_n_items] + 0.1}] \
-    [concat {{dp dn} outp clki outn} [tail_and_clock gate_nets]]]
+    [concat [tail_and_clock gate_nets] {{} outp clki outn}]]
 row $latch_n_items [expr {-[row_span $latch_n_items] / 2.0}] $ref 1 latch_n_gates latch_n_pins
 
 set y [channel latch_p_pins $y {{decp decn} {} {dp dn} {outn outp} vdd}]
 set ref [expr {$y + 0.15}]
 set well_bottom [expr {$ref - 0.6}]
-set y [channel latch_p_gates [expr {$ref + [row_reach $latch_p_items] + 0.1}] {{} outn clki outp {} {} vdd}]
+set y [channel latch_p_gates [expr {$ref + [row_reach $latch_p_items] + 0.1}] {{} outn clki outp {} bias vdd}]
 row $latch_p_items [expr {-[row_span $latch_p_items] / 2.0}] $ref 1 latch_p_gates latch_p_pins
 
 set logic_nets {vss vdd clkb clki setb resetb qs qr sn rn cmp qspare}
 set ref [expr {$y + 0.15}]
-set well_top [expr {$ref + [row_reach $cap_items] + 0.1}]
-set y [channel cap_gates $well_top [concat [list {dp dn}] $logic_nets]]
-row $cap_items [expr {-[row_span $cap_items] / 2.0}] $ref 1 cap_gates latch_p_gates
+set well_top [expr {$ref + [row_reach $source_items] + 0.1}]
+set y [channel source_gates $well_top [concat [list {}] $logic_nets]]
+row $source_items [expr {-[row_span $source_items] / 2.0}] $ref 1 source_gates latch_p_gates
 well [expr {-$core_half + 0.2}] $well_bottom [expr {$core_half - 0.2}] $well_top
 
 # logic row: pfets left of the axis, nfets right, the clock buffer between
@@ -749,7 +787,7 @@ set logic_x [expr {-[row_span $logic_p_items] - 0.6}]
 set ref [expr {$y + 0.15}]
 set logic_top [expr {$ref + [row_reach $logic_items] + 0.1}]
 set top [channel logic_gates $logic_top {clk clkb decp decn setb resetb qs qr}]
-row $logic_items $logic_x $ref 1 logic_gates cap_gates
+row $logic_items $logic_x $ref 1 logic_gates source_gates
 rect nwell [expr {$logic_x - 0.4}] [expr {$ref - 0.6}] -0.2 $logic_top
 
 # banks: drivers under the array with their own channel, the array's bit bus
@@ -766,7 +804,7 @@ foreach side {-1 1} suffix {p n} node {dp dn} {
     for {set bit 0} {$bit < 7} {incr bit} {lappend nets ch${bit}_$suffix}
     set y [channel drivers_$suffix [expr {$ref + 0.2}] $nets]
     row $items $x0 $ref -1 trim drivers_$suffix
-    set pfets [expr {[row_span [lrange [driver_items $suffix] 0 7]] + 0.4}]
+    set pfets [driver_well_span [driver_items $suffix]]
     if {$side < 0} {
         rect nwell [expr {$x0 - 0.4}] [expr {$base + 0.1}] [expr {$x0 + $pfets}] [expr {$ref + 0.6}]
         set ptap_x [expr {$x0 + $span - 0.3}]
@@ -795,8 +833,13 @@ rect nwell [expr {-$span / 2.0 - 0.4}] $inverter_well \
 #------------------------------------------------------------------------------
 trunk dp   [expr {-$spine_x}]
 trunk dn   $spine_x
-trunk tail 0 {} $track_y(quad_pins,dp)
+trunk tail 0 {} $track_y(quad_pins,dn)
 trunk clki 0
+# Bias rises on a mirrored pair of trunks over the inner tail quarters, so
+# that dp and dn see the same bias wiring, clear of the clock on the axis.
+set bias_x [expr {($diode_l + 0.58) / 2.0 + $device_gap + $switch_l + 0.58 + $device_gap + ($tail_l + 0.58) / 2.0}]
+trunk bias -$bias_x
+trunk bias $bias_x
 # Both latch outputs run up to the same height, so that each crosses the
 # same tracks.
 set outputs_top [expr {max($track_y(latch_p_gates,outp), $track_y(latch_p_gates,outn))}]
@@ -804,8 +847,8 @@ trunk outn -1.0 {} $outputs_top
 trunk outp 1.0 {} $outputs_top
 # Supply trunks stand on both sides, so that dp and dn see the same ones.
 foreach side {-1 1} {
-    trunk vss [expr {$side * ($core_half + 0.2)}] {inverter_pins quad_gates latch_n_pins cap_gates}
-    trunk vdd [expr {$side * ($core_half - 0.5)}] {inverter_pins latch_p_pins latch_p_gates cap_gates}
+    trunk vss [expr {$side * ($core_half + 0.2)}] {inverter_pins quad_gates latch_n_pins source_gates}
+    trunk vdd [expr {$side * ($core_half - 0.5)}] {inverter_pins latch_p_pins latch_p_gates source_gates}
 }
 trunk decp [expr {-$core_half + 1.2}]
 trunk decn [expr {$core_half - 1.2}]
@@ -822,7 +865,7 @@ set bank_nets {}
 foreach suffix {p n} {
     for {set bit 0} {$bit < 7} {incr bit} {lappend bank_nets ch${bit}_$suffix}
 }
-set tail_nets [lsort -unique [concat [tail_and_clock pin_nets] [tail_and_clock gate_nets]]]
+set tail_nets [lsearch -all -inline -not [lsort -unique [concat [tail_and_clock pin_nets] [tail_and_clock gate_nets]]] bias]
 foreach net [concat $inverse_nets {clkb setb resetb qs qr} $bank_nets $tail_nets] {
     if {[llength [array names extent "*,$net"]] < 2} continue
     set placed 0
@@ -919,7 +962,7 @@ foreach x [list [expr {$x0 + 0.205}] [expr {$x1 - 0.205}]] end [list [expr {$tx0
 #------------------------------------------------------------------------------
 set ports {inp quad_gates inn quad_gates clk logic_gates
     trim0 trim trim1 trim trim2 trim trim3 trim trim4 trim trim5 trim trim6 trim
-    cmp cap_gates vdd inverter_pins vss inverter_pins}
+    cmp source_gates vdd inverter_pins vss inverter_pins}
 set index 0
 foreach {net name} $ports {
     lassign $extent($name,$net) x0 x1
