@@ -423,3 +423,80 @@ Fix
    read there, and only one still unresolved then fails. The benches print
    how many runs needed the late read (late_runs). The same sample then
    finished with one late run.
+
+19 Systematic offset from the clock in the first drawing
+========================================================
+
+Failure
+   The first extracted comparator (C-only extraction by
+   ``signoff extract signoff/ricsar.toml comparator``, simulated by hand in
+   ngspice with the decision bench's fixture) showed about 20 mV of
+   systematic offset, against a fraction of a millivolt on the schematic.
+
+Cause
+   outn ran beside clkb over a long stretch (1.64 fF against 0.14 fF on
+   outp), and outp beside decp, so the clock edge kicked one side of the
+   latch.
+
+Fix
+   The output inverters sit beside the latch, and the outp, outn and clki
+   tracks are balanced about the axis. The extracted offset came back within
+   the schematic's (-0.4 to -0.2 mV at tt on that drawing).
+
+20 Trim reach lost to the drawn dp and dn wiring
+================================================
+
+Failure
+   The first complete drawing put 57.8 fF of wiring on each discharge node,
+   and 34.9 and 34.4 fF after the trim rows shared their gate strips. On the
+   schematic, 35 fF added to dp and dn (with the 14.3 fF fixed capacitor and
+   0.42 x 0.3 um units) took the reach at ss_cold from 53.1 to 40.8 mV and the
+   tt middle step from 0.95 to 0.74 mV (``signoff sim signoff/ricsar.toml
+   trim --corner tt,ss_cold,ff_hot`` on copies of the schematic with the
+   loads added, not kept).
+
+Cause
+   The wiring is balanced fixed capacitance, so it lowers x(63) and with it
+   every step.
+
+Fix
+   The wiring takes the fixed capacitor's place, which is gone, and the trim
+   units are 0.42 x 0.35 um. The same schematic experiment then gave a reach
+   of 58.4, 49.5 and 65.5 mV and a largest step of 1.00, 0.85 and 1.12 mV at
+   tt, ss_cold and ff_hot. The drawing for this netlist carries 34.5 and
+   34.6 fF on dp and dn; the figures on it are in the README.
+
+21 Layout script failures
+=========================
+
+Failure
+   Three runs of ``make layout`` drew wrong or no cells: device generation
+   broke, cells of an earlier run were read back instead of drawn, and a row
+   was drawn before the channel it connects to existed ("no track for
+   trim6").
+
+Cause
+   A helper procedure named snap replaced Magic's own snap command, which the
+   kit's generators call; Magic reads a cell that already exists on disk
+   before it draws one; and the row and channel order in the script was
+   wrong.
+
+Fix
+   The helper is named on_grid, the script deletes the cells in
+   build/layout before it draws, and each row's channels are defined before
+   the row. The script also checks its own m2 to m4 wiring for shorts and
+   spacing, because Magic's DRC cannot see a short between two nets.
+
+22 dp and dn wiring unequal
+===========================
+
+Failure
+   After the redraw for the saturating tail, the extraction gave dp 0.77 fF
+   more wiring than dn, where the plan wants them equal.
+
+Cause
+   dp's line in the pair's channel lay next to more vss metal than dn's.
+
+Fix
+   dp and dn swapped lines, which left 34.53 against 34.63 fF (0.10 fF
+   apart) without moving anything else.
