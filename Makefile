@@ -129,10 +129,14 @@ crossings: deps netlist layout
 	@mkdir -p $(BUILD)/crossings
 	@for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; at=$${crossing#*:}; name=$$corner-$${at/=/}; \
-	  echo "crossings: $$corner with $$at"; \
-	  signoff sim signoff/ricsar.toml $(CROSS_BENCHES) --corner $$corner --at $$at -j 4 \
-	    --out $(BUILD)/crossings/$$name > $(BUILD)/crossings/$$name.txt 2>&1 || exit 1; \
-	  signoff sim signoff/comparator.toml decision --corner $$corner --at $$at \
-	    --out $(BUILD)/crossings/$$name-decision >> $(BUILD)/crossings/$$name.txt 2>&1 || exit 1; \
-	  grep -E '^row' $(BUILD)/crossings/$$name.txt; \
-	done
+	  { signoff sim signoff/ricsar.toml $(CROSS_BENCHES) --corner $$corner --at $$at -j 2 \
+	      --out $(BUILD)/crossings/$$name && \
+	    signoff sim signoff/comparator.toml decision --corner $$corner --at $$at \
+	      --out $(BUILD)/crossings/$$name-decision; } > $(BUILD)/crossings/$$name.txt 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; at=$${crossing#*:}; name=$$corner-$${at/=/}; \
+	  echo "crossings: $$corner with $$at"; grep -E '^row' $(BUILD)/crossings/$$name.txt; \
+	done; \
+	exit $$status

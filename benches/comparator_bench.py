@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import netlist  # noqa: E402
 import ngspice  # noqa: E402
 
 FORCE = 0.2
@@ -62,7 +63,7 @@ class Timing:
 # The deck integrates with Gear at trtol 1. At ngspice's default of 7 one ff_hot
 # sample's trimmed offset moved by 0.2 mV and the forced history by 0.44 mV
 # (design note 14). KLU saves about a fifth of the CPU on the extracted netlist.
-def write_deck(conditions, timing, path):
+def write_deck(conditions, timing, path, saved):
     """inn is the 2.4 pF top plate. Its DC level comes through INN_HOLD, whose time
     constant is milliseconds, so the comparator's own kick and the residual of the
     forced decision stay on it as they do on the floating top plate."""
@@ -96,7 +97,7 @@ rclkn clkn_s clkn {{rsrc_pin}}
 xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
 xload clkn cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
-.save v(cmp)
+.save {' '.join(saved)}
 .options method=gear trtol=1 klu
 .end
 """)
@@ -113,13 +114,21 @@ class ComparatorBench:
         self.conditions = conditions
         self.vdd, self.vcm = conditions["vdd"], conditions["vcm"]
         self.timing = Timing(conditions)
+        text = conditions["netlist"].read_text()
+        self.outputs = ["xcmp." + netlist.inner_net(text, "comparator", ["xsa", node]) for node in ("outp", "outn")]
+        self.saved = ["v(cmp)"] + [f"v({name})" for name in self.outputs]
         deck = conditions["dir"] / deck_name
-        write_deck(conditions, self.timing, deck)
+        write_deck(conditions, self.timing, deck, self.saved)
         self.session = ngspice.Session(conditions["dir"] / log_name)
         self.session.load(deck)
         self.settings = {}
         self.runs = 0
         self.late_runs = 0
+
+    def save(self, *vectors):
+        """Keep these vectors as well in every later run."""
+        self.saved += [vector for vector in vectors if vector not in self.saved]
+        self.session.command("save " + " ".join(self.saved))
 
     def _alter(self, key, command):
         if self.settings.get(key) != command:
@@ -150,6 +159,23 @@ class ComparatorBench:
             return False
         raise Unresolved(f"cmp is {level:.3f} V at the {what}, not a logic level")
 
+    def _strongarm(self, times, instant, what):
+        """Whether the StrongARM has decided high (outn low) at an instant of its
+        evaluation. The SR latch holds the previous decision until the StrongARM
+        resolves, so a slow decision leaves a stale but clean level on cmp. The low
+        output only follows its discharge node down, so it counts once it is past the
+        output inverters' threshold."""
+        outp, outn = (ngspice.value_at(times, self.session.vector(f"v({name})"), instant) for name in self.outputs)
+        if min(outp, outn) < self.vdd / 2 and max(outp, outn) > (1 - LOGIC_SHARE) * self.vdd:
+            return outn < outp
+        raise Unresolved(f"the StrongARM outputs are {outp:.3f} and {outn:.3f} V at the {what}")
+
+    def _decision(self, times, cmp, instant, what):
+        high = self._level(times, cmp, instant, what)
+        if self._strongarm(times, instant, what) != high:
+            raise Unresolved(f"cmp has not yet taken the StrongARM's decision at the {what}")
+        return high
+
     def simulate(self, v, code, previous, late=False):
         """Time and cmp of one run, up to the usual read instant or the late one."""
         if previous not in (0, 1, None):
@@ -168,9 +194,10 @@ class ComparatorBench:
         return self.session.vector("time"), self.session.vector("v(cmp)")
 
     def decide(self, v, code, previous):
-        """Whether cmp is high. A run within microvolts of the threshold can still be
-        resolving at the usual read instant; it is run again up to the controller's own
-        read at the falling edge, and only a decision unresolved there fails."""
+        """Whether cmp is high. A run near the threshold, or at a trim code that slows
+        the integration, can still be resolving at the usual read instant; it is run
+        again up to the controller's own read at the falling edge, and only a decision
+        unresolved there fails."""
         try:
             return self._read(v, code, previous, late=False)
         except Unresolved:
@@ -181,12 +208,12 @@ class ComparatorBench:
         times, cmp = self.simulate(v, code, previous, late)
         if previous is None:
             read = self.timing.single_late_read if late else self.timing.single_read
-            return self._level(times, cmp, read, "late read instant" if late else "read instant")
+            return self._decision(times, cmp, read, "late read instant" if late else "read instant")
         forced = self._level(times, cmp, self.timing.edge - 1e-9, "end of the forced cycle")
         if forced != bool(previous):
             raise ngspice.SimulationError(f"the forced decision gave {int(forced)}, not {previous}")
         read = self.timing.late_read if late else self.timing.read
-        return self._level(times, cmp, read, "late read instant" if late else "read instant")
+        return self._decision(times, cmp, read, "late read instant" if late else "read instant")
 
     def decision_time(self, v, code, previous):
         """Time from the measured clock edge to cmp crossing half the supply. The forced

@@ -81,7 +81,7 @@ def main():
     device = netlist.tail_device(text)
     wiring = {node: netlist.wiring(text, "comparator", ["xsa", node]) for node in ("dp", "dn")}
     bench = comparator_bench.ComparatorBench(conditions)
-    bench.session.command("save v(cmp) " + " ".join(vector_names(device[0], device[1])))
+    bench.save(*vector_names(device[0], device[1]))
     offsets = sweep(bench)
     margins = tail_margins(bench, offsets, device)
 

@@ -500,3 +500,27 @@ Cause
 Fix
    dp and dn swapped lines, which left 34.53 against 34.63 fF (0.10 fF
    apart) without moving anything else.
+
+23 Stale decision read on a slow mismatch sample
+================================================
+
+Failure
+   In the CI run of commit f0b35e2 (extracted comparator) the offset bench
+   ran out of its 20 minutes at tt and ss_cold, sample 4. Its log showed a
+   one-cycle threshold of +0.41 mV at code -33 but +45 mV after a forced 0,
+   and the search walked code after code.
+
+Cause
+   At that sample and code the comparator took 55 to 65 ns to decide, while
+   the bench read cmp 50 ns after the clock edge. The SR latch still held the
+   previous decision, a clean logic level, so the bench took the stale state
+   for the answer: high from the operating point, low after a forced 0.
+
+Fix
+   The bench also reads the StrongARM's outputs (found by name in the
+   schematic or the extracted netlist) and takes a decision only where one
+   output is past the inverters' threshold, the other high, and cmp agrees;
+   otherwise the run is repeated up to the controller's own read, 95 ns after
+   the edge. With the fix the same sample gave +21.27, +21.38 and +21.15 mV
+   at code -32 from the operating point, after a forced 0 and after a forced
+   1 (a script on that run's netlist, not kept).

@@ -197,7 +197,11 @@ fix taken and the test or run that covers it. "CI run" means
        0.4 to 0.74 uA pfet-fed diode, saturates during integration at
        both end codes (design notes 15 and 16).
      - CI run, bench trim at every corner on the extracted comparator
-       (tail_margin_mv, the steps and the reach). @@C2
+       (tail_margin_mv, the steps and the reach). In the CI run of
+       commit f0b35e2 the tail's vds - vdsat at the start of integration
+       was at least 38.5, 22.9 and 47.1 mV at tt, ss_cold and ff_hot,
+       the largest over the smallest step 1.13, 1.13 and 1.14, and the
+       reach 60.0, 49.3 and 68.1 mV: met.
    * - C3
      - Reasons beside devices did not hold: the input pair said 1 um2 but
        was 2.8 um2, the depletion pfet's C(V) was not stated, and minimum
@@ -206,7 +210,10 @@ fix taken and the test or run that covers it. "CI run" means
      - The pair's comment gives 2.8 um2. The depletion pfet is gone, and
        its C(V) at the three corners is recorded in design note 15. Bit
        drivers are scaled with the bit's weight (design note 17).
-     - CI run, bench trim (step_carry_zero_mv against step_mid_mv). @@C3
+     - CI run, bench trim (step_carry_zero_mv against step_mid_mv). In
+       the CI run of commit f0b35e2 the carry step was 0.915, 0.750 and
+       1.035 mV against middle steps of 0.917, 0.756 and 1.039 mV at tt,
+       ss_cold and ff_hot.
    * - C4
      - The comparator benches ran at ngspice's default trtol of 7, at
        which the controller had raced through, and nothing showed that
@@ -230,7 +237,8 @@ fix taken and the test or run that covers it. "CI run" means
      - The pair is 2.8 x 1 um for a low overdrive, the tail 10 x 0.5 um
        for a low vdsat, and x(63) sits near 0.32 (design note 15).
      - CI run, bench trim (tail_margin_low_mv and tail_margin_high_mv at
-       codes -64 and 63). @@R6
+       codes -64 and 63). In the CI run of commit f0b35e2 the margins at
+       ss_cold were 22.9 mV at code -64 and 54.8 mV at code 63: met.
    * - R7
      - The model's comparator had the offset's sign reversed.
      - serious
@@ -261,12 +269,15 @@ fix taken and the test or run that covers it. "CI run" means
      - A command bench bisects the threshold after each forced history
        and applies 0.1 mV past it on the side that flips the output.
      - ``signoff run signoff/comparator.toml``, bench decision (row
-       decision_time) on the extracted comparator. @@R10
+       decision_time) on the extracted comparator. In the CI run of
+       commit f0b35e2 the slower decision took 33.8, 37.6 and 31.6 ns at
+       tt, ss_cold and ff_hot (at most 50 ns): met.
    * - M8
      - An ff_hot middle step budget of 1.25 mV gave a 1.33 mV end step.
      - minor
      - The ff_hot middle step is budgeted at 1.20 mV.
-     - CI run, bench trim at ff_hot. @@M8
+     - CI run, bench trim at ff_hot. In the CI run of commit f0b35e2 the
+       middle step at ff_hot was 1.039 mV and the largest 1.170 mV.
    * - M9
      - The model's trim law was a constant step.
      - minor

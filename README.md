@@ -7,8 +7,11 @@ disturbs vtop little, and the offset that the small pair leaves is removed by a 
 capacitive trim on its two discharge nodes. A controller of sky130_fd_sc_hd cells runs ten 200 ns
 cycles per conversion from a 5 MHz clock.
 
-This is a first cut on transistors. Every analog block is a hand-written SPICE subcircuit in
-cells/, the controller runs as its gate-level netlist of kit cells, and no block is drawn yet.
+Every analog block is a hand-written SPICE subcircuit in cells/, and the controller runs as its
+gate-level netlist of kit cells. The comparator core (StrongARM latch, both trim banks, trim
+inverters and SR latch) is drawn in Magic from the kit's device generators, and every comparator
+bench and the whole-converter bench simulate its extracted netlist. The sampling switch, CDAC,
+bottom-plate drivers and top switch are simulated as schematics with estimated wire loads.
 
 ```
             rsrc_in                 bp[8:0]                   vtop
@@ -116,10 +119,10 @@ The macro has the following pins.
 ## 3 Use
 
 The two commands below do all the set-up. The first runs the main job, ten DC conversions of the
-whole converter on transistors at typical, and prints each code beside the ideal one; it takes
-about 25 min on one thread (section 4). The second
-runs the unit tests of the measurement scripts and generators and the controller's Icarus
-benches on its RTL and on its gate-level netlist.
+whole converter on transistors at typical with the extracted comparator, and prints each code
+beside the ideal one; it takes about @@CONVMIN min on one thread (section 5). The second runs the unit
+tests of the measurement scripts and generators and the controller's Icarus benches on its RTL and
+on its gate-level netlist.
 
 ```
 make convert
@@ -127,16 +130,43 @@ make test
 ```
 
 Both install the Python packages of requirements.txt and build the controller's gate-level netlist
-from rtl/sar_ctrl.sv first. `.ci/run` runs the tests and `signoff run` on every configuration in
-signoff/, then prints signoff/pending.
+from rtl/sar_ctrl.sv first, and `make convert` draws the comparator (`make layout`, into
+build/layout/). `.ci/run` runs the tests, draws the layout and runs `signoff run` on every
+configuration in signoff/, then prints signoff/pending. `make crossings` runs the shortest benches
+at the crossings of section 1.4, outside CI, and `make layout-png` redraws the layout picture.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice with
-libngspice, Yosys with read_slang, Icarus Verilog, GNU make and Python 3 with the packages of
-requirements.txt, and the sky130A kit under PDK_ROOT. The last line of `signoff run` is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-signoff/pending.
+libngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout, GNU make and Python 3
+with the packages of requirements.txt, and the sky130A kit under PDK_ROOT. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is on signoff/pending.
 
-## 4 CPU time
+## 4 Layout
+
+The comparator core is drawn by layout/comparator.tcl in Magic's batch mode, from the kit's device
+generators and painted wiring, with no router. It is symmetric about one vertical axis: the input
+pair is an ABBA quad of 1.4 x 1 um halves with a dummy at each end, and the latch, reset and tail
+devices sit as mirrored pairs about the axis, with the clock on it. The dp trim bank lies to the
+left and the dn bank to the right as its exact mirror, each an array of 8 x 16 unit cells inside a
+ring of dummies, with each bit's units spread over the columns about the array's centre (bit 6 at
+both ends and around the middle). The SR latch and clock buffer sit in a logic row on top and the
+trim inverters at the bottom.
+
+![Comparator layout](doc/comparator_layout.png)
+
+The drawn block's figures from `signoff run signoff/comparator.toml` in the CI run of commit
+f0b35e2, which ended SIGNOFF PASS, are given next. Every figure is from the extracted layout.
+
+| Figure | Value |
+|---|---|
+| DRC (KLayout deck and Magic's full rules) | no violation (antenna rules are not run) |
+| LVS (Netgen) | 339 devices and 13 ports match |
+| Area (bounding box, 78.25 x 64.68 um) | 5096.6 um2 |
+| Extracted wiring on dp and dn (C only) | 34.53 and 34.63 fF |
+| Decision time for 0.1 mV after an opposite decision (at most 50 ns), tt, ss_cold, ff_hot | 33.8, 37.6 and 31.6 ns |
+| Planted fault: inn device's drain drawn on dp (tests/faults/inn_drain_on_dp.patch) | caught by LVS |
+
+## 5 CPU time
 
 The benches run one ngspice thread each. The CPU times below are those that the benches printed in
 the CI run of the results table (CI e9b771e, where signoff runs eight benches at once), against
@@ -157,7 +187,7 @@ yet. The offset bench measures each candidate code after forced decisions of bot
 the drift at two more temperatures, which the plan's minute did not count. Both overruns are
 listed in signoff/pending (converter_cpu, offset_cpu).
 
-## 5 Documents
+## 6 Documents
 
 The design notes (doc/design_notes.rst) keep each design failure met so far with its cause and fix.
 The design review table (doc/design_review.rst) lists the findings of the plan's review with the
