@@ -505,10 +505,11 @@ Fix
 ================================================
 
 Failure
-   In the CI run of commit f0b35e2 (extracted comparator) the offset bench
-   ran out of its 20 minutes at tt and ss_cold, sample 4. Its log showed a
-   one-cycle threshold of +0.41 mV at code -33 but +45 mV after a forced 0,
-   and the search walked code after code.
+   In a CI run of commit f0b35e2 (extracted comparator, stopped before the
+   converter ran) the offset bench ran out of its 20 minutes at tt and
+   ss_cold, sample 4. Its log showed a one-cycle threshold of +0.41 mV at
+   code -33 but +45 mV after a forced 0, and the search walked code after
+   code.
 
 Cause
    At that sample and code the comparator took 55 to 65 ns to decide, while
@@ -523,4 +524,9 @@ Fix
    otherwise the run is repeated up to the controller's own read, 95 ns after
    the edge. With the fix the same sample gave +21.27, +21.38 and +21.15 mV
    at code -32 from the operating point, after a forced 0 and after a forced
-   1 (a script on that run's netlist, not kept).
+   1 (a script on that run's netlist, not kept). In the CI run of commit
+   03a24e8 the same sample found code -4 and left 0.305 mV after trim at
+   tt, and code -5 and 0.373 mV at ss_cold; its offset before trim is
+   3.19 mV, not the 23.6 mV that the stale reads suggested. Its decisions
+   near the threshold take over 50 ns, which the decision_time row, judged
+   at code 0 without mismatch, does not see.

@@ -12,10 +12,16 @@ ricsar design review table
 
 The plan was reviewed before any design work by readers who saw only the
 specification and the plan. A second reading of the same plan added two more
-cases (S1 and S2). No finding was taken from a simulation; each serious one
-is now covered by a bench that runs in CI, and the figures quoted below come
-from the CI run of commit e9b771e (``.ci/run`` on a clean clone), all on the
-schematic.
+cases (S1 and S2). No finding of these readings was taken from a simulation;
+each serious one is covered by a bench that runs in CI, and the figures
+quoted in their rows come from the CI run of commit e9b771e (``.ci/run`` on a
+clean clone), all on the first cut's schematic.
+
+The first cut was then read as netlists and waveforms (C1 to C5), and the
+revised plan was reviewed again by one reader (R6 to R10 and M8 to M13). The
+figures in those rows come from the CI run of commit 03a24e8, with the
+comparator simulated as its extracted layout, or from the design notes that
+they name.
 
 2 Findings
 ==========
@@ -38,14 +44,16 @@ fix taken and the test or run that covers it. "CI run" means
        code 63 the step grows from 0.85 mV in the middle to 1.88 mV at the
        end, above the 1.4 mV limit.
      - serious
-     - Balanced fixed capacitance on dp and dn holds x(63) at 0.25 or
-       below. Every trim unit is an identical device.
+     - Balanced fixed capacitance on dp and dn, now the drawn wiring
+       itself, holds x(63) near 0.32 (at most 0.35, R6), so the end step
+       is about 1.13 times the middle. Every trim unit is an identical
+       device.
      - CI run, bench trim at tt, ss_cold and ff_hot (rows trim_step and
        trim_monotonic, figure step_max_mv over all 127 steps). In the CI
-       run of commit e9b771e the largest step was 1.125 mV at tt, 0.805
-       mV at ss_cold and 1.345 mV at ff_hot (code 61), against middle
-       steps of 0.912, 0.669 and 1.079 mV: met, with 0.055 mV of margin
-       at ff_hot.
+       run of commit 03a24e8, on the extracted comparator, the largest
+       step was 1.03 mV at tt, 0.85 mV at ss_cold and 1.17 mV at ff_hot,
+       against middle steps of 0.917, 0.756 and 1.039 mV: met. The first
+       cut's CI run (commit e9b771e, schematic) had 1.345 mV at ff_hot.
    * - R2
      - An nfet top switch sees 0.8 V of gate drive against a body-affected
        threshold near 1 V at ss_cold, so vtop keeps part of the previous
@@ -62,18 +70,15 @@ fix taken and the test or run that covers it. "CI run" means
        41 mV of reach at ss_cold, and a larger tt step breaks 1.4 mV at
        ff_hot.
      - serious
-     - The fixed capacitance on dp and dn is sized so that the reach at
-       ss_cold and the end step at ff_hot are both met (design note 9),
-       and the middle steps are printed at each corner with their ratio.
-       The tail that saturates, which would shrink the spread, is not
-       built yet (comparator_tail in signoff/pending).
+     - A tail that saturates (C2), and x(63) near 0.32, set by the trim
+       units and the drawn dp and dn wiring (design notes 15 and 20). The
+       middle steps are printed at each corner with their ratio.
      - CI run, bench trim at all three corners (rows trim_reach and
-       trim_step), bench offset (row offset_after_trim). In the CI run
-       of commit e9b771e the middle step was 0.912 mV at tt, 0.669 mV at
-       ss_cold and 1.079 mV at ff_hot (ratio ff_hot / ss_cold 1.61), the
-       reach 40.305 mV at ss_cold (at least 40 mV) and the worst offset
-       after trim over 72 samples 0.648 mV (at most 1 mV): met, with
-       small margins.
+       trim_step), bench offset (row offset_after_trim). In the CI run of
+       commit 03a24e8 the middle step was 0.917 mV at tt, 0.756 mV at
+       ss_cold and 1.039 mV at ff_hot (ratio ff_hot / ss_cold 1.37,
+       against 1.61 in the first cut), and the reach 49.3 mV at ss_cold
+       (at least 40 mV): met. The offset rows are in the README.
    * - R4
      - A .noise of a clocked StrongARM depends on an arbitrary bias point
        and bandwidth, which can move the SNDR by several dB.
@@ -94,12 +99,10 @@ fix taken and the test or run that covers it. "CI run" means
        while off), with dummies.
      - CI run, bench trim (steps at codes -1 to 0 and 31 to 32 are among
        the 127 steps of trim_step and trim_monotonic). In the CI run of
-       commit e9b771e the step at codes -1 to 0 was 0.710, 0.620 and
-       0.785 mV at tt, ss_cold and ff_hot (middle steps 0.912, 0.669 and
-       1.079 mV) and every step was positive (smallest 0.58 mV). The
-       carry step is the smallest step at tt and ff_hot, so the carry
-       still moves about 0.2 to 0.3 mV less than a middle step; the rows
-       are met.
+       commit 03a24e8 the step at codes -1 to 0 was 0.915, 0.750 and
+       1.035 mV at tt, ss_cold and ff_hot (middle steps 0.917, 0.756 and
+       1.039 mV), and every step was positive (smallest 0.745 mV), now
+       that the bit drivers are scaled (design note 17).
    * - M1
      - The orientation of dp and dn was undefined.
      - minor
@@ -198,9 +201,9 @@ fix taken and the test or run that covers it. "CI run" means
        both end codes (design notes 15 and 16).
      - CI run, bench trim at every corner on the extracted comparator
        (tail_margin_mv, the steps and the reach). In the CI run of
-       commit f0b35e2 the tail's vds - vdsat at the start of integration
+       commit 03a24e8 the tail's vds - vdsat at the start of integration
        was at least 38.5, 22.9 and 47.1 mV at tt, ss_cold and ff_hot,
-       the largest over the smallest step 1.13, 1.13 and 1.14, and the
+       the largest over the smallest step 1.13, 1.14 and 1.14, and the
        reach 60.0, 49.3 and 68.1 mV: met.
    * - C3
      - Reasons beside devices did not hold: the input pair said 1 um2 but
@@ -211,7 +214,7 @@ fix taken and the test or run that covers it. "CI run" means
        its C(V) at the three corners is recorded in design note 15. Bit
        drivers are scaled with the bit's weight (design note 17).
      - CI run, bench trim (step_carry_zero_mv against step_mid_mv). In
-       the CI run of commit f0b35e2 the carry step was 0.915, 0.750 and
+       the CI run of commit 03a24e8 the carry step was 0.915, 0.750 and
        1.035 mV against middle steps of 0.917, 0.756 and 1.039 mV at tt,
        ss_cold and ff_hot.
    * - C4
@@ -228,8 +231,13 @@ fix taken and the test or run that covers it. "CI run" means
      - minor
      - The converter deck runs at trtol 3 with KLU, shown to give the
        same codes at ff_hot as trtol 1 on the whole converter (design
-       note 13), and the converter bench is listed first.
-     - The CPU table in the README. @@C5
+       note 13), and the converter bench is listed first in the
+       configuration, which leaves signoff's order, that of the locked
+       rows, as it was.
+     - The CPU table in the README. In the CI run of commit 03a24e8 CI
+       took 41 minutes and the converter bench 846 to 872 s a corner,
+       within the 45 minutes and the 15-minute budget, but over the aim
+       of 30 minutes; the converter runs still start 26 minutes in.
    * - R6
      - At ss_cold and code -64 about 0.21 V is left for the pair's
        overdrive and a saturated tail.
@@ -237,7 +245,7 @@ fix taken and the test or run that covers it. "CI run" means
      - The pair is 2.8 x 1 um for a low overdrive, the tail 10 x 0.5 um
        for a low vdsat, and x(63) sits near 0.32 (design note 15).
      - CI run, bench trim (tail_margin_low_mv and tail_margin_high_mv at
-       codes -64 and 63). In the CI run of commit f0b35e2 the margins at
+       codes -64 and 63). In the CI run of commit 03a24e8 the margins at
        ss_cold were 22.9 mV at code -64 and 54.8 mV at code 63: met.
    * - R7
      - The model's comparator had the offset's sign reversed.
@@ -253,7 +261,10 @@ fix taken and the test or run that covers it. "CI run" means
        step within 1 % for 100 ns at every corner. The deck also prints
        the droop over a conversion (droop_mv).
      - CI run, bench top_switch (row top_switch_hold) and the fault
-       tests/faults/top_switch_pfet_gate.patch. @@R8
+       tests/faults/top_switch_pfet_gate.patch. In the CI run of commit
+       03a24e8 the row was met at every corner (at most 1.8e-5 %) and
+       the faults check passed: the patched copy failed the row at all
+       three corners (94.6 to 101 %).
    * - R9
      - The plan's per-run budgets added to 228 CPU minutes, and a model
        bench that searches its trim code at every sample would take CI
@@ -270,13 +281,13 @@ fix taken and the test or run that covers it. "CI run" means
        and applies 0.1 mV past it on the side that flips the output.
      - ``signoff run signoff/comparator.toml``, bench decision (row
        decision_time) on the extracted comparator. In the CI run of
-       commit f0b35e2 the slower decision took 33.8, 37.6 and 31.6 ns at
+       commit 03a24e8 the slower decision took 33.8, 37.6 and 31.6 ns at
        tt, ss_cold and ff_hot (at most 50 ns): met.
    * - M8
      - An ff_hot middle step budget of 1.25 mV gave a 1.33 mV end step.
      - minor
      - The ff_hot middle step is budgeted at 1.20 mV.
-     - CI run, bench trim at ff_hot. In the CI run of commit f0b35e2 the
+     - CI run, bench trim at ff_hot. In the CI run of commit 03a24e8 the
        middle step at ff_hot was 1.039 mV and the largest 1.170 mV.
    * - M9
      - The model's trim law was a constant step.

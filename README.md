@@ -27,78 +27,122 @@ bottom-plate drivers and top switch are simulated as schematics with estimated w
 
 ## 1 Results
 
-The table below gives the figures of the CI run named in its last column: "CI e9b771e" is
-`.ci/run` on a clean clone of commit e9b771e, whose `signoff run signoff/ricsar.toml` ended
-SIGNOFF OPEN (every failing row on signoff/pending). "Schematic" means simulated on the
-hand-written netlists with the kit's models, with no layout parasitics; nothing is drawn or
-extracted yet and no figure comes from the model. Rows marked (own) are the project's own, not
+The table below gives the figures of the CI run of commit 03a24e8: `.ci/run` on a clean clone, whose
+`signoff run signoff/comparator.toml` ended SIGNOFF PASS and `signoff run signoff/ricsar.toml` ended
+SIGNOFF OPEN, with every failing item on signoff/pending. "Extracted" means that the comparator core
+was simulated as its C-only extraction from the Magic layout, with the other blocks as schematics
+with estimated wire loads; "schematic" means the hand-written netlists with the kit's models alone.
+No figure comes from the model, which is not built yet. Rows marked (own) are the project's own, not
 the specification's. A row that is not met, or whose part is not built yet, is listed in
-signoff/pending; stretch rows are reported and do not gate.
+signoff/pending; stretch rows are reported and do not gate. signoff's report labels the comparator
+benches' rows "on the schematic"; those benches also load cmp with a kit flip-flop simulated from
+its SPICE netlist, and the comparator in each of them was the netlist extracted by Magic
+(build/signoff/ricsar/netlists/comparator.spice).
 
-| Row | What | Limit | Worst | At | Status | Source | Run |
+| Row | What | Limit | Worst | At | Status | Source |
+|---|---|---|---|---|---|---|
+| trim_reach | Offset moved by the trim from code 0 to either end code, smaller side | at least 40 mV | 49.35 mV | ss_cold | met | extracted |
+| trim_step | Largest offset change between adjacent trim codes | at most 1.4 mV | 1.17 mV | ff_hot | met | extracted |
+| trim_monotonic | Smallest offset change between adjacent trim codes (monotonicity) | at least 0 mV | 0.745 mV | ss_cold | met | extracted |
+| offset_after_trim | Offset after trim, best code at that corner and sample, absolute value | at most 1 mV | 0.648 mV | ff_hot sample 15 | met | extracted |
+| offset_after_trim_stretch | Offset after trim, stretch limit | at most 0.5 mV | 0.648 mV | ff_hot sample 15 | missed (stretch) | extracted |
+| offset_before_trim | Offset before trim (code 0), absolute value | no limit | 10.58 mV | ff_hot sample 23 | measured | extracted |
+| offset_drift | Offset over -40 to 85 C with the 27 C code held, largest absolute value | no limit | 2.12 mV | ff_hot sample 11 | measured | extracted |
+| comparator_noise | Comparator input-referred noise from .noise, an estimate | no limit | 206.5 uV | ff_hot | measured | extracted |
+| vtop_disturbance | VTOP disturbance from one comparator evaluation, residual at the next comparator edge | at most 1.95 mV | 0.212 mV | ff_hot | met | extracted comparator, schematic CDAC |
+| conversion_typical | Ten DC conversions from 0.45 to 1.35 V after trim, largest code error against ideal | at most 1 codes | 0 codes | tt | met | extracted comparator |
+| conversion_corners | Ten DC conversions from 0.45 to 1.35 V after trim, largest code error against ideal | at most 1 codes | 0 codes | tt, ss_cold, ff_hot | met | extracted comparator |
+| power | Total power of supply and references with the gate-level controller, 500 kS/s | at most 40 uW | 14.85 uW | tt | met | extracted comparator |
+| model_agreement | Real-number model against the transistors on the DC set, largest code difference | at most 1 codes | not built yet | | pending | |
+| dnl | DNL, largest absolute value, at the worst mismatch sample | at most 0.5 LSB | not built yet | | pending | |
+| missing_codes | Missing codes at the worst mismatch sample | at most 0 codes | not built yet | | pending | |
+| inl | INL, largest absolute value, at the worst mismatch sample | at most 0.75 LSB | not built yet | | pending | |
+| sndr | SNDR, coherent near-Nyquist sine one LSB inside full scale, with tracking, comparator noise and kT/C | at least 46 dB | not built yet | | pending | |
+| sndr_stretch | SNDR, stretch limit | at least 48 dB | not built yet | | pending | |
+| logic_bench | Failed checks of the self-checking controller bench around the model | at most 0 checks | not built yet | | pending | |
+| logic_reset | Output bits unknown after reset in the Icarus reset test | at most 0 bits | 0 bits | tt | met | RTL in Icarus |
+| flow_violations | Routing DRC and antenna violations of the controller after the stock flow | at most 0 count | not built yet | | pending | |
+| flow_setup_slack | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | not built yet | | pending | |
+| flow_hold_slack | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | not built yet | | pending | |
+| comparator_area | Area of the drawn comparator core, reported, never gating | no limit | 5096.6 um2 | | measured | layout |
+| decision_time (own, comparator.toml) | Clock edge to cmp at half supply for 0.1 mV after an opposite decision | at most 50 ns | 37.6 ns | ss_cold | met | extracted |
+| top_switch_settling (own) | vtop from vcm at the end of tracking after a 1 V input step | at most 1 mV | 0.0532 mV | ss_cold | met | schematic |
+| top_switch_injection (own) | vtop step when the top switch opens | at most 0.5 mV | 0.272 mV | ss_cold | met | schematic |
+| top_switch_hold (own) | vtop change over one decision after bit 7 switches, share of its step | at most 1 % | 1.8e-5 % | ff_hot | met | schematic |
+| sampling_switch_ron (own) | Equivalent on-resistance of the sampling array, largest over 0.4 to 1.4 V | at most 300 Ohm | 122.9 Ohm | ss_cold | met | schematic |
+| sampling_switch_ron_spread (own) | Spread of the sampling array's on-resistance over 0.4 to 1.4 V | at most 150 Ohm | 102.4 Ohm | ss_cold | met | schematic |
+| bp_driver_settling (own) | Bottom-plate error 60 ns after a driver edge, bits 7 and 6 (a quarter LSB) | at most 0.977 mV | 0.00028 mV | ss_cold | met | schematic |
+
+### 1.1 Trim
+
+The trim bench's figures at the three corners are given next, all on the extracted comparator.
+The middle step is the mean step over codes -8 to 8, and the tail margin is the tail current
+source's vds - vdsat 1.5 ns after the clock edge at codes -64 and 63.
+
+| Corner | Middle step | Largest step | Smallest step | Step at codes -1 to 0 | Reach | Tail margin at -64 and 63 |
+|---|---|---|---|---|---|---|
+| tt | 0.917 mV | 1.03 mV (code 61) | 0.910 mV | 0.915 mV | 59.98 mV | 38.5 and 79.5 mV |
+| ss_cold | 0.756 mV | 0.85 mV (code 62) | 0.745 mV | 0.750 mV | 49.35 mV | 22.9 and 54.8 mV |
+| ff_hot | 1.039 mV | 1.17 mV (code 62) | 1.030 mV | 1.035 mV | 68.13 mV | 47.1 and 96.7 mV |
+
+The ratio of the middle steps ff_hot / ss_cold is 1.039 / 0.756 = 1.37 (the first cut's was 1.61),
+and the largest over the smallest step is 1.13 to 1.14 at each corner. The extracted wiring is
+34.53 fF on dp and 34.63 fF on dn. The plan's budget of at least 60 mV of reach at tt is missed by
+0.03 mV; the specification's limit is 40 mV.
+
+### 1.2 Offset
+
+Each corner ran 24 fixed-seed mismatch samples on the extracted comparator. The offset after trim
+is the worse of the offsets after a forced previous decision of each polarity, at the code that
+best cancels it.
+
+| Corner | Before trim, largest | After trim, largest | Samples over 0.5 mV | History difference | Drift, largest | Codes |
+|---|---|---|---|---|---|---|
+| tt | 10.34 mV | 0.520 mV | 2 | -0.24 to -0.21 mV | 1.87 mV | -10 to 2 |
+| ss_cold | 9.85 mV | 0.508 mV | 1 | -0.25 to -0.20 mV | 1.47 mV | -12 to 3 |
+| ff_hot | 10.58 mV | 0.648 mV | 8 | -0.25 to -0.23 mV | 2.12 mV | -10 to 2 |
+
+The rms offset before trim over the 24 samples is 5.0, 4.7 and 5.0 mV at tt, ss_cold and ff_hot.
+In 23 of the 72 samples some decisions near the threshold were still resolving 50 ns after the
+clock edge and were read again at 95 ns, where the controller reads them (design note 23).
+
+### 1.3 Conversions
+
+The converter bench (`make convert`, and row conversion_corners in CI) finds the trim code at its
+corner with the offset bench's code search on the extracted comparator (without mismatch), then runs
+ten DC conversions of the whole converter (sampling switch, CDAC, drivers, top switch and comparator
+on transistors, the controller as its gate-level netlist of kit cells) at 500 kS/s. In the CI run of
+commit 03a24e8 every code equalled the ideal one at all three corners; where the ideal input falls
+on a transition (0.65 and 1.15 V) either code counts.
+
+| Corner | Trim code | Codes for 0.45, 0.55 ... 1.35 V | Largest error | Power (vdd, vrefh) | CPU |
+|---|---|---|---|---|---|
+| tt | -4 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 14.85 uW (13.59, 1.26) | 862 s |
+| ss_cold | -4 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 11.63 uW (10.11, 1.53) | 872 s |
+| ff_hot | -3 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 21.68 uW (20.65, 1.04) | 846 s |
+
+vrefl and vcm draw no measurable power in these runs.
+
+### 1.4 Crossings
+
+`make crossings` runs the trim, top_switch, sampling_switch_ron and bp_driver_settling benches of
+signoff/ricsar.toml and the decision bench of signoff/comparator.toml at three crossings of the
+corners: ss at 85 C and ff at -40 C, each at its own corner's supply, and ff at 85 C with the
+supply at 1.7 V. The figures below are from a run of `make crossings` on a clean clone of commit
+03a24e8 (outside CI, `signoff sim ... --at`, which is not a sign-off), on the extracted comparator
+for trim and decision and on the schematics for the others. Every row was met there; the trim and
+top-switch rows are given next.
+
+| Crossing | Reach | Largest step | Smallest step | Tail margin at -64 and 63 | Decision time | Injection | Hold |
 |---|---|---|---|---|---|---|---|
-| trim_reach | Offset moved by the trim from code 0 to either end code, smaller side | at least 40 mV | 40.3 mV | ss_cold | met | schematic | CI e9b771e |
-| trim_step | Largest offset change between adjacent trim codes | at most 1.4 mV | 1.345 mV | ff_hot | met | schematic | CI e9b771e |
-| trim_monotonic | Smallest offset change between adjacent trim codes (monotonicity) | at least 0 mV | 0.58 mV | ss_cold | met | schematic | CI e9b771e |
-| offset_after_trim | Offset after trim, best code at that corner and sample, absolute value | at most 1 mV | 0.6484 mV | ff_hot sample 18 | met | schematic | CI e9b771e |
-| offset_after_trim_stretch | Offset after trim, stretch limit | at most 0.5 mV | 0.6484 mV | ff_hot sample 18 | missed (stretch) | schematic | CI e9b771e |
-| offset_before_trim | Offset before trim (code 0), absolute value, printed beside the trimmed figure | no limit | 5.049 mV | tt sample 1 | measured (stretch) | schematic | CI e9b771e |
-| offset_drift | Offset over -40 to 85 C with the 27 C code held, largest absolute value | no limit | 0.752 mV | tt sample 1 | measured (stretch) | schematic | CI e9b771e |
-| comparator_noise | Comparator input-referred noise from .noise, an estimate | no limit | 252.5 uV | tt | measured (stretch) | schematic | CI e9b771e |
-| vtop_disturbance | VTOP disturbance from one comparator evaluation, residual at the next comparator edge | at most 1.95 mV | 0.3024 mV | ff_hot | met | schematic | CI e9b771e |
-| conversion_typical | Ten DC conversions from 0.45 to 1.35 V after trim, largest code error against ideal | at most 1 codes | 1 codes | tt | met | schematic | CI e9b771e |
-| conversion_corners | Ten DC conversions from 0.45 to 1.35 V after trim, largest code error against ideal | at most 1 codes | 1 codes | tt, ss_cold, ff_hot | met | schematic | CI e9b771e |
-| power | Total power of supply and references with the gate-level controller, 500 kS/s | at most 40 uW | 11.93 uW | tt | met | schematic | CI e9b771e |
-| model_agreement | Real-number model against the transistors on the DC set, largest code difference | at most 1 codes | not built yet | | pending | | |
-| dnl | DNL, largest absolute value, at the worst mismatch sample | at most 0.5 LSB | not built yet | | pending | | |
-| missing_codes | Missing codes at the worst mismatch sample | at most 0 codes | not built yet | | pending | | |
-| inl | INL, largest absolute value, at the worst mismatch sample | at most 0.75 LSB | not built yet | | pending | | |
-| sndr | SNDR, coherent near-Nyquist sine one LSB inside full scale, with tracking, comparator noise and kT/C | at least 46 dB | not built yet | | pending | | |
-| sndr_stretch | SNDR, stretch limit | at least 48 dB | not built yet | | pending | | |
-| logic_bench | Failed checks of the self-checking controller bench around the model | at most 0 checks | not built yet | | pending | | |
-| logic_reset | Output bits unknown after reset in the Icarus reset test | at most 0 bits | 0 bits | tt | met | RTL in Icarus | CI e9b771e |
-| flow_violations | Routing DRC and antenna violations of the controller after the stock flow | at most 0 count | not built yet | | pending | | |
-| flow_setup_slack | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | not built yet | | pending | | |
-| flow_hold_slack | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | not built yet | | pending | | |
-| comparator_area | Area of the drawn comparator core, reported, never gating | no limit | not built yet | | pending | | |
-| top_switch_settling (own) | vtop from vcm at the end of tracking after a 1 V input step | at most 1 mV | 0.05316 mV | ss_cold | met | schematic | CI e9b771e |
-| top_switch_injection (own) | vtop step when the top switch opens | at most 0.5 mV | 0.2721 mV | ss_cold | met | schematic | CI e9b771e |
-| sampling_switch_ron (own) | Equivalent on-resistance of the sampling array, largest over 0.4 to 1.4 V | at most 300 Ohm | 123 Ohm | ss_cold | met | schematic | CI e9b771e |
-| sampling_switch_ron_spread (own) | Spread of the sampling array's on-resistance over 0.4 to 1.4 V | at most 150 Ohm | 102.4 Ohm | ss_cold | met | schematic | CI e9b771e |
-| bp_driver_settling (own) | Bottom-plate error 60 ns after a driver edge, bits 7 and 6 (a quarter LSB) | at most 0.977 mV | 0.000282 mV | ss_cold | met | schematic | CI e9b771e |
+| ss, 1.7 V, 85 C | 62.64 mV | 1.08 mV | 0.945 mV | 57.3 and 96.1 mV | 38.1 ns | 0.068 mV | 3.2e-5 % |
+| ff, 1.9 V, -40 C | 52.24 mV | 0.895 mV | 0.785 mV | 41.7 and 80.2 mV | 32.7 ns | 0.303 mV | 9.7e-6 % |
+| ff, 1.7 V, 85 C | 58.65 mV | 1.005 mV | 0.890 mV | 99.8 and 140.2 mV | 44.0 ns | 0.210 mV | 0.0025 % |
 
-The trim's middle step (mean step over codes -8 to 8) at the three corners is given next.
-
-| Corner | Middle step | Largest step | Smallest step | Step at codes -1 to 0 | Step at codes 31 to 32 | Reach | Source | Run |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.912 mV | 1.125 mV (code 61) | 0.710 mV | 0.710 mV | 0.950 mV | 54.71 mV | schematic | CI e9b771e |
-| ss_cold | 0.669 mV | 0.805 mV (code 59) | 0.580 mV | 0.620 mV | 0.725 mV | 40.31 mV | schematic | CI e9b771e |
-| ff_hot | 1.079 mV | 1.345 mV (code 61) | 0.785 mV | 0.785 mV | 1.135 mV | 64.61 mV | schematic | CI e9b771e |
-
-The ratio of the middle steps ff_hot / ss_cold is 1.079 / 0.669 = 1.61.
-
-The ten conversions of the converter bench at tt, after the trim search, are given next. At
-0.65 V and 1.15 V the input lies exactly on a code transition, so both neighbouring codes are
-ideal.
-
-| vin | Code | Ideal |
-|---|---|---|
-| 0.45 V | 13 | 12 |
-| 0.55 V | 38 | 38 |
-| 0.65 V | 64 | 63 or 64 |
-| 0.75 V | 89 | 89 |
-| 0.85 V | 115 | 115 |
-| 0.95 V | 141 | 140 |
-| 1.05 V | 166 | 166 |
-| 1.15 V | 192 | 191 or 192 |
-| 1.25 V | 217 | 217 |
-| 1.35 V | 243 | 243 |
-
-Trim code -2 (found by the bench's search on the comparator at tt), largest code error 1 (at
-0.45 and 0.95 V). Average power over the ten conversions at tt: 11.928 uW, of which vdd
-10.66 uW and vrefh 1.27 uW (vrefl and vcm deliver none). Schematic, CI e9b771e. The same bench
-at ss_cold gave the same ten codes and at ff_hot the codes 13, 38, 64, 90, 115, 141, 166, 192,
-218, 243, each with a largest code error of 1.
+The sampling array's largest on-resistance there was 78.9, 34.0 and 49.1 Ohm, and the
+bottom-plate error 60 ns after an edge at most 0.0003 mV. The decision at ff with 1.7 V and 85 C
+is the slowest found, 44.0 ns against the 50 ns limit, and its trim sweep read 178 of its 722
+decisions again at 95 ns; the locked corners do not include that crossing.
 
 ## 2 Pins
 
@@ -120,7 +164,7 @@ The macro has the following pins.
 
 The two commands below do all the set-up. The first runs the main job, ten DC conversions of the
 whole converter on transistors at typical with the extracted comparator, and prints each code
-beside the ideal one; it takes about @@CONVMIN min on one thread (section 5). The second runs the unit
+beside the ideal one; it takes about 15 min on one thread (section 5). The second runs the unit
 tests of the measurement scripts and generators and the controller's Icarus benches on its RTL and
 on its gate-level netlist.
 
@@ -155,7 +199,7 @@ trim inverters at the bottom.
 ![Comparator layout](doc/comparator_layout.png)
 
 The drawn block's figures from `signoff run signoff/comparator.toml` in the CI run of commit
-f0b35e2, which ended SIGNOFF PASS, are given next. Every figure is from the extracted layout.
+03a24e8, which ended SIGNOFF PASS, are given next. Every figure is from the extracted layout.
 
 | Figure | Value |
 |---|---|
@@ -169,23 +213,21 @@ f0b35e2, which ended SIGNOFF PASS, are given next. Every figure is from the extr
 ## 5 CPU time
 
 The benches run one ngspice thread each. The CPU times below are those that the benches printed in
-the CI run of the results table (CI e9b771e, where signoff runs eight benches at once), against
-the budgets of the plan (trim 6 min and converter 10 min a corner, offset 1 min a sample). The
-converter's time includes its trim search (56 s at tt).
+the CI run of commit 03a24e8, where signoff runs up to eight benches at once, against the budgets
+of the plan. The converter's time includes its trim search.
 
 | Bench | tt | ss_cold | ff_hot | Budget | Status |
 |---|---|---|---|---|---|
-| trim | 297 s | 339 s | 292 s | 360 s | within |
-| offset, a sample (24 a corner) | 71 to 180 s | 86 to 145 s | 91 to 159 s | 60 s | over |
-| converter | 1357 s | 1436 s | 1281 s | 600 s | over |
+| trim | 427 s | 418 s | 409 s | 360 s | over |
+| offset, a sample (24 a corner) | 79 to 251 s | 104 to 234 s | 124 to 239 s | 60 s | over |
+| decision (comparator.toml) | 61 s | 48 s | 51 s | 60 s | over at tt |
+| converter | 862 s | 872 s | 846 s | 900 s | met |
 
-The converter bench alone at tt (`signoff sim signoff/ricsar.toml converter --corner tt`, the
-same commit, nothing else running) took 1472 s. The converter deck integrates with a truncation
-error tolerance of 1, without which the controller's flip-flops raced through at ff_hot (design
-note 11); that roughly doubled its time, and no cheaper setting that is safe has been found
-yet. The offset bench measures each candidate code after forced decisions of both polarities and
-the drift at two more temperatures, which the plan's minute did not count. Both overruns are
-listed in signoff/pending (converter_cpu, offset_cpu).
+The whole of `.ci/run` took 41 minutes (2462 s) on 8 cores, within the plan's 45 minutes but over
+its aim of 30; a `make crossings` run at the lowest priority shared the machine for its first 9
+minutes. signoff starts the runs in the order of the specification's rows, so the three converter
+runs started only 26 minutes in, once the 72 offset runs had been started, and ran alone for their
+last 13 minutes. The overruns are listed in signoff/pending.
 
 ## 6 Documents
 
