@@ -8,8 +8,8 @@ import re
 
 TRANSISTOR = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 MAX_STACK = 4
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*")
-SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*")
+SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
          "g": 1e9, "t": 1e12}
 
 
@@ -67,7 +67,10 @@ def subcircuits(text):
             if words[0].startswith("x"):
                 found[current]["instances"].append((words[0], nodes[:-1], nodes[-1]))
                 found[current]["nets"].update(nodes[:-1])
-            elif words[0].startswith("c") and len(nodes) == 3:
+            elif words[0].startswith("c"):
+                # only 'cname node node value' is read, so that no capacitance is lost
+                if len(words) != 4:
+                    raise NetlistError(f"capacitor line is not 'name node node value': {statement[:60]}")
                 found[current]["capacitors"].append((nodes[0], nodes[1], spice_number(nodes[2])))
                 found[current]["nets"].update(nodes[:2])
             else:

@@ -55,6 +55,7 @@ def test_spice_numbers():
     assert netlist.spice_number("2e-15") == pytest.approx(2e-15)
     assert netlist.spice_number("3meg") == pytest.approx(3e6)
     assert netlist.spice_number("4.7pF") == pytest.approx(4.7e-12)
+    assert netlist.spice_number("120a") == pytest.approx(1.2e-16)
     with pytest.raises(netlist.NetlistError):
         netlist.spice_number("f1")
 
@@ -73,3 +74,9 @@ def test_garbled_capacitor_fails():
         netlist.wiring(read("flat.spice").replace("1.5f", "lots"), "comparator", ["xsa", "dp"])
     with pytest.raises(netlist.NetlistError):
         netlist.wiring(read("flat.spice"), "comparator", ["xsa", "dq"])
+
+
+def test_capacitor_with_a_model_or_parameter_fails():
+    for line in ("C0 xsa_dp vss 1.5f cmodel", "C0 xsa_dp vss 1.5f m=2", "C0 xsa_dp vss"):
+        with pytest.raises(netlist.NetlistError):
+            netlist.wiring(read("flat.spice").replace("C0 xsa_dp vss 1.5f", line), "comparator", ["xsa", "dp"])
