@@ -234,10 +234,13 @@ fix taken and the test or run that covers it. "CI run" means
        note 13), and the converter bench is listed first in the
        configuration, which leaves signoff's order, that of the locked
        rows, as it was.
-     - The CPU table in the README. In the CI run of commit 03a24e8 CI
-       took 41 minutes and the converter bench 846 to 872 s a corner,
-       within the 45 minutes and the 15-minute budget, but over the aim
-       of 30 minutes; the converter runs still start 26 minutes in.
+     - The CPU table in the README. CI took 41 minutes in the CI run of
+       commit 03a24e8 and 38 minutes in that of commit b3c0608, within
+       the 45 minutes but over the aim of 30; the converter bench took
+       846 to 872 s a corner in the first and 884 to 938 s in the
+       second, so its 15-minute budget is missed at ss_cold in one run
+       (signoff/pending). The converter runs still start 21 to 26
+       minutes in.
    * - R6
      - At ss_cold and code -64 about 0.21 V is left for the pair's
        overdrive and a saturated tail.

@@ -29,15 +29,17 @@ bottom-plate drivers and top switch are simulated as schematics with estimated w
 
 The table below gives the figures of the CI run of commit 03a24e8: `.ci/run` on a clean clone, whose
 `signoff run signoff/comparator.toml` ended SIGNOFF PASS and `signoff run signoff/ricsar.toml` ended
-SIGNOFF OPEN, with every failing item on signoff/pending. "Extracted" means that the comparator core
-was simulated as its C-only extraction from the Magic layout, with the other blocks as schematics
-with estimated wire loads; "schematic" means the hand-written netlists with the kit's models alone.
-No figure comes from the model, which is not built yet. Rows marked (own) are the project's own, not
-the specification's. A row that is not met, or whose part is not built yet, is listed in
-signoff/pending; stretch rows are reported and do not gate. signoff's report labels the comparator
-benches' rows "on the schematic"; those benches also load cmp with a kit flip-flop simulated from
-its SPICE netlist, and the comparator in each of them was the netlist extracted by Magic
-(build/signoff/ricsar/netlists/comparator.spice).
+SIGNOFF OPEN, with every failing item on signoff/pending. The CI run of commit b3c0608, whose only
+change to the benches is a stricter reading of capacitor lines in the netlist reader, ended the same
+way with the same figures; only the CPU times (section 5) differ. "Extracted" means that the
+comparator core was simulated as its C-only extraction from the Magic layout, with the other blocks
+as schematics with estimated wire loads; "schematic" means the hand-written netlists with the kit's
+models alone. No figure comes from the model, which is not built yet. Rows marked (own) are the
+project's own, not the specification's. A row that is not met, or whose part is not built yet, is
+listed in signoff/pending; stretch rows are reported and do not gate. signoff's report labels the
+comparator benches' rows "on the schematic"; those benches also load cmp with a kit flip-flop
+simulated from its SPICE netlist, and the comparator in each of them was the netlist extracted by
+Magic (build/signoff/ricsar/netlists/comparator.spice).
 
 | Row | What | Limit | Worst | At | Status | Source |
 |---|---|---|---|---|---|---|
@@ -111,15 +113,15 @@ clock edge and were read again at 95 ns, where the controller reads them (design
 The converter bench (`make convert`, and row conversion_corners in CI) finds the trim code at its
 corner with the offset bench's code search on the extracted comparator (without mismatch), then runs
 ten DC conversions of the whole converter (sampling switch, CDAC, drivers, top switch and comparator
-on transistors, the controller as its gate-level netlist of kit cells) at 500 kS/s. In the CI run of
-commit 03a24e8 every code equalled the ideal one at all three corners; where the ideal input falls
-on a transition (0.65 and 1.15 V) either code counts.
+on transistors, the controller as its gate-level netlist of kit cells) at 500 kS/s. In the CI runs of
+commits 03a24e8 and b3c0608 every code equalled the ideal one at all three corners (the CPU column
+gives both runs); where the ideal input falls on a transition (0.65 and 1.15 V) either code counts.
 
 | Corner | Trim code | Codes for 0.45, 0.55 ... 1.35 V | Largest error | Power (vdd, vrefh) | CPU |
 |---|---|---|---|---|---|
-| tt | -4 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 14.85 uW (13.59, 1.26) | 862 s |
-| ss_cold | -4 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 11.63 uW (10.11, 1.53) | 872 s |
-| ff_hot | -3 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 21.68 uW (20.65, 1.04) | 846 s |
+| tt | -4 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 14.85 uW (13.59, 1.26) | 862 s, 885 s |
+| ss_cold | -4 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 11.63 uW (10.11, 1.53) | 872 s, 938 s |
+| ff_hot | -3 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 21.68 uW (20.65, 1.04) | 846 s, 884 s |
 
 vrefl and vcm draw no measurable power in these runs.
 
@@ -198,8 +200,8 @@ trim inverters at the bottom.
 
 ![Comparator layout](doc/comparator_layout.png)
 
-The drawn block's figures from `signoff run signoff/comparator.toml` in the CI run of commit
-03a24e8, which ended SIGNOFF PASS, are given next. Every figure is from the extracted layout.
+The drawn block's figures from `signoff run signoff/comparator.toml` in the CI runs of commits
+03a24e8 and b3c0608, which both ended SIGNOFF PASS with the same figures, are given next. Every figure is from the extracted layout.
 
 | Figure | Value |
 |---|---|
@@ -213,21 +215,28 @@ The drawn block's figures from `signoff run signoff/comparator.toml` in the CI r
 ## 5 CPU time
 
 The benches run one ngspice thread each. The CPU times below are those that the benches printed in
-the CI run of commit 03a24e8, where signoff runs up to eight benches at once, against the budgets
-of the plan. The converter's time includes its trim search.
+the CI runs of commits 03a24e8 and b3c0608, where signoff runs up to eight benches at once, against
+the budgets of the plan. The converter's time includes its trim code search. The trim and decision
+runs took 13 to 21 % more CPU in the run of 03a24e8, where a `make crossings` run at the lowest
+priority shared the machine for its first 9 minutes, while those runs were going; the converter
+runs, which run at the end, took 3 to 7 % less there.
 
 | Bench | tt | ss_cold | ff_hot | Budget | Status |
 |---|---|---|---|---|---|
-| trim | 427 s | 418 s | 409 s | 360 s | over |
-| offset, a sample (24 a corner) | 79 to 251 s | 104 to 234 s | 124 to 239 s | 60 s | over |
-| decision (comparator.toml) | 61 s | 48 s | 51 s | 60 s | over at tt |
-| converter | 862 s | 872 s | 846 s | 900 s | met |
+| trim, 03a24e8 | 427 s | 418 s | 409 s | 360 s | over |
+| trim, b3c0608 | 354 s | 358 s | 354 s | 360 s | met, by 2 s |
+| offset a sample (24 a corner), 03a24e8 | 79 to 251 s | 104 to 234 s | 124 to 239 s | 60 s | over |
+| offset a sample (24 a corner), b3c0608 | 84 to 194 s | 102 to 239 s | 111 to 219 s | 60 s | over |
+| decision (comparator.toml), 03a24e8 | 61 s | 48 s | 51 s | 60 s | over at tt |
+| decision (comparator.toml), b3c0608 | 52 s | 42 s | 45 s | 60 s | met |
+| converter, 03a24e8 | 862 s | 872 s | 846 s | 900 s | met |
+| converter, b3c0608 | 885 s | 938 s | 884 s | 900 s | over at ss_cold |
 
-The whole of `.ci/run` took 41 minutes (2462 s) on 8 cores, within the plan's 45 minutes but over
-its aim of 30; a `make crossings` run at the lowest priority shared the machine for its first 9
-minutes. signoff starts the runs in the order of the specification's rows, so the three converter
-runs started only 26 minutes in, once the 72 offset runs had been started, and ran alone for their
-last 13 minutes. The overruns are listed in signoff/pending.
+The whole of `.ci/run` took 41 minutes (2462 s) for 03a24e8 and 38 minutes (2269 s) for b3c0608 on
+8 cores, within the plan's 45 minutes but over its aim of 30. signoff starts the runs in the order
+of the specification's rows, so the three converter runs start only once the 72 offset runs have
+been started, 26 and 21 minutes into the two runs, and run alone for their last 13 and 14 minutes.
+Every budget missed in either run is listed in signoff/pending.
 
 ## 6 Documents
 
