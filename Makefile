@@ -24,7 +24,7 @@ define need_file
 	@test -f "$(1)" || { echo "$(1) does not exist (is PDK_ROOT set?)" >&2; exit 1; }
 endef
 
-.PHONY: all convert test deps netlist logic-reset logic-conversion logic-gates test-netlist layout layout-png crossings
+.PHONY: all convert test deps netlist logic-reset logic-conversion logic-model logic-gates test-netlist layout layout-png crossings flow
 
 #------------------------------------------------------------------------------
 # The two commands of the README
@@ -38,10 +38,12 @@ convert: deps netlist layout
 	signoff sim signoff/ricsar.toml converter --corner tt
 
 # Unit tests of the measurement scripts and generators, and the controller's
-# Icarus benches on its RTL and on its gate-level netlist
+# Icarus benches on its RTL, around the model and on its gate-level netlist
 test: deps netlist
 	python3 -m pytest -q tests
 	$(MAKE) -s logic-reset logic-conversion logic-gates
+	@$(MAKE) -s logic-model | tee $(CTRL)/model_tb.log
+	@grep -qx 'failures = 0' $(CTRL)/model_tb.log || { echo "the controller bench around the model failed" >&2; exit 1; }
 
 # Python packages that the benches and tests import
 deps: $(BUILD)/deps.stamp
@@ -88,6 +90,17 @@ logic-conversion:
 	@iverilog -g2012 -o $(CTRL)/conversion_tb.vvp rtl/sar_ctrl.sv tests/sar_ctrl_conversion_tb.sv
 	@vvp -N $(CTRL)/conversion_tb.vvp
 
+# Typical parameters and noise seed of the controller bench around the model
+MODEL_PARAMETERS := tests/cases/model/typical.par
+MODEL_SEED       := 11
+
+logic-model:
+	$(call need_tool,iverilog)
+	$(call need_tool,vvp)
+	@mkdir -p $(CTRL)
+	@iverilog -g2012 -o $(CTRL)/model_tb.vvp rtl/sar_ctrl.sv rtl/ricsar_model.sv tests/sar_ctrl_model_tb.sv
+	@vvp -N $(CTRL)/model_tb.vvp +model_parameters=$(MODEL_PARAMETERS) +model_seed=$(MODEL_SEED)
+
 # Synthesised netlist on the kit's functional cell models
 logic-gates: $(CTRL)/sar_ctrl.spice
 	$(call need_tool,iverilog)
@@ -96,6 +109,14 @@ logic-gates: $(CTRL)/sar_ctrl.spice
 	$(call need_file,$(KIT_HD)/verilog/sky130_fd_sc_hd.v)
 	@iverilog -g2012 -DFUNCTIONAL -o $(CTRL)/gates_tb.vvp $(KIT_MODELS) $(CTRL)/sar_ctrl.v tests/sar_ctrl_conversion_tb.sv 2> $(CTRL)/gates_tb.log
 	@vvp -N $(CTRL)/gates_tb.vvp
+
+#------------------------------------------------------------------------------
+# Stock OpenROAD flow of sar_ctrl
+#------------------------------------------------------------------------------
+# Needs FLOW_HOME; the run and its reports go to build/flow
+flow:
+	$(call need_tool,python3)
+	python3 benches/flow.py
 
 #------------------------------------------------------------------------------
 # Comparator layout

@@ -108,9 +108,10 @@ class ComparatorBench:
     forced and one measured cycle and answers whether cmp is high, that is whether
     v = v(inp) - v(inn) lies above the offset. Points differ only in the values of
     the bench's own sources, which are altered in place, so the netlist and its
-    mismatch draw are parsed once."""
+    mismatch draw are parsed once. A session of the caller's can be given, and the
+    deck then becomes its current circuit."""
 
-    def __init__(self, conditions, log_name="ngspice.log", deck_name="comparator.sp"):
+    def __init__(self, conditions, log_name="ngspice.log", deck_name="comparator.sp", session=None):
         self.conditions = conditions
         self.vdd, self.vcm = conditions["vdd"], conditions["vcm"]
         self.timing = Timing(conditions)
@@ -119,7 +120,7 @@ class ComparatorBench:
         self.saved = ["v(cmp)"] + [f"v({name})" for name in self.outputs]
         deck = conditions["dir"] / deck_name
         write_deck(conditions, self.timing, deck, self.saved)
-        self.session = ngspice.Session(conditions["dir"] / log_name)
+        self.session = session or ngspice.Session(conditions["dir"] / log_name)
         self.session.load(deck)
         self.settings = {}
         self.runs = 0

@@ -10,7 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model  # noqa: E402
+import model_run  # noqa: E402
 import ngspice  # noqa: E402
+import offset_search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 INPUTS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35]
@@ -185,11 +188,20 @@ def main():
     code = trim_code(conditions)
     deck, data_path, log = folder / "converter.sp", folder / "converter.txt", folder / "converter.log"
     period, first_c0, stop = write_deck(conditions, code, deck, data_path)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    log.write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if ngspice.ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise ngspice.SimulationError(f"converter run failed ({errors[0] if errors else done.returncode}); see {log}")
+
+    # The model's block runs go on while the transistors convert
+    with log.open("w") as output:
+        converting = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+        try:
+            model_log = []
+            values, _ = model.parameters(conditions, log=model_log.append)
+            model_codes = model_run.Model(folder / "icarus").convert(values, INPUTS, trim=code, seed=model.MODEL_SEED)
+        finally:
+            status = converting.wait()
+    text = log.read_text()
+    errors = [line for line in text.splitlines() if ngspice.ERROR.search(line)]
+    if status != 0 or errors:
+        raise ngspice.SimulationError(f"converter run failed ({errors[0] if errors else status}); see {log}")
     data = read_data(data_path)
 
     found = conversions(data, conditions["vdd"], period)
@@ -203,23 +215,29 @@ def main():
                                                 data[f"i(v{name}_src)"], *window) for name in REFERENCES}
 
     print(f"corner {conditions['corner']}, trim code {code}")
-    for vin, (sample, result) in zip(INPUTS, found):
+    for vin, (sample, result), modelled in zip(INPUTS, found, model_codes):
         ideal = "/".join(map(str, measure.ideal_codes(vin, conditions["vrefl"], conditions["vrefh"])))
-        print(f"  vin {vin:.3f} V  sampled {sample * 1e6:8.3f} us  code {result:3d}  ideal {ideal}")
+        print(f"  vin {vin:.3f} V  sampled {sample * 1e6:8.3f} us  code {result:3d}  model {modelled:3d}  ideal {ideal}")
+    for line in model_log:
+        print(line)
+    model.print_parameters(values)
     print(f"trim_code = {code}")
     print(f"max_code_error = {worst}")
+    print(f"model_code_diff = {max(abs(result - modelled) for (_, result), modelled in zip(found, model_codes))}")
     print(f"worst_vin_mv = {worst_vin * 1000:.1f}")
     print(f"power_vdd_uw = {supply * 1e6:.3f}")
     for name, watts in references.items():
         print(f"power_{name}_uw = {watts * 1e6:.3f}")
     print(f"power_uw = {(supply + sum(references.values())) * 1e6:.3f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    print(f"model_cpu_s = {own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, measure.MeasurementError) as failure:
+    except (ngspice.SimulationError, measure.MeasurementError, model.ModelBenchError, model_run.ModelError,
+            offset_search.SearchError, ValueError) as failure:
         print(f"converter bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -14,16 +14,16 @@ SHIFT_BIT = 3
 EDGE_MARGIN = 2e-9
 
 
-def write_deck(conditions, path):
+def write_deck(conditions, path, periods_after=2.5):
     """The CDAC is sampled at vcm with code 0x80 and bit 3 at 'before', then bit 3 moves to
     'after', which puts vtop about 29 mV above or below vcm. The DAC then stays still while
-    the comparator evaluates three times."""
+    the comparator evaluates, three times unless 'periods_after' cuts the run short."""
     period = 1 / conditions["fclk"]
     ramp = conditions["tedge"] / 0.8
     release = 0.75 * period
     shift = 1.5 * period
     first_edge = 2 * period
-    stop = first_edge + 2.5 * period
+    stop = first_edge + periods_after * period
     bits = []
     for bit in range(8):
         if bit == SHIFT_BIT:
@@ -73,11 +73,11 @@ xload clk cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
     return path, first_edge, period, stop
 
 
-def residual(session, first_edge, period, stop, before, after):
+def residual(session, first_edge, period, stop, before, after, max_step=0.5e-9):
     session.command(f"alterparam before={before}")
     session.command(f"alterparam after={after}")
     session.command("reset")
-    session.run(f"tran 0.1n {stop:.6e} 0 0.5n")
+    session.run(f"tran 0.1n {stop:.6e} 0 {max_step:.3e}")
     times = session.vector("time")
     difference = [top - common for top, common in zip(session.vector("v(vtop)"), session.vector("v(vcm)"))]
     decision = measure.value_at(times, session.vector("v(cmp)"), first_edge + period / 2)
@@ -85,22 +85,27 @@ def residual(session, first_edge, period, stop, before, after):
     return measure.kickback_residual(times, difference, edges, EDGE_MARGIN), decision
 
 
-def main():
-    conditions = ngspice.bench_conditions()
-    deck, first_edge, period, stop = write_deck(conditions, conditions["dir"] / "kickback.sp")
-    session = ngspice.Session(conditions["dir"] / "ngspice.log")
+def both_residuals(conditions, session, folder, periods_after=2.5, max_step=0.5e-9):
+    """Residuals with vtop above and below vcm, after checking both decisions."""
+    deck, first_edge, period, stop = write_deck(conditions, folder / "kickback.sp", periods_after)
     session.load(deck)
     vdd = conditions["vdd"]
 
     # vtop above vcm gives cmp low, below gives cmp high
-    above, low = residual(session, first_edge, period, stop, 0, 1)
-    below, high = residual(session, first_edge, period, stop, 1, 0)
+    above, low = residual(session, first_edge, period, stop, 0, 1, max_step)
+    below, high = residual(session, first_edge, period, stop, 1, 0, max_step)
     if not (low < 0.2 * vdd and high > 0.8 * vdd):
         raise ngspice.SimulationError(f"decisions were not of both polarities (cmp {low:.3f} V and {high:.3f} V)")
+    return above, below
+
+
+def main():
+    conditions = ngspice.bench_conditions()
+    session = ngspice.Session(conditions["dir"] / "ngspice.log")
+    above, below = both_residuals(conditions, session, conditions["dir"])
     print(f"residual_above_mv = {above * 1e3:.4f}")
     print(f"residual_below_mv = {below * 1e3:.4f}")
     print(f"residual_mv = {abs(measure.worst_magnitude([above, below])) * 1e3:.4f}")
-
 
 if __name__ == "__main__":
     try:

@@ -39,12 +39,14 @@ def probes(conditions):
     return {node: "xcmp." + netlist.inner_net(text, "comparator", ["xsa", node]) for node in HELD}
 
 
-def transient_deck(conditions, path, probe):
+def transient_deck(conditions, path, probe, edge=None, window=None):
     """One decision with inp 1 mV above inn, to find the integration time and the
-    discharge nodes' voltages half-way through it."""
+    discharge nodes' voltages half-way through it. The clock edge comes half a period
+    in and the run ends half a period later, unless 'edge' and 'window' are given."""
     period = 1 / conditions["fclk"]
     ramp = conditions["tedge"] / 0.8
-    edge = period / 2
+    edge = period / 2 if edge is None else edge
+    window = period / 2 if window is None else window
     path.write_text(f"""* ricsar comparator, one decision for the noise bias point
 .include {conditions['header']}
 .include {conditions['netlist']}
@@ -54,7 +56,7 @@ rclk clk_s clk {{rsrc_pin}}
 .save v(clk) {' '.join(f'v({probe[node]})' for node in HELD)}
 .end
 """)
-    return edge, edge + period / 2
+    return edge, edge + window
 
 
 def noise_deck(conditions, path, probe, levels):
@@ -76,14 +78,21 @@ rsense sense 0 1meg
 """)
 
 
-def main():
-    conditions = ngspice.bench_conditions()
-    folder = conditions["dir"]
+def spectrum_plot(session):
+    """Name of the newest noise density plot. ngspice numbers plots through the session,
+    so a session that ran other noise analyses first has it under another number."""
+    for line in session.command("setplot"):
+        if "Noise Spectral Density Curves" in line:
+            return line.replace("Current", "").split()[0]
+    raise ngspice.SimulationError("ngspice made no noise density plot")
+
+
+def input_noise(conditions, session, folder, edge=None, window=None, points_per_decade=40):
+    """Integration time, held levels, upper frequency and input-referred rms."""
     probe = probes(conditions)
-    session = ngspice.Session(folder / "ngspice.log")
 
     # integration time from the transient
-    edge, stop = transient_deck(conditions, folder / "noise_transient.sp", probe)
+    edge, stop = transient_deck(conditions, folder / "noise_transient.sp", probe, edge, window)
     session.load(folder / "noise_transient.sp")
     session.run(f"tran 0.02n {stop:.6e} 0 0.05n")
     times = session.vector("time")
@@ -102,19 +111,25 @@ def main():
     # .noise at that bias
     noise_deck(conditions, folder / "noise_small_signal.sp", probe, levels)
     session.load(folder / "noise_small_signal.sp")
-    session.run("noise v(sense) vinp dec 40 1k 100G")
-    session.command("setplot noise1")
+    session.run(f"noise v(sense) vinp dec {points_per_decade} 1k 100G")
+    session.command(f"setplot {spectrum_plot(session)}")
     frequencies = session.vector("frequency")
     density = session.vector("inoise_spectrum")
     upper = 1 / (2 * integration)
-    rms = measure.integrated_noise(frequencies, density, upper)
+    return integration, levels, upper, measure.integrated_noise(frequencies, density, upper)
+
+
+def main():
+    conditions = ngspice.bench_conditions()
+    folder = conditions["dir"]
+    session = ngspice.Session(folder / "ngspice.log")
+    integration, levels, upper, rms = input_noise(conditions, session, folder)
 
     print(f"integration_ns = {integration * 1e9:.3f}")
     print(f"bandwidth_mhz = {upper / 1e6:.2f}")
     for node in HELD:
         print(f"{node}_v = {levels[node]:.4f}")
     print(f"input_uvrms = {rms * 1e6:.2f}")
-
 
 if __name__ == "__main__":
     try:

@@ -530,3 +530,67 @@ Fix
    3.19 mV, not the 23.6 mV that the stale reads suggested. Its decisions
    near the threshold take over 50 ns, which the decision_time row, judged
    at code 0 without mismatch, does not see.
+
+24 Kick residuals summed over a conversion
+==========================================
+
+Failure
+   The model bench run without mismatch at tt (``signoff sim
+   signoff/ricsar.toml model --corner tt --samples 0``, extracted comparator)
+   gave a largest DNL of 0.36 LSB, at code 127, and the same run at ff_hot
+   0.42 LSB, against the limit of 0.5 LSB.
+
+Cause
+   The model added the kickback bench's residual (-0.16 to -0.18 mV at tt)
+   after each decision, as the plan's DAC equation has it ("kick residuals
+   so far"), so the last decision saw seven of them (1.2 mV, 0.3 LSB) and the
+   first, which alone sets the 127/128 transition, none. The transistors do
+   not add up. vtop floats, its charge is conserved, and the comparator moves
+   it only through the voltages of its own nodes, which return to the same
+   state before every clock edge after the first. The kickback fixture run
+   to its fourth edge at tt (a script on the bench's deck, not kept) showed
+   -0.1799 mV at the second edge after a 0 and -0.1626 mV after a 1, and the
+   third and fourth edges within 0.3 uV of the second.
+
+Fix
+   The model holds the residual of the last decision only
+   (rtl/ricsar_model.sv), and a model test checks that a residual moves every
+   transition but the 127/128 one by exactly one residual. The nominal run at
+   tt then gave a largest DNL of 0.078 LSB.
+
+25 Trim law through three middle codes
+======================================
+
+Failure
+   The model bench's first runs bisected codes 0, 31 and -32, fitted the
+   artanh law through them to predict the end codes, and stopped at tt with
+   "the trim law fit failed: The maximum number of function evaluations is
+   exceeded".
+
+Cause
+   Between codes -32 and 31 the law is nearly a straight line, so three
+   points there fix Vos(0) and the product of Id/gm and a but hardly a.
+
+Fix
+   The end codes are predicted with the nominal a (x(63) = 0.25) and the two
+   parameters that the three points do fix, and bisected in a 1 mV bracket
+   around that; the fit of all three parameters uses all five codes. The
+   five-code fit at tt left at most 0.22 mV between the law and the
+   bisections.
+
+26 Noise density plot in a shared session
+=========================================
+
+Failure
+   The model bench, which runs the noise bench's decks in its own ngspice
+   session after other analyses, stopped at tt with "no such plot named
+   noise1".
+
+Cause
+   The noise bench selected its density plot by the name that a fresh
+   session gives it. ngspice numbers plots through a session, so after other
+   analyses the plot has another number.
+
+Fix
+   The bench selects the newest plot titled "Noise Spectral Density Curves"
+   from ngspice's list of plots, in its own runs and in the model bench's.

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 import netlist
-import trim
+import trim_sweep
 from netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,7 +58,7 @@ def test_devices_drawn_in_parallel_count_once():
 
 
 def test_vector_names_follow_the_bench_instance():
-    vds, vdsat = trim.vector_names(("xsa", "xcs"), NFET)
+    vds, vdsat = trim_sweep.vector_names(("xsa", "xcs"), NFET)
     assert vds == f"@m.xcmp.xsa.xcs.m{NFET}[vds]"
     assert vdsat == f"@m.xcmp.xsa.xcs.m{NFET}[vdsat]"
 
@@ -71,10 +71,10 @@ def test_project_netlist_has_a_saturating_tail():
 
 
 def test_worst_margin_in_either_order():
-    assert trim.worst_margin({-64: 0.028, 63: 0.064}) == 0.028
-    assert trim.worst_margin({-64: 0.064, 63: 0.028}) == 0.028
+    assert trim_sweep.worst_margin({-64: 0.028, 63: 0.064}) == 0.028
+    assert trim_sweep.worst_margin({-64: 0.064, 63: 0.028}) == 0.028
     with pytest.raises(ValueError):
-        trim.worst_margin({})
+        trim_sweep.worst_margin({})
 
 
 def test_missing_tail_fails():

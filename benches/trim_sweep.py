@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# trim.py    Comparator offset at every trim code
+# trim_sweep.py    Comparator offset at every trim code
 #------------------------------------------------------------------------------
 import sys
 import time

@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+#------------------------------------------------------------------------------
+# run.sh    Stock ORFS run of sar_ctrl on sky130hd
+#------------------------------------------------------------------------------
+set -euo pipefail
+
+flow_dir="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
+root="$(dirname "$flow_dir")"
+work="$root/build/flow"
+
+fail() { echo "flow: $*" >&2; exit 1; }
+
+#------------------------------------------------------------------------------
+# Tools and kit
+#------------------------------------------------------------------------------
+[[ -n "${FLOW_HOME:-}" ]] || fail "FLOW_HOME is not set (the ORFS flow folder, e.g. /opt/orfs/flow)"
+[[ -f "$FLOW_HOME/Makefile" ]] || fail "no ORFS Makefile in FLOW_HOME=$FLOW_HOME"
+[[ -n "${PDK_ROOT:-}" ]] || fail "PDK_ROOT is not set"
+[[ -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib" ]] || fail "no sky130_fd_sc_hd Liberty under PDK_ROOT=$PDK_ROOT"
+[[ -f /opt/signoff/sdc.tcl ]] || fail "/opt/signoff/sdc.tcl, which the SDC sources, does not exist"
+for tool in make yosys openroad klayout python3; do
+  command -v "$tool" > /dev/null || fail "$tool is not installed"
+done
+
+#------------------------------------------------------------------------------
+# Run
+#------------------------------------------------------------------------------
+# abc hangs on a long TMPDIR
+export TMPDIR=/tmp
+
+rm -rf "$work"
+mkdir -p "$work"
+echo "flow: running ORFS, log in ${work#"$root"/}/flow.log"
+if ! make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" \
+    DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" NUM_CORES=1 \
+    > "$work/flow.log" 2>&1; then
+  tail -n 30 "$work/flow.log" >&2
+  fail "ORFS stopped, see ${work#"$root"/}/flow.log"
+fi
+echo "flow: done"
