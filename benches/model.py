@@ -25,10 +25,10 @@ BITS = 8
 AC_FREQUENCY = 1e6
 SWITCH_CURRENT = 10e-6
 
-# Trim law points and their search. The law fits the points to about 0.1 mV, so
-# they are bisected to 40 uV.
+# Trim law points and their search. The law fits the points to about 0.2 mV, so
+# they are bisected to 60 uV.
 LAW_CODES = (-64, -32, 0, 31, 63)
-LAW_RESOLUTION = 40e-6
+LAW_RESOLUTION = 60e-6
 LIMIT = 0.3
 STEP_GUESS = 0.95e-3
 FIRST_WIDTH = 10e-3
@@ -42,6 +42,7 @@ NOMINAL_A = 0.25 / 127
 NOISE_EDGE = 10e-9
 NOISE_WINDOW = 80e-9
 NOISE_POINTS = 20
+NOISE_STEP = 0.1e-9
 KICK_PERIODS = 1.2
 KICK_STEP = 1e-9
 
@@ -241,7 +242,7 @@ def parameters(conditions, log=print):
     log(f"mismatch_cpu_s = {mismatch_cpu:.1f}")
 
     _, _, _, values["noise_rms"] = noise.input_noise(conditions, session, folder, NOISE_EDGE, NOISE_WINDOW,
-                                                     NOISE_POINTS)
+                                                     NOISE_POINTS, NOISE_STEP)
     above, below = kickback.both_residuals(conditions, session, folder, KICK_PERIODS, KICK_STEP)
     # vtop above vcm gives a decision of 0
     values["kick_low"], values["kick_high"] = above, below
@@ -254,7 +255,7 @@ SOURCES = [
     "leak: operating point of the open switches' current into vtop at vcm, over Ctot + Cp",
     "vos0, idgm, trim_a: artanh law fitted to one-cycle bisections at codes -64, -32, 0, 31 and 63",
     "noise_rms: the noise bench's .noise at mid-integration (an estimate), from a shorter transient "
-    "(edge 10 ns in, 80 ns long) and 20 points a decade",
+    "(edge 10 ns in, 80 ns long, 0.1 ns largest step) and 20 points a decade",
     "kick_high, kick_low: the kickback bench's residual for each decision, runs ended 1.2 periods after the "
     "first edge with a 1 ns largest step",
     "vrefh, vrefl, vcm, rsrc, temp_k: the corner's bench conditions",

@@ -10,7 +10,7 @@
 module model_harness;
 
   localparam real PERIOD = 200.0;
-  localparam real SINE_STEP = 0.5;
+  localparam real SINE_STEP = 1.0;
 
   real              vin = 0.9;
   logic             clk = 1'b0;

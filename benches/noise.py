@@ -87,14 +87,14 @@ def spectrum_plot(session):
     raise ngspice.SimulationError("ngspice made no noise density plot")
 
 
-def input_noise(conditions, session, folder, edge=None, window=None, points_per_decade=40):
+def input_noise(conditions, session, folder, edge=None, window=None, points_per_decade=40, max_step=0.05e-9):
     """Integration time, held levels, upper frequency and input-referred rms."""
     probe = probes(conditions)
 
     # integration time from the transient
     edge, stop = transient_deck(conditions, folder / "noise_transient.sp", probe, edge, window)
     session.load(folder / "noise_transient.sp")
-    session.run(f"tran 0.02n {stop:.6e} 0 0.05n")
+    session.run(f"tran 0.02n {stop:.6e} 0 {max_step:.3e}")
     times = session.vector("time")
     clock = measure.crossings(times, session.vector("v(clk)"), conditions["vdd"] / 2, rising=True)
     outp, outn = session.vector(f"v({probe['outp']})"), session.vector(f"v({probe['outn']})")
