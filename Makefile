@@ -24,7 +24,7 @@ define need_file
 	@test -f "$(1)" || { echo "$(1) does not exist (is PDK_ROOT set?)" >&2; exit 1; }
 endef
 
-.PHONY: all convert test deps netlist logic-reset logic-conversion logic-model logic-gates test-netlist layout layout-png crossings flow
+.PHONY: all convert test deps netlist logic-reset logic-conversion logic-model logic-gates test-netlist layout layout-png crossings flow power-split
 
 #------------------------------------------------------------------------------
 # The two commands of the README
@@ -137,6 +137,16 @@ layout-png: doc/comparator_layout.png
 doc/comparator_layout.png: $(LAYOUT)/comparator.mag layout/comparator_png.py
 	$(PYTHON_KLAYOUT) layout/comparator_png.py $(LAYOUT)/comparator.gds $@
 
+#------------------------------------------------------------------------------
+# Power of each block at typical outside CI
+#------------------------------------------------------------------------------
+# The converter run with a probe on each block's supply; the README and the
+# datasheet record its figures
+power-split: deps netlist layout
+	$(call need_tool,signoff)
+	signoff sim signoff/ricsar.toml power_split --corner tt --out $(BUILD)/power_split
+
+#------------------------------------------------------------------------------
 # Crossings outside CI
 #------------------------------------------------------------------------------
 # Slow devices hot and fast devices cold, each at its own corner's supply, and

@@ -66,21 +66,21 @@ def schedule(conditions):
     return period, first_rise, reset_release, first_c0
 
 
-def input_steps(period, first_c0):
+def input_steps(period, first_c0, inputs=INPUTS):
     """vin moves to each value half a conversion before that conversion tracks, so it is
     settled long before the sampling instant."""
-    points = [(0.0, INPUTS[0])]
-    for index, volts in enumerate(INPUTS[1:], start=1):
+    points = [(0.0, inputs[0])]
+    for index, volts in enumerate(inputs[1:], start=1):
         change = first_c0 + index * CYCLES * period - CYCLES * period / 2
-        points += [(change, INPUTS[index - 1]), (change + 2e-9, volts)]
+        points += [(change, inputs[index - 1]), (change + 2e-9, volts)]
     return points
 
 
-def write_deck(conditions, code, path, data):
+def write_deck(conditions, code, path, data, inputs=INPUTS):
     period, first_rise, reset_release, first_c0 = schedule(conditions)
-    stop = first_c0 + (len(INPUTS) * CYCLES + 1) * period
+    stop = first_c0 + (len(inputs) * CYCLES + 1) * period
     ramp = conditions["tedge"] / 0.8
-    pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in input_steps(period, first_c0))
+    pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in input_steps(period, first_c0, inputs))
     trims = "\n".join(f"vtrim{bit} trim{bit}_s 0 {'{vdd}' if value else 0}\nrtrim{bit} trim{bit}_s trim{bit} {{rsrc_pin}}"
                       for bit, value in enumerate(trim_bits(code)))
     saved = " ".join(["v(xdut.trk)", "v(done)", *(f"v(code{bit})" for bit in range(8)), "i(vsupply)",
@@ -148,7 +148,7 @@ def read_data(path):
     return {name.lower(): table[:, index] for index, name in enumerate(names)}
 
 
-def conversions(data, vdd, period):
+def conversions(data, vdd, period, count=len(INPUTS)):
     """(sampling instant, code) of each conversion, from trk's falling edges and done's
     rising edges taken in order. With start held high the next conversion samples before
     the run ends; a sampling instant after the last done is that one, and is dropped."""
@@ -157,8 +157,8 @@ def conversions(data, vdd, period):
     dones = measure.crossings(times, data["v(done)"], vdd / 2, rising=True)
     if len(dones) > 0:
         samples = [sample for sample in samples if sample < dones[-1]]
-    if len(samples) != len(INPUTS) or len(dones) != len(INPUTS):
-        raise ngspice.SimulationError(f"{len(samples)} sampling instants and {len(dones)} done pulses, not {len(INPUTS)}")
+    if len(samples) != count or len(dones) != count:
+        raise ngspice.SimulationError(f"{len(samples)} sampling instants and {len(dones)} done pulses, not {count}")
     found = []
     for sample, done in zip(samples, dones):
         if not 8 * period < done - sample < 9 * period:
@@ -196,6 +196,10 @@ def main():
             model_log = []
             values, _ = model.parameters(conditions, log=model_log.append)
             model_codes = model_run.Model(folder / "icarus").convert(values, INPUTS, trim=code, seed=model.MODEL_SEED)
+        except BaseException:
+            # The bench fails either way, so the transistor run is not waited for
+            converting.kill()
+            raise
         finally:
             status = converting.wait()
     text = log.read_text()

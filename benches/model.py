@@ -284,6 +284,7 @@ def main():
     folder = conditions["dir"]
     values, _ = parameters(conditions)
     print_parameters(values)
+    model_run.write_parameters(values, folder / "model.par")
     model = model_run.Model(folder / "icarus")
 
     # Records at the code that the fitted law says cancels the offset best, as a

@@ -63,7 +63,7 @@ def trim_curve(spec, output, run):
     plt.xlim(-64, 63)
     plt.grid(alpha=0.3)
     plt.legend(fontsize=8)
-    figure(output, run, "trim bench, extracted comparator, one-cycle offsets after forced decisions")
+    figure(output, run, "trim bench, extracted comparator, one-cycle offsets from the operating point")
 
 
 def worst_sample(spec):

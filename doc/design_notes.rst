@@ -15,8 +15,9 @@ named. Notes 1 to 9 come from single-bench runs made while designing
 by hand in ngspice), whose outputs are not kept; notes 10 and 11 name the CI
 run that showed the failure, and say which runs outside CI found the cause.
 From note 12 on, each note names the runs it quotes and whether they
-simulated the schematic or the extracted comparator. No figure in these notes
-comes from the model.
+simulated the schematic or the extracted comparator. Notes 24 to 26 come from
+the model bench, whose DNL figures are the model's, with parameters measured
+on the extracted comparator and the schematics.
 
 1 Sampling switch dead zone at ss_cold
 ======================================

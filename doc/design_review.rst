@@ -21,7 +21,13 @@ The first cut was then read as netlists and waveforms (C1 to C5), and the
 revised plan was reviewed again by one reader (R6 to R10 and M8 to M13). The
 figures in those rows come from the CI run of commit 03a24e8, with the
 comparator simulated as its extracted layout, or from the design notes that
-they name.
+they name. The rows covered by the model, the controller bench and the flow
+(R4, R7, R9, M2, M3, M9, M10 and S2) quote the CI run of commit 511945a.
+
+The model departs from the plan's DAC equation in one term. The plan adds
+every decision's kickback residual to vtop, while the model holds the
+residual of the last decision only, because a run of the kickback fixture to
+its fourth edge showed that the residuals do not add up (design note 24).
 
 2 Findings
 ==========
@@ -88,8 +94,10 @@ fix taken and the test or run that covers it. "CI run" means
        with t_int from the same corner's transient.
      - CI run, bench noise (row comparator_noise, an estimate). In the
        CI run of commit e9b771e it gave 252 uVrms at tt, 211 at ss_cold
-       and 289 at ff_hot. The model that takes the figure into the SNDR
-       is not built yet.
+       and 289 at ff_hot (first cut), and 189, 167 and 206 uVrms on the
+       extracted comparator in the CI run of commit 511945a. The model
+       bench takes the same estimate from a shorter run at every corner
+       and sample into row sndr (49.55 dB worst, ff_hot).
    * - R5
      - An off trim unit with a floating channel keeps a charge that
        depends on its history, which breaks the binary ratio at the carry
@@ -112,13 +120,20 @@ fix taken and the test or run that covers it. "CI run" means
    * - M2
      - Model agreement had no bench.
      - minor
-     - The converter bench will run the model on the same DC set.
-     - Not built yet; row model_agreement is in signoff/pending.
+     - The converter bench runs the model on the same DC set at the
+       same trim code, with parameters measured at its corner.
+     - CI run, bench converter (row model_agreement). In the CI run of
+       commit 511945a the model's codes equalled the transistors' at tt
+       and ff_hot, and differed by one code at ss_cold on the two inputs
+       that lie exactly on a transition (0.65 and 1.15 V): met.
    * - M3
      - The SNDR budget mixed vin- and vtop-referred terms.
      - minor
      - Every term is referred to vin.
-     - Not built yet; row sndr is in signoff/pending.
+     - CI run, bench model (row sndr), which measures the SNDR of the
+       model's own codes rather than adding terms: 49.55 to 49.72 dB
+       without mismatch in the CI run of commit 511945a, against a
+       quantisation limit of 49.86 dB.
    * - M4
      - 0.65 and 1.15 V of the DC set lie exactly on code transitions.
      - minor
@@ -174,11 +189,12 @@ fix taken and the test or run that covers it. "CI run" means
      - The model must put the top switch's resistance, taken at each
        corner, in series with the source, sampling switch and CDAC in its
        tracking equation.
-     - Not built yet; the model and row sndr are in signoff/pending. The
-       top_switch bench prints the switch's resistance (ron_top_ohm): in
-       the CI run of commit e9b771e 5.94 kOhm at ss_cold and 0.69 kOhm
-       at ff_hot, so about 1.9 uA of tracking current leaves vtop about
-       11 mV from vcm at ss_cold, which the model must carry.
+     - CI run, bench model (row sndr). The model's tracking time
+       constant is (Rsrc + Ron(vin) + Rtop) Ctot, with Rtop measured at
+       vcm at each corner and sample by the model bench's .dc and printed
+       as the parameter rtop (1.13 kOhm at tt in the CI run of commit
+       511945a). tests/test_model.py runs the tracking equation on the
+       ideal parameter set (test_ideal_model_meets_quantisation_limit).
    * - C1
      - The comparator benches held inn through 5 kOhm on 2.4 pF, which
        drains about half of the comparator's own kick before the latch
@@ -253,8 +269,13 @@ fix taken and the test or run that covers it. "CI run" means
    * - R7
      - The model's comparator had the offset's sign reversed.
      - serious
-     - cmp = (vcm - vtop - Vos) > 0 in the plan.
-     - Not built yet; the model is in signoff/pending.
+     - cmp = (vcm - vtop - Vos) > 0 in the plan and in
+       rtl/ricsar_model.sv.
+     - tests/test_model.py (test_offset_moves_the_middle_transition):
+       Vos = +10 mV at code 0 moves the 127/128 transition up by
+       10 mV (Ctot + Cp) / Ctot and -10 mV moves it down, within 0.1 mV,
+       with Cp of 10 % of Ctot. The trim procedure's tests land within a
+       code of the best at offsets of both signs on the model.
    * - R8
      - The planted top-switch fault (pfet gate on trk) would not be
        caught by settling or injection, since the lvt nfet alone settles
@@ -275,7 +296,11 @@ fix taken and the test or run that covers it. "CI run" means
      - serious
      - Budgets per run, the converter first, and the model bench to
        simulate only what mismatch moves at each sample.
-     - The CPU table in the README; the model bench is not built yet.
+     - The CPU table in the README. In the CI run of commit 511945a the
+       whole of .ci/run took 44.5 minutes on 8 cores, within 45 but over
+       the aim of 30; the model bench took 46 to 98 s a run, of which 25
+       to 74 s were what mismatch moves. The budgets missed stand in
+       signoff/pending.
    * - R10
      - A plain decision-time deck applies 0.1 mV against zero, not
        against the threshold, so -0.1 mV never flips.
@@ -296,12 +321,19 @@ fix taken and the test or run that covers it. "CI run" means
      - The model's trim law was a constant step.
      - minor
      - The artanh law fitted to bisections at five codes.
-     - Not built yet; the model is in signoff/pending.
+     - CI run, bench model, which prints the five bisected offsets
+       beside the fitted law: within 0.22 mV at every corner in the CI
+       run of commit 511945a. tests/test_model.py recovers a known law
+       and checks that a code moves the transition by the law.
    * - M10
      - C_k from one .ac needs each bottom plate on its own 0 V source.
      - minor
-     - Stated in the plan for the model bench.
-     - Not built yet; the model is in signoff/pending.
+     - Each bottom plate is driven through its own 0 V source in the
+       model bench's .ac deck (benches/model.py).
+     - CI run, bench model, which prints every C_k and Cp; the planted
+       fault tests/faults/cdac_bit5_short.patch (bit 5 one unit short)
+       moved row sndr to 44.49 to 44.69 dB through those weights in the
+       CI run of commit 511945a: caught.
    * - M11
      - The noise bench's held nets change names in the flat extracted
        netlist (xsa.dp becomes xsa_dp).

@@ -1,0 +1,425 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst    ricsar 8-bit 500 kS/s SAR ADC macro datasheet
+   ---------------------------------------------------------------------------
+
+=============================================
+ricsar 8-bit 500 kS/s SAR ADC for SKY130
+=============================================
+
+1 Description
+=============
+
+ricsar is an 8-bit, 500 kS/s single-ended successive-approximation ADC macro
+for microcontrollers on SKY130. The input is sampled on the bottom plates of a
+256-unit MIM capacitor DAC, and a StrongARM comparator compares the floating
+top plate (vtop) with vcm once per bit. The comparator's input pair is small,
+so one evaluation leaves little charge on vtop, and the offset that the small
+pair leaves is removed by a complementary capacitive trim on its two discharge
+nodes, set by a 7-bit code on pins. A controller of sky130_fd_sc_hd cells runs
+ten 200 ns cycles per conversion from a 5 MHz clock.
+
+.. code-block:: text
+
+               rsrc_in                 bp[8:0]                   vtop
+    vin --/\/\--> sampling_switch ----------+--> cdac ------------+-----------> inn -+
+                      ^ trk                 |   (256 Cu)          |                  | comparator --> cmp --+
+                      |             bp_driver x9                 top_switch <- vcm -> inp -+ (strongarm,     |
+    vrefh, vrefl -----+----------->  ^ dac[8:0], drv_en           ^ trk                     trim banks,      |
+                      |              |                            |                         sr_latch)        |
+    clk, rst_n, start > sar_ctrl ----+----------------------------+---- cmp_clk --------> ^   ^ trim[6:0]    |
+                        (sky130_fd_sc_hd) <---------------------------------------------+---+--------------+
+                             +--> code[7:0], done                                        cmp_clk
+
+Every figure below names its source and run. "Extracted" means the comparator
+core (StrongARM latch, both trim banks, trim inverters and SR latch) simulated
+as its C-only extraction from the Magic layout, with the other analog blocks
+as schematics with estimated wire loads. "Schematic" means the hand-written
+netlists with the kit's models. "Model" means the real-number model of
+section 6, whose parameters come from block simulations at the same corner on
+the extracted comparator. Unless a figure says otherwise it comes from the CI
+run of commit 511945a (``.ci/run`` on a clean clone, ``signoff run`` of both
+configurations). The comparator's input-referred noise is a .noise estimate,
+because ngspice has no periodic noise analysis.
+
+2 Pins
+======
+
+The macro has the following pins.
+
+================  =======  ===========================================================
+Pin               Dir      Description
+================  =======  ===========================================================
+vdd, vss          supply   core supply and ground
+vin               in       analog input, 0.4 to 1.4 V
+vrefh, vrefl      in       upper and lower reference, 1.4 and 0.4 V
+vcm               in       common mode, 0.9 V
+clk               in       5 MHz conversion clock
+rst_n             in       asynchronous reset, active low
+start             in       sampled on rising clk; held high gives back-to-back conversions
+trim[6:0]         in       signed two's complement offset trim code, -64 to 63
+code[7:0]         out      result, held for a whole conversion
+done              out      high for one clock cycle when code is new
+================  =======  ===========================================================
+
+3 Operating conditions
+======================
+
+The converter is specified over the following conditions. The sources of
+vin and the references are part of the conditions, because the input is
+sampled straight onto the CDAC.
+
+=======================  ====================================================
+Condition                Value
+=======================  ====================================================
+Supply vdd               1.7 to 1.9 V
+Temperature              -40 to 85 C
+vin source               0.4 to 1.4 V behind 1 kOhm
+vrefh, vrefl, vcm        1.4, 0.4 and 0.9 V, each behind 50 Ohm
+clk                      5 MHz, 1 ns edges
+Pin sources              clk, start, rst_n and trim behind 50 Ohm
+=======================  ====================================================
+
+The three corners of sign-off are tt (typical devices, 1.8 V, 27 C), ss_cold
+(slow devices, high resistors and capacitors, 1.7 V, -40 C) and ff_hot (fast
+devices, low resistors and capacitors, 1.9 V, 85 C).
+
+4 Electrical characteristics
+============================
+
+The figures of the converter at the three corners are given next. One LSB is
+3.906 mV. DNL, INL and missing codes are the worst of 24 fixed-seed mismatch
+samples at each corner; the other figures are without mismatch, except the
+offsets, which are also the worst of 24 samples a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source
+   * - Resolution
+     - 8 bits
+     - 8 bits
+     - 8 bits
+     -
+     - design
+   * - Conversion rate
+     - 500 kS/s
+     - 500 kS/s
+     - 500 kS/s
+     -
+     - design
+   * - Code error, ten DC inputs 0.45 to 1.35 V, after trim
+     - 0 codes
+     - 0 codes
+     - 0 codes
+     - at most 1
+     - extracted, whole converter
+   * - Model against transistors on the same ten inputs
+     - 0 codes
+     - 1 code
+     - 0 codes
+     - at most 1
+     - model and extracted
+   * - DNL, worst sample
+     - 0.141 LSB
+     - 0.141 LSB
+     - 0.156 LSB
+     - at most 0.5 LSB
+     - model
+   * - INL, worst sample
+     - 0.109 LSB
+     - 0.150 LSB
+     - 0.131 LSB
+     - at most 0.75 LSB
+     - model
+   * - Missing codes, worst sample
+     - 0
+     - 0
+     - 0
+     - none
+     - model
+   * - SNDR, 248.5 kHz sine 1 LSB inside full scale
+     - 49.60 dB
+     - 49.72 dB
+     - 49.55 dB
+     - at least 46 dB
+     - model
+   * - Comparator offset before trim, worst sample
+     - 10.34 mV
+     - 9.85 mV
+     - 10.58 mV
+     - inside the trim's reach
+     - extracted
+   * - Comparator offset after trim, worst sample
+     - 0.520 mV
+     - 0.508 mV
+     - 0.648 mV
+     - at most 1.0 mV
+     - extracted
+   * - Comparator noise, input-referred (estimate)
+     - 189 uV
+     - 167 uV
+     - 206 uV
+     -
+     - extracted, .noise
+   * - vtop residual of one evaluation
+     - 0.180 mV
+     - 0.116 mV
+     - 0.212 mV
+     - at most 1.95 mV
+     - extracted comparator, schematic CDAC
+   * - Total power at 500 kS/s
+     - 14.85 uW
+     - 11.63 uW
+     - 21.68 uW
+     - at most 40 uW at tt
+     - extracted, whole converter
+
+The model's difference of one code at ss_cold falls on the inputs 0.65 and
+1.15 V, which lie exactly on a code transition, where either neighbouring
+code is ideal. The transistors gave 63 and 191 there and the model 64 and 192.
+
+5 Offset and trim
+=================
+
+5.1 Trim law
+------------
+
+Code c puts c + 64 unit capacitors on the discharge node dn (the drain of the
+device whose gate is inn) and the remaining 63 - c on dp, so the total on the
+two nodes is the same at every code and a positive code lowers the offset.
+The offset follows Vos(c) = Vos(0) - 2 (Id/gm) (artanh x(c) - artanh x(0)),
+x(c) = (2c + 1) a, so the step grows slightly toward the end codes. The trim
+bench bisects the offset to 20 uV at every code in one-cycle runs from the
+operating point, on the extracted comparator with inn floating on 2.4 pF as
+vtop does in the converter. Its figures are given next.
+
+==========  ===========  ============  =============  ==========
+Corner      Middle step  Largest step  Smallest step  Reach
+==========  ===========  ============  =============  ==========
+tt          0.917 mV     1.03 mV       0.910 mV       59.98 mV
+ss_cold     0.756 mV     0.85 mV       0.745 mV       49.35 mV
+ff_hot      1.039 mV     1.17 mV       1.030 mV       68.13 mV
+==========  ===========  ============  =============  ==========
+
+The limits are a reach of at least 40 mV on the smaller side, a largest step
+of at most 1.4 mV and a positive step at every code.
+
+.. image:: trim_curve.png
+   :alt: Offset against trim code at tt, ss_cold and ff_hot
+
+5.2 Trim procedure
+------------------
+
+The trim code of a die is found on a tester with the production procedure in
+trim/ (Python). The die is given as a function of a trim code and a list of
+DC inputs that returns the codes. The procedure ramps vin across the 127/128
+transition at code 0 (41 conversions over vcm +-80 mV), takes the transition
+from the code density and turns it into an offset with the nominal
+attenuation Ctot / (Ctot + Cp) of 1/1.07. It then predicts the code from the
+nominal step of 0.95 mV, measures the offset there with a fine ramp of 33
+conversions, corrects the step with the two measurements and measures the
+codes that the corrected step points to until the best one has been
+measured. Most trims take 107 or 140 conversions.
+
+.. code-block:: python
+
+   from trim import trim_die
+
+   def die(code, vins):
+       tester.set_trim(code)
+       return [tester.convert(vin) for vin in vins]
+
+   result = trim_die(die)
+   print(result.code, result.offset, result.conversions)
+
+TrimError is raised, and nothing is changed, when the die gives a code that
+is not an integer from 0 to 255, when a ramp finds no transition, when the
+trim does not move the offset, or when the offset lies outside the trim's
+reach. The procedure's tests (tests/test_trim_procedure.py, in CI) run it on
+the model as the die, with comparator noise and kT/C, at offsets of both
+signs, zero, and within 2 mV of both ends of the reach, with the step of each
+corner. It landed on the best code in ten of twelve cases and one code away
+in the other two, which leave at most 0.61 mV.
+
+5.3 Offset after trim
+---------------------
+
+The offset bench finds each sample's best code after forced previous
+decisions of both polarities and reports the worse of the two offsets. The
+figures over 24 samples a corner are given next, on the extracted comparator.
+
+==========  ===================  ===================  ================
+Corner      Before trim, worst   After trim, worst    Drift, worst
+==========  ===================  ===================  ================
+tt          10.34 mV             0.520 mV             1.87 mV
+ss_cold     9.85 mV              0.508 mV             1.47 mV
+ff_hot      10.58 mV             0.648 mV             2.12 mV
+==========  ===================  ===================  ================
+
+The drift is the offset change from -40 to 85 C with the 27 C code held. The
+stretch aim of 0.5 mV after trim is missed in 11 of the 72 samples.
+
+6 Linearity
+===========
+
+DNL, INL and SNDR are measured on the real-number model (rtl/ricsar_model.sv)
+wired around the controller's RTL and run in Icarus. Its parameters come from
+block simulations at the same corner and mismatch sample, which the model
+bench makes and prints with their units:
+
+- every bit capacitance C_k and the top-plate parasitic Cp from one .ac of the
+  CDAC with the open top switch and the comparator on vtop, each bottom plate
+  through its own 0 V source;
+- the sampling array's on-resistance over 0.4 to 1.4 V and the top switch's
+  at vcm from a .dc, which set the tracking time constant;
+- the trim law fitted to one-cycle bisections at codes -64, -32, 0, 31 and 63
+  on the extracted comparator;
+- the comparator noise from a shorter run of the noise bench's .noise, and
+  the kickback residual of each decision from a shorter run of the kickback
+  bench;
+- the open switches' leakage onto vtop from an operating point.
+
+The records use the code that the fitted law says cancels the offset best.
+The kickback residual is applied once, as that of the last decision, because
+vtop's charge is conserved and the comparator's nodes return to the same state
+before every edge after the first (design note 24). DNL and INL come from the
+code density of a ramp of 64 conversions a code over the whole range and 2 LSB
+beyond it, with the end-point line.
+
+.. image:: model_linearity.png
+   :alt: DNL and INL of the worst mismatch sample
+
+7 Dynamic performance
+=====================
+
+SNDR is measured on 1024 coherent samples of a 509/1024 fs sine (248.5 kHz)
+of 0.496 V amplitude, one LSB inside full scale, with no window. The model
+tracks the input through the source, the sampling switch's on-resistance at
+the input voltage and the top switch in series with the CDAC, freezes it with
+kT/C noise at the sampling instant, and adds the comparator noise at every
+decision. The quantisation limit for this amplitude is 49.86 dB.
+
+.. image:: model_spectrum.png
+   :alt: Output spectrum of the model at tt
+
+8 Power
+=======
+
+Power is averaged over the ten DC conversions of the converter bench at
+500 kS/s, with the controller as its gate-level netlist of kit cells. It counts
+vdd and the power that each reference source delivers. The blocks share vdd
+in the converter deck, so power is given by supply only; the split by block
+in the plan's budget (controller 15 uW, comparator 8 uW, CDAC 5 uW, drivers
+and switches 4 uW, leakage 1 uW) is an estimate and was not measured.
+
+==========  ==========  ==========  ==============  ==========
+Corner      vdd         vrefh       vrefl and vcm   Total
+==========  ==========  ==========  ==============  ==========
+tt          13.59 uW    1.26 uW     0 uW            14.85 uW
+ss_cold     10.11 uW    1.53 uW     0 uW            11.63 uW
+ff_hot      20.65 uW    1.04 uW     0 uW            21.68 uW
+==========  ==========  ==========  ==============  ==========
+
+9 Timing
+========
+
+A conversion takes ten clock cycles c0 to c9 of T = 200 ns. The controller
+changes the DAC on falling edges and the comparator decides on rising edges,
+so the DAC has 100 ns to settle and the comparator 100 ns to decide. The
+events of a conversion are given next.
+
+================  ===========================================================
+Time              Event
+================  ===========================================================
+0 (c0 rising)     trk high, the top switch and sampling gates close
+T (c1 rising)     trk low, the top switch opens (sampling instant)
+1.5T              drivers on, DAC word 1000_0000
+2T to 9T          comparator clock, bit 7 to bit 0 decided
+2.5T to 8.5T      previous decision registered, next trial bit set
+9.5T              bit 0 registered, code and done updated, drivers off
+10T               next c0 if start is high, else idle with trk high
+================  ===========================================================
+
+start is sampled on rising clk in idle and in c9. A pulse that covers one
+rising edge in idle gives one conversion, a pulse that covers none gives
+none, and start during a conversion is ignored. Reset clears every register,
+which opens every switch, and the first rising edge after reset enters idle.
+The comparator's slowest decision for 0.1 mV after an opposite decision is
+33.8, 37.6 and 31.6 ns at tt, ss_cold and ff_hot (limit 50 ns, extracted).
+
+10 Controller
+=============
+
+The controller (rtl/sar_ctrl.sv) is synthesised by Yosys to sky130_fd_sc_hd
+for the converter's transistor runs, and goes through the stock OpenROAD flow
+on sky130hd (flow/) with the slow (ss, -40 C, 1.6 V) and fast (ff, 100 C,
+1.95 V) Liberty corners and a 5 % derate. Its checks are given next.
+
+=============================================  ==============================
+Check                                          Result
+=============================================  ==============================
+Controller bench around the model              0 failed of 4186 checks
+Unknown output bits after reset (Icarus)       0
+Routing DRC and antenna violations             0
+Worst setup slack, slow and fast               0.000 ns
+Worst hold slack, slow and fast                0.108 ns (fast)
+Placed cell area                               1511 um2
+=============================================  ==============================
+
+The setup slack of 0 is the D pin of the comparator clock's enable latch,
+which borrows time while it is open. Outside latches the worst setup slack is
+17.8 ns at the slow corner and 19.2 ns at the fast one. OpenSTA does not
+check the AND gate of cmp_clk for glitches, because the gated clock leaves the
+block; the RTL's latch holds the enable while clk is high for that reason.
+
+11 Layout
+=========
+
+The comparator core is drawn in Magic from the kit's device generators, with
+no router, and is symmetric about one vertical axis. The input pair is a
+common-centroid quad with dummies at both ends, the dp trim bank lies left
+and the dn bank right as its mirror, and each bit's units are spread over
+its bank. Its checks are given next, from ``signoff run
+signoff/comparator.toml``.
+
+=============================================  ==============================
+Check                                          Result
+=============================================  ==============================
+DRC (KLayout deck and Magic's full rules)      no violation (antenna not run)
+LVS (Netgen)                                   339 devices and 13 ports match
+Area (78.25 x 64.68 um)                        5096.6 um2
+Extracted wiring on dp and dn                  34.53 and 34.63 fF
+=============================================  ==============================
+
+.. image:: comparator_layout.png
+   :alt: Comparator core layout
+
+The sampling switch, CDAC, drivers, top switch and the macro's top level are
+not drawn, and every figure that uses them is from their schematics with
+estimated wire loads.
+
+12 Known limits
+===============
+
+The following limits stand at this release.
+
+- The CDAC, switches, drivers and the top level are schematics; only the
+  comparator core is drawn and extracted.
+- DNL, INL and SNDR come from the model, which is checked against the
+  transistors on ten DC inputs only.
+- The stretch aim of 0.5 mV offset after trim is missed in 11 of 72 samples
+  (worst 0.648 mV at ff_hot).
+- Comparator noise is a .noise estimate at a bias point taken from a
+  transient.
+- Power by block is not measured.
+- The CPU budgets of the plan for the trim, offset, decision, converter and
+  model benches are missed, and stand in the project's list of open items
+  with their figures (signoff/pending, printed by CI). No row of the
+  specification stands there.

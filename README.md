@@ -12,6 +12,10 @@ gate-level netlist of kit cells. The comparator core (StrongARM latch, both trim
 inverters and SR latch) is drawn in Magic from the kit's device generators, and every comparator
 bench and the whole-converter bench simulate its extracted netlist. The sampling switch, CDAC,
 bottom-plate drivers and top switch are simulated as schematics with estimated wire loads.
+Linearity and SNDR come from a real-number SystemVerilog model (rtl/ricsar_model.sv) wired around
+the controller's RTL, whose parameters the model bench measures on those blocks at each corner and
+mismatch sample. The production trim procedure is in trim/, the controller's OpenROAD flow in flow/,
+and the datasheet in doc/datasheet.rst.
 
 ```
             rsrc_in                 bp[8:0]                   vtop
@@ -27,18 +31,17 @@ bottom-plate drivers and top switch are simulated as schematics with estimated w
 
 ## 1 Results
 
-The table below gives the figures of the CI run of commit 03a24e8: `.ci/run` on a clean clone, whose
-`signoff run signoff/comparator.toml` ended SIGNOFF PASS and `signoff run signoff/ricsar.toml` ended
-SIGNOFF OPEN, with every failing item on signoff/pending. The CI run of commit b3c0608, whose only
-change to the benches is a stricter reading of capacitor lines in the netlist reader, ended the same
-way with the same figures; only the CPU times (section 5) differ. "Extracted" means that the
-comparator core was simulated as its C-only extraction from the Magic layout, with the other blocks
-as schematics with estimated wire loads; "schematic" means the hand-written netlists with the kit's
-models alone. No figure comes from the model, which is not built yet. Rows marked (own) are the
-project's own, not the specification's. A row that is not met, or whose part is not built yet, is
-listed in signoff/pending; stretch rows are reported and do not gate. signoff's report labels the
-comparator benches' rows "on the schematic"; those benches also load cmp with a kit flip-flop
-simulated from its SPICE netlist, and the comparator in each of them was the netlist extracted by
+The table below gives the figures of the CI run of commit 511945a: `.ci/run` on a clean clone with
+an empty HOME, which took 44.5 minutes on 8 cores. Its `signoff run signoff/comparator.toml` and
+`signoff run signoff/ricsar.toml` both ended SIGNOFF PASS. The figures of the trim, offset, noise,
+kickback, converter and top-switch benches equal those of the CI runs of commits 03a24e8 and
+b3c0608; only their CPU times differ (section 5). "Extracted" means that the comparator core was
+simulated as its C-only extraction from the Magic layout, with the other blocks as schematics with
+estimated wire loads; "schematic" means the hand-written netlists with the kit's models alone;
+"model" means the real-number model, whose parameters the model bench measured at the same corner
+and sample on the extracted comparator and the schematics. Rows marked (own) are the project's own,
+not the specification's; stretch rows are reported and do not gate. signoff's report labels every
+row of a command bench "on the schematic"; in these runs the comparator was the netlist extracted by
 Magic (build/signoff/ricsar/netlists/comparator.spice).
 
 | Row | What | Limit | Worst | At | Status | Source |
@@ -55,25 +58,33 @@ Magic (build/signoff/ricsar/netlists/comparator.spice).
 | conversion_typical | Ten DC conversions from 0.45 to 1.35 V after trim, largest code error against ideal | at most 1 codes | 0 codes | tt | met | extracted comparator |
 | conversion_corners | Ten DC conversions from 0.45 to 1.35 V after trim, largest code error against ideal | at most 1 codes | 0 codes | tt, ss_cold, ff_hot | met | extracted comparator |
 | power | Total power of supply and references with the gate-level controller, 500 kS/s | at most 40 uW | 14.85 uW | tt | met | extracted comparator |
-| model_agreement | Real-number model against the transistors on the DC set, largest code difference | at most 1 codes | not built yet | | pending | |
-| dnl | DNL, largest absolute value, at the worst mismatch sample | at most 0.5 LSB | not built yet | | pending | |
-| missing_codes | Missing codes at the worst mismatch sample | at most 0 codes | not built yet | | pending | |
-| inl | INL, largest absolute value, at the worst mismatch sample | at most 0.75 LSB | not built yet | | pending | |
-| sndr | SNDR, coherent near-Nyquist sine one LSB inside full scale, with tracking, comparator noise and kT/C | at least 46 dB | not built yet | | pending | |
-| sndr_stretch | SNDR, stretch limit | at least 48 dB | not built yet | | pending | |
-| logic_bench | Failed checks of the self-checking controller bench around the model | at most 0 checks | not built yet | | pending | |
-| logic_reset | Output bits unknown after reset in the Icarus reset test | at most 0 bits | 0 bits | tt | met | RTL in Icarus |
-| flow_violations | Routing DRC and antenna violations of the controller after the stock flow | at most 0 count | not built yet | | pending | |
-| flow_setup_slack | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | not built yet | | pending | |
-| flow_hold_slack | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | not built yet | | pending | |
+| model_agreement | Real-number model against the transistors on the DC set, largest code difference | at most 1 codes | 1 code | ss_cold | met | model and extracted comparator |
+| dnl | DNL, largest absolute value, at the worst mismatch sample | at most 0.5 LSB | 0.141 LSB | tt sample 23 | met | model |
+| missing_codes | Missing codes at the worst mismatch sample | at most 0 codes | 0 codes | every tt sample | met | model |
+| inl | INL, largest absolute value, at the worst mismatch sample | at most 0.75 LSB | 0.109 LSB | tt sample 13 | met | model |
+| sndr | SNDR, coherent near-Nyquist sine one LSB inside full scale, with tracking, comparator noise and kT/C | at least 46 dB | 49.55 dB | ff_hot | met | model |
+| sndr_stretch | SNDR, stretch limit | at least 48 dB | 49.55 dB | ff_hot | met (stretch) | model |
+| logic_bench | Failed checks of the self-checking controller bench around the model | at most 0 checks | 0 of 4186 checks | | met | RTL and model in Icarus |
+| logic_reset | Output bits unknown after reset in the Icarus reset test | at most 0 bits | 0 bits | | met | RTL in Icarus |
+| flow_violations | Routing DRC and antenna violations of the controller after the stock flow | at most 0 count | 0 | | met | OpenROAD flow |
+| flow_setup_slack | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 0.000 ns | slow and fast | met | OpenROAD flow |
+| flow_hold_slack | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.108 ns | fast | met | OpenROAD flow |
 | comparator_area | Area of the drawn comparator core, reported, never gating | no limit | 5096.6 um2 | | measured | layout |
 | decision_time (own, comparator.toml) | Clock edge to cmp at half supply for 0.1 mV after an opposite decision | at most 50 ns | 37.6 ns | ss_cold | met | extracted |
+| dnl_extremes (own) | DNL at the worst mismatch sample of ss_cold and ff_hot | at most 0.5 LSB | 0.156 LSB | ff_hot sample 18 | met | model |
+| missing_codes_extremes (own) | Missing codes at the worst mismatch sample of ss_cold and ff_hot | at most 0 codes | 0 codes | every sample | met | model |
+| inl_extremes (own) | INL at the worst mismatch sample of ss_cold and ff_hot | at most 0.75 LSB | 0.150 LSB | ss_cold sample 13 | met | model |
 | top_switch_settling (own) | vtop from vcm at the end of tracking after a 1 V input step | at most 1 mV | 0.0532 mV | ss_cold | met | schematic |
 | top_switch_injection (own) | vtop step when the top switch opens | at most 0.5 mV | 0.272 mV | ss_cold | met | schematic |
 | top_switch_hold (own) | vtop change over one decision after bit 7 switches, share of its step | at most 1 % | 1.8e-5 % | ff_hot | met | schematic |
 | sampling_switch_ron (own) | Equivalent on-resistance of the sampling array, largest over 0.4 to 1.4 V | at most 300 Ohm | 122.9 Ohm | ss_cold | met | schematic |
 | sampling_switch_ron_spread (own) | Spread of the sampling array's on-resistance over 0.4 to 1.4 V | at most 150 Ohm | 102.4 Ohm | ss_cold | met | schematic |
 | bp_driver_settling (own) | Bottom-plate error 60 ns after a driver edge, bits 7 and 6 (a quarter LSB) | at most 0.977 mV | 0.00028 mV | ss_cold | met | schematic |
+
+The setup slack of 0.000 ns is the D pin of the enable latch of the comparator clock, which borrows
+time while it is open; section 1.5 gives the other endpoints. No row, part or fault of the
+specification stands on signoff/pending; the list holds only the CPU budgets of the plan that are
+missed (section 5).
 
 ### 1.1 Trim
 
@@ -113,19 +124,78 @@ clock edge and were read again at 95 ns, where the controller reads them (design
 The converter bench (`make convert`, and row conversion_corners in CI) finds the trim code at its
 corner with the offset bench's code search on the extracted comparator (without mismatch), then runs
 ten DC conversions of the whole converter (sampling switch, CDAC, drivers, top switch and comparator
-on transistors, the controller as its gate-level netlist of kit cells) at 500 kS/s. In the CI runs of
-commits 03a24e8 and b3c0608 every code equalled the ideal one at all three corners (the CPU column
-gives both runs); where the ideal input falls on a transition (0.65 and 1.15 V) either code counts.
+on transistors, the controller as its gate-level netlist of kit cells) at 500 kS/s. While the
+transistors run, it measures the model's parameters at the same corner and converts the same ten
+inputs on the model at the same trim code. In the CI run of commit 511945a every transistor code
+equalled the ideal one at all three corners, as in the runs of 03a24e8 and b3c0608; where the ideal
+input falls on a transition (0.65 and 1.15 V) either code counts.
 
-| Corner | Trim code | Codes for 0.45, 0.55 ... 1.35 V | Largest error | Power (vdd, vrefh) | CPU |
+| Corner | Trim code | Transistor codes for 0.45, 0.55 ... 1.35 V | Model codes where they differ | Largest error | Power (vdd, vrefh) |
 |---|---|---|---|---|---|
-| tt | -4 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 14.85 uW (13.59, 1.26) | 862 s, 885 s |
-| ss_cold | -4 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 11.63 uW (10.11, 1.53) | 872 s, 938 s |
-| ff_hot | -3 | 12 38 63 89 115 140 166 191 217 243 | 0 codes | 21.68 uW (20.65, 1.04) | 846 s, 884 s |
+| tt | -4 | 12 38 63 89 115 140 166 191 217 243 | none | 0 codes | 14.85 uW (13.59, 1.26) |
+| ss_cold | -4 | 12 38 63 89 115 140 166 191 217 243 | 64 at 0.65 V, 192 at 1.15 V | 0 codes | 11.63 uW (10.11, 1.53) |
+| ff_hot | -3 | 12 38 63 89 115 140 166 191 217 243 | none | 0 codes | 21.68 uW (20.65, 1.04) |
 
-vrefl and vcm draw no measurable power in these runs.
+vrefl and vcm draw no measurable power in these runs. The model's two differences at ss_cold fall on
+the exact transitions, where its codes are ideal too.
 
-### 1.4 Crossings
+@POWER_SPLIT@
+
+### 1.4 Model
+
+The model bench measures the model's parameters on the blocks at each corner and mismatch sample and
+prints each with its unit: every C_k and Cp from one .ac, the sampling array's and top switch's
+on-resistance from a .dc, the trim law fitted to one-cycle bisections at five codes, the comparator
+noise and kickback residual from shorter runs of the noise and kickback benches, and the open
+switches' leakage. The model then converts a ramp of 64 conversions a code, for DNL, INL and missing
+codes, and 1024 samples of a 509/1024 fs sine one LSB inside full scale, for SNDR, at the code that
+its fitted law gives. The figures of the CI run of commit 511945a are given next; each corner ran
+without mismatch and with 24 fixed-seed samples.
+
+| Corner | Trim code | DNL, INL (no mismatch) | SNDR (no mismatch) | DNL, worst sample | INL, worst sample | SNDR, samples | Missing codes |
+|---|---|---|---|---|---|---|---|
+| tt | -4 | 0.078, 0.078 LSB | 49.60 dB | 0.141 LSB | 0.109 LSB | 49.52 to 49.69 dB | none |
+| ss_cold | -4 | 0.078, 0.078 LSB | 49.72 dB | 0.141 LSB | 0.150 LSB | 49.57 to 49.76 dB | none |
+| ff_hot | -3 | 0.109, 0.093 LSB | 49.55 dB | 0.156 LSB | 0.131 LSB | 49.49 to 49.69 dB | none |
+
+The quantisation limit for the sine's amplitude is 49.86 dB. The largest DNL without mismatch sits
+at codes 127 and 128: the comparator's kickback residual (0.10 to 0.21 mV, by corner) shifts every
+decision but the first, and the first alone sets the 127/128 transition (design note 24). The trim
+law fitted the five bisected offsets to within 0.22 mV at every corner.
+
+### 1.5 Controller and flow
+
+The controller's self-checking bench (tests/sar_ctrl_model_tb.sv) runs rtl/sar_ctrl.sv around the
+model and checks every conversion against the code that the model's own decisions give, the timing of
+trk, drv_en, the eight comparator edges and done, start pulses at odd times, reset in mid-conversion
+and inputs at and beyond both ends of the range. In the CI run it made 4186 checks over 62
+conversions with no failure. The stock OpenROAD flow (flow/, `make flow`) routed the controller on
+sky130hd with the slow (ss, -40 C, 1.6 V) and fast (ff, 100 C, 1.95 V) Liberty corners and a 5 %
+derate; its figures are given next.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | 0.000 ns (latch D pin), 17.77 ns elsewhere | 0.000 ns (latch D pin), 19.24 ns elsewhere |
+| Worst hold slack | 0.603 ns | 0.108 ns |
+| Routing DRC and antenna violations | 0 | 0 |
+
+The placed cell area is 1511 um2. OpenSTA does not check the AND gate of cmp_clk for glitches,
+because the gated clock leaves the block; the enable's latch, open only while clk is low, is what
+keeps cmp_clk clean.
+
+### 1.6 Planted faults
+
+Each planted fault is a patch that signoff applies to a copy of the project, whose first lines say
+that it is a deliberate test bug. All four were caught in the CI run of commit 511945a.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Top switch's pfet gate on trk instead of its inverse | tests/faults/top_switch_pfet_gate.patch | row top_switch_hold, 94.6 to 101 % at every corner |
+| CDAC bit 5 typed with 31 units | tests/faults/cdac_bit5_short.patch | row sndr through the model bench's measured weights, 44.49 to 44.69 dB |
+| Inn device's drain drawn on dp | tests/faults/inn_drain_on_dp.patch | LVS of comparator.toml |
+| Trial bit kept at 1 when cmp is 0 | tests/faults/trial_bit_stuck.patch | row logic_bench, 488 failed checks |
+
+### 1.7 Crossings
 
 `make crossings` runs the trim, top_switch, sampling_switch_ron and bp_driver_settling benches of
 signoff/ricsar.toml and the decision bench of signoff/comparator.toml at three crossings of the
@@ -166,9 +236,9 @@ The macro has the following pins.
 
 The two commands below do all the set-up. The first runs the main job, ten DC conversions of the
 whole converter on transistors at typical with the extracted comparator, and prints each code
-beside the ideal one; it takes about 15 min on one thread (section 5). The second runs the unit
-tests of the measurement scripts and generators and the controller's Icarus benches on its RTL and
-on its gate-level netlist.
+beside the ideal one and the model's; it takes about 17 min on one thread (section 5). The second
+runs the unit tests of the measurement scripts, the model, the trim procedure and the generators,
+and the controller's Icarus benches on its RTL, around the model and on its gate-level netlist.
 
 ```
 make convert
@@ -178,14 +248,46 @@ make test
 Both install the Python packages of requirements.txt and build the controller's gate-level netlist
 from rtl/sar_ctrl.sv first, and `make convert` draws the comparator (`make layout`, into
 build/layout/). `.ci/run` runs the tests, draws the layout and runs `signoff run` on every
-configuration in signoff/, then prints signoff/pending. `make crossings` runs the shortest benches
-at the crossings of section 1.4, outside CI, and `make layout-png` redraws the layout picture.
+configuration in signoff/, then prints signoff/pending. `make flow` runs the controller's OpenROAD
+flow into build/flow/, `make power-split` measures the power of each block at typical,
+`make crossings` runs the shortest benches at the crossings of section 1.7, all outside CI, and
+`make layout-png` redraws the layout picture. `python3 doc/datasheet_plots.py SPEC --run RUN`
+redraws the datasheet's plots from a sign-off run's bench outputs (SPEC is its spec folder, such as
+build/signoff/ricsar/spec).
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice with
-libngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout, GNU make and Python 3
-with the packages of requirements.txt, and the sky130A kit under PDK_ROOT. The last line of
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on signoff/pending.
+libngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with the stock
+OpenROAD flow in FLOW_HOME, GNU make and Python 3 with the packages of requirements.txt, and the
+sky130A kit under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+
+### 3.1 Production trim
+
+The comparator offset of each die is trimmed with `trim_die()` from the trim package. The die is
+passed as a Python function of a trim code (an int from -64 to 63) and a list of DC inputs in volts,
+which converts each input once at that code and returns the codes, integers from 0 to 255, in order.
+The result gives the trim code to program, the offset that it leaves (referred to the comparator
+input) and the number of conversions taken.
+
+```python
+import sys
+sys.path.insert(0, "/path/to/ricsar")
+from trim import trim_die, TrimError
+
+def die(code, vins):
+    tester.set_trim(code)                          # the tester's own calls
+    return [tester.convert(vin) for vin in vins]
+
+result = trim_die(die)
+print(result.code, f"{result.offset * 1e3:+.2f} mV", result.conversions)
+```
+
+A trim takes 41 conversions at code 0 and 33 at each further code, 107 or 140 in most trims. The
+nominal step (0.95 mV), attenuation (1/1.07) and vcm (0.9 V) can be given as `step=`,
+`attenuation=` and `vcm=`. TrimError is raised with a plain message when the die's codes are not
+integers from 0 to 255, when a ramp finds no 127/128 transition, when the trim does not act, or when
+the offset is outside the trim's reach. Its tests (tests/test_trim_procedure.py) use the model as the
+die, with noise, at offsets of both signs, zero and within 2 mV of both ends of the reach.
 
 ## 4 Layout
 
@@ -201,7 +303,8 @@ trim inverters at the bottom.
 ![Comparator layout](doc/comparator_layout.png)
 
 The drawn block's figures from `signoff run signoff/comparator.toml` in the CI runs of commits
-03a24e8 and b3c0608, which both ended SIGNOFF PASS with the same figures, are given next. Every figure is from the extracted layout.
+03a24e8, b3c0608 and 511945a, which all ended SIGNOFF PASS with the same figures, are given next.
+Every figure is from the extracted layout.
 
 | Figure | Value |
 |---|---|
@@ -215,31 +318,32 @@ The drawn block's figures from `signoff run signoff/comparator.toml` in the CI r
 ## 5 CPU time
 
 The benches run one ngspice thread each. The CPU times below are those that the benches printed in
-the CI runs of commits 03a24e8 and b3c0608, where signoff runs up to eight benches at once, against
-the budgets of the plan. The converter's time includes its trim code search. The trim and decision
-runs took 13 to 21 % more CPU in the run of 03a24e8, where a `make crossings` run at the lowest
-priority shared the machine for its first 9 minutes, while those runs were going; the converter
-runs, which run at the end, took 3 to 7 % less there.
+the CI run of commit 511945a, where signoff runs up to eight benches at once and the two
+configurations ran side by side, against the budgets of the plan. The converter's time includes its
+trim code search and the model's block runs (58 to 64 s), which go on while its transistors run. The
+same benches took 354 to 358 s (trim), 84 to 239 s (offset) and 884 to 938 s (converter, without the
+model) in the CI run of commit b3c0608, on the same figures.
 
 | Bench | tt | ss_cold | ff_hot | Budget | Status |
 |---|---|---|---|---|---|
-| trim, 03a24e8 | 427 s | 418 s | 409 s | 360 s | over |
-| trim, b3c0608 | 354 s | 358 s | 354 s | 360 s | met, by 2 s |
-| offset a sample (24 a corner), 03a24e8 | 79 to 251 s | 104 to 234 s | 124 to 239 s | 60 s | over |
-| offset a sample (24 a corner), b3c0608 | 84 to 194 s | 102 to 239 s | 111 to 219 s | 60 s | over |
-| decision (comparator.toml), 03a24e8 | 61 s | 48 s | 51 s | 60 s | over at tt |
-| decision (comparator.toml), b3c0608 | 52 s | 42 s | 45 s | 60 s | met |
-| converter, 03a24e8 | 862 s | 872 s | 846 s | 900 s | met |
-| converter, b3c0608 | 885 s | 938 s | 884 s | 900 s | over at ss_cold |
+| trim | 414 s | 423 s | 445 s | 360 s | over |
+| offset a sample (24 a corner) | 98 to 227 s | 117 to 258 s | 144 to 304 s | 60 s | over |
+| converter, with the model's block runs | 1032 s | 1054 s | 1014 s | 900 s | over |
+| model, a run (25 a corner) | 47 to 98 s | 46 to 77 s | 49 to 82 s | 30 s a sample, 2 min for sndr | over a sample |
+| model, its mismatch part (C_k, Cp, trim law) | 25 to 74 s | 25 to 46 s | 26 to 54 s | 30 s | over in 41 of 75 runs |
+| decision (comparator.toml) | 74 s | 61 s | 66 s | 60 s | over |
+| flow | 92 s | | | 10 min | met |
 
-The whole of `.ci/run` took 41 minutes (2462 s) for 03a24e8 and 38 minutes (2269 s) for b3c0608 on
-8 cores, within the plan's 45 minutes but over its aim of 30. signoff starts the runs in the order
-of the specification's rows, so the three converter runs start only once the 72 offset runs have
-been started, 26 and 21 minutes into the two runs, and run alone for their last 13 and 14 minutes.
-Every budget missed in either run is listed in signoff/pending.
+The whole of `.ci/run` took 44.5 minutes (2673 s) on 8 cores, within the plan's 45 minutes but over
+its aim of 30. signoff starts the runs in the order of the specification's rows, so the three
+converter runs start only once the 72 offset runs have been started, and the 75 model runs share the
+cores with them after that. Every budget missed is listed in signoff/pending.
 
 ## 6 Documents
 
-The design notes (doc/design_notes.rst) keep each design failure met so far with its cause and fix.
-The design review table (doc/design_review.rst) lists the findings of the plan's review with the
-test or run that covers each.
+The datasheet (doc/datasheet.rst) gives the converter's figures at the three corners with their
+sources, the trim law and procedure, linearity and SNDR, power, timing, the controller and the
+layout; its plots are drawn by doc/datasheet_plots.py from a sign-off run's bench outputs. The
+design notes (doc/design_notes.rst) keep each design failure met so far with its cause and fix. The
+design review table (doc/design_review.rst) lists the findings of the plan's review with the test or
+run that covers each.
