@@ -38,9 +38,10 @@ as schematics with estimated wire loads. "Schematic" means the hand-written
 netlists with the kit's models. "Model" means the real-number model of
 section 6, whose parameters come from block simulations at the same corner on
 the extracted comparator. Unless a figure says otherwise it comes from the CI
-run of commit 511945a (``.ci/run`` on a clean clone, ``signoff run`` of both
-configurations). The comparator's input-referred noise is a .noise estimate,
-because ngspice has no periodic noise analysis.
+run of commit 9b46fcc (``.ci/run`` on a clean clone, ``signoff run`` of both
+configurations), whose figures equal those of the CI run of commit 511945a.
+The comparator's input-referred noise is a .noise estimate, because ngspice
+has no periodic noise analysis.
 
 2 Pins
 ======
@@ -314,10 +315,8 @@ decision. The quantisation limit for this amplitude is 49.86 dB.
 
 Power is averaged over the ten DC conversions of the converter bench at
 500 kS/s, with the controller as its gate-level netlist of kit cells. It counts
-vdd and the power that each reference source delivers. The blocks share vdd
-in the converter deck, so power is given by supply only; the split by block
-in the plan's budget (controller 15 uW, comparator 8 uW, CDAC 5 uW, drivers
-and switches 4 uW, leakage 1 uW) is an estimate and was not measured.
+vdd and the power that each reference source delivers. The figures by supply
+are given next.
 
 ==========  ==========  ==========  ==============  ==========
 Corner      vdd         vrefh       vrefl and vcm   Total
@@ -326,6 +325,25 @@ tt          13.59 uW    1.26 uW     0 uW            14.85 uW
 ss_cold     10.11 uW    1.53 uW     0 uW            11.63 uW
 ff_hot      20.65 uW    1.04 uW     0 uW            21.68 uW
 ==========  ==========  ==========  ==============  ==========
+
+The split by block at tt is given next. It comes from one run of ``make
+power-split`` outside CI, on the tree of commit 9b46fcc with the extracted
+comparator, which feeds each block of the top level through a 0 V probe from
+vdd over three conversions (0.45, 0.95 and 1.35 V). The probes slow the run
+about threefold, so it does not use all ten inputs, and its vdd total is
+12.52 uW against 13.59 uW over the ten.
+
+==============================================  ==========
+Block                                           Power
+==============================================  ==========
+Controller                                      5.69 uW
+Comparator (StrongARM, trim banks, SR latch)    6.36 uW
+Sampling switch and its drive chain             0.27 uW
+Bottom-plate drivers, logic side                0.19 uW
+Top switch                                      0.005 uW
+CDAC charge from vrefh, through the drivers     1.21 uW
+Total                                           13.73 uW
+==============================================  ==========
 
 9 Timing
 ========
@@ -418,8 +436,9 @@ The following limits stand at this release.
   (worst 0.648 mV at ff_hot).
 - Comparator noise is a .noise estimate at a bias point taken from a
   transient.
-- Power by block is not measured.
+- Power by block is measured at tt only, outside CI, over three conversions.
 - The CPU budgets of the plan for the trim, offset, decision, converter and
-  model benches are missed, and stand in the project's list of open items
-  with their figures (signoff/pending, printed by CI). No row of the
-  specification stands there.
+  model benches are missed, and so is its 45 minutes for the whole of CI in
+  one of the two last CI runs (44.5 and 48.0 minutes). They stand in the
+  project's list of open items with their figures (signoff/pending, printed
+  by CI). No row of the specification stands there.

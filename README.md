@@ -31,10 +31,13 @@ and the datasheet in doc/datasheet.rst.
 
 ## 1 Results
 
-The table below gives the figures of the CI run of commit 511945a: `.ci/run` on a clean clone with
-an empty HOME, which took 44.5 minutes on 8 cores. Its `signoff run signoff/comparator.toml` and
-`signoff run signoff/ricsar.toml` both ended SIGNOFF PASS. The figures of the trim, offset, noise,
-kickback, converter and top-switch benches equal those of the CI runs of commits 03a24e8 and
+The table below gives the figures of the CI run of commit 9b46fcc: `.ci/run` on a clean clone with
+an empty HOME, which took 48.0 minutes on 8 cores. Its `signoff run signoff/comparator.toml` and
+`signoff run signoff/ricsar.toml` both ended SIGNOFF PASS. The CI run of commit 511945a, whose
+benches differ from it only where no figure moves (the converter bench's handling of a failure and
+of its list of inputs, and the parameter file that the model bench keeps), gave every figure the
+same and took 44.5 minutes. The figures of the trim, offset, noise, kickback, converter and top-switch
+benches also equal those of the CI runs of commits 03a24e8 and
 b3c0608; only their CPU times differ (section 5). "Extracted" means that the comparator core was
 simulated as its C-only extraction from the Magic layout, with the other blocks as schematics with
 estimated wire loads; "schematic" means the hand-written netlists with the kit's models alone;
@@ -83,8 +86,8 @@ Magic (build/signoff/ricsar/netlists/comparator.spice).
 
 The setup slack of 0.000 ns is the D pin of the enable latch of the comparator clock, which borrows
 time while it is open; section 1.5 gives the other endpoints. No row, part or fault of the
-specification stands on signoff/pending; the list holds only the CPU budgets of the plan that are
-missed (section 5).
+specification stands on signoff/pending; the list holds only the time budgets of the plan that are
+missed, the CI time among them (section 5).
 
 ### 1.1 Trim
 
@@ -126,7 +129,7 @@ corner with the offset bench's code search on the extracted comparator (without 
 ten DC conversions of the whole converter (sampling switch, CDAC, drivers, top switch and comparator
 on transistors, the controller as its gate-level netlist of kit cells) at 500 kS/s. While the
 transistors run, it measures the model's parameters at the same corner and converts the same ten
-inputs on the model at the same trim code. In the CI run of commit 511945a every transistor code
+inputs on the model at the same trim code. In the CI runs of commits 511945a and 9b46fcc every transistor code
 equalled the ideal one at all three corners, as in the runs of 03a24e8 and b3c0608; where the ideal
 input falls on a transition (0.65 and 1.15 V) either code counts.
 
@@ -139,7 +142,25 @@ input falls on a transition (0.65 and 1.15 V) either code counts.
 vrefl and vcm draw no measurable power in these runs. The model's two differences at ss_cold fall on
 the exact transitions, where its codes are ideal too.
 
-@POWER_SPLIT@
+The power of each block at tt comes from `make power-split`, outside CI: the converter deck with the
+top level's blocks each fed through a 0 V probe from vdd, over three conversions (0.45, 0.95 and
+1.35 V, codes 12, 140 and 243) at the tt trim code. The probes slow the run about threefold, so it
+does not use all ten inputs. The figures below are from one run on the tree of commit 9b46fcc, with
+the extracted comparator.
+
+| Block | Power at tt |
+|---|---|
+| Controller (gate-level netlist of kit cells) | 5.69 uW |
+| Comparator (StrongARM, trim banks, SR latch) | 6.36 uW |
+| Sampling switch and its drive chain | 0.27 uW |
+| Bottom-plate drivers, logic side | 0.19 uW |
+| Top switch | 0.005 uW |
+| vdd in all | 12.52 uW |
+| vrefh, through the drivers into the CDAC | 1.21 uW |
+| Total | 13.73 uW |
+
+The probes account for all of vdd to within 0.001 uW. Over these three inputs vdd draws less than
+over the ten of the converter bench (13.59 uW), because the codes differ.
 
 ### 1.4 Model
 
@@ -149,7 +170,7 @@ on-resistance from a .dc, the trim law fitted to one-cycle bisections at five co
 noise and kickback residual from shorter runs of the noise and kickback benches, and the open
 switches' leakage. The model then converts a ramp of 64 conversions a code, for DNL, INL and missing
 codes, and 1024 samples of a 509/1024 fs sine one LSB inside full scale, for SNDR, at the code that
-its fitted law gives. The figures of the CI run of commit 511945a are given next; each corner ran
+its fitted law gives. The figures of the CI run of commit 9b46fcc (the same in that of 511945a) are given next; each corner ran
 without mismatch and with 24 fixed-seed samples.
 
 | Corner | Trim code | DNL, INL (no mismatch) | SNDR (no mismatch) | DNL, worst sample | INL, worst sample | SNDR, samples | Missing codes |
@@ -186,7 +207,7 @@ keeps cmp_clk clean.
 ### 1.6 Planted faults
 
 Each planted fault is a patch that signoff applies to a copy of the project, whose first lines say
-that it is a deliberate test bug. All four were caught in the CI run of commit 511945a.
+that it is a deliberate test bug. All four were caught in the CI runs of commits 511945a and 9b46fcc.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -236,7 +257,7 @@ The macro has the following pins.
 
 The two commands below do all the set-up. The first runs the main job, ten DC conversions of the
 whole converter on transistors at typical with the extracted comparator, and prints each code
-beside the ideal one and the model's; it takes about 17 min on one thread (section 5). The second
+beside the ideal one and the model's; it takes about 17 to 19 min on one thread (section 5). The second
 runs the unit tests of the measurement scripts, the model, the trim procedure and the generators,
 and the controller's Icarus benches on its RTL, around the model and on its gate-level netlist.
 
@@ -303,7 +324,7 @@ trim inverters at the bottom.
 ![Comparator layout](doc/comparator_layout.png)
 
 The drawn block's figures from `signoff run signoff/comparator.toml` in the CI runs of commits
-03a24e8, b3c0608 and 511945a, which all ended SIGNOFF PASS with the same figures, are given next.
+03a24e8, b3c0608, 511945a and 9b46fcc, which all ended SIGNOFF PASS with the same figures, are given next.
 Every figure is from the extracted layout.
 
 | Figure | Value |
@@ -318,26 +339,30 @@ Every figure is from the extracted layout.
 ## 5 CPU time
 
 The benches run one ngspice thread each. The CPU times below are those that the benches printed in
-the CI run of commit 511945a, where signoff runs up to eight benches at once and the two
-configurations ran side by side, against the budgets of the plan. The converter's time includes its
-trim code search and the model's block runs (58 to 64 s), which go on while its transistors run. The
-same benches took 354 to 358 s (trim), 84 to 239 s (offset) and 884 to 938 s (converter, without the
-model) in the CI run of commit b3c0608, on the same figures.
+the CI runs of commits 511945a and 9b46fcc (in that order), where signoff runs up to eight benches at
+once and the two configurations ran side by side, against the budgets of the plan. The converter's
+time includes its trim code search and the model's block runs (58 to 84 s), which go on while its
+transistors run. The same benches took 354 to 358 s (trim), 84 to 239 s (offset) and 884 to 938 s
+(converter, without the model) in the CI run of commit b3c0608, on the same figures.
 
 | Bench | tt | ss_cold | ff_hot | Budget | Status |
 |---|---|---|---|---|---|
-| trim | 414 s | 423 s | 445 s | 360 s | over |
-| offset a sample (24 a corner) | 98 to 227 s | 117 to 258 s | 144 to 304 s | 60 s | over |
-| converter, with the model's block runs | 1032 s | 1054 s | 1014 s | 900 s | over |
-| model, a run (25 a corner) | 47 to 98 s | 46 to 77 s | 49 to 82 s | 30 s a sample, 2 min for sndr | over a sample |
-| model, its mismatch part (C_k, Cp, trim law) | 25 to 74 s | 25 to 46 s | 26 to 54 s | 30 s | over in 41 of 75 runs |
-| decision (comparator.toml) | 74 s | 61 s | 66 s | 60 s | over |
-| flow | 92 s | | | 10 min | met |
+| trim | 414 s, 410 s | 423 s, 397 s | 445 s, 431 s | 360 s | over |
+| offset a sample (24 a corner) | 98 to 227 s, 98 to 221 s | 117 to 258 s, 112 to 262 s | 144 to 304 s, 120 to 278 s | 60 s | over |
+| converter, with the model's block runs | 1032 s, 1104 s | 1054 s, 1139 s | 1014 s, 1118 s | 900 s | over |
+| model, a run (25 a corner) | 47 to 98 s, 55 to 126 s | 46 to 77 s, 55 to 131 s | 49 to 82 s, 48 to 87 s | 30 s a sample, 2 min for sndr | over a sample |
+| model, its mismatch part (C_k, Cp, trim law) | 25 to 74 s in the first run, 25.5 to 98 s in the second, over all corners | | | 30 s | over in 41 and 63 of 75 runs |
+| decision (comparator.toml) | 74 s, 90 s | 61 s, 68 s | 66 s, 69 s | 60 s | over |
+| flow | 92 s, 98 s | | | 10 min | met |
 
-The whole of `.ci/run` took 44.5 minutes (2673 s) on 8 cores, within the plan's 45 minutes but over
-its aim of 30. signoff starts the runs in the order of the specification's rows, so the three
-converter runs start only once the 72 offset runs have been started, and the 75 model runs share the
-cores with them after that. Every budget missed is listed in signoff/pending.
+The whole of `.ci/run` took 44.5 minutes (2673 s) for 511945a and 48.0 minutes (2883 s) for 9b46fcc
+on 8 cores, both over the aim of 30 minutes and the second over the plan's 45 (listed in
+signoff/pending). signoff starts the runs in the order of the specification's rows, so the three
+converter runs start only once the 72 offset runs have been started, 25 minutes into the run of
+9b46fcc, and take 18 minutes from there (1.5 to 1.9 min of trim code search, then the transistor
+run). The 75 model runs share the cores with them after that, and in the run of 9b46fcc the last
+model run ended 2.3 minutes after the converters, followed by 2 minutes of planted faults. Every
+budget missed is listed in signoff/pending.
 
 ## 6 Documents
 
