@@ -24,7 +24,7 @@ define need_file
 	@test -f "$(1)" || { echo "$(1) does not exist (is PDK_ROOT set?)" >&2; exit 1; }
 endef
 
-.PHONY: all convert test deps netlist logic-reset logic-conversion logic-model logic-gates test-netlist layout layout-png crossings flow power-split
+.PHONY: all convert test deps netlist logic-reset logic-conversion logic-model logic-gates test-netlist layout layout-png antenna crossings flow power-split
 
 #------------------------------------------------------------------------------
 # The two commands of the README
@@ -136,6 +136,28 @@ layout-png: doc/comparator_layout.png
 
 doc/comparator_layout.png: $(LAYOUT)/comparator.mag layout/comparator_png.py
 	$(PYTHON_KLAYOUT) layout/comparator_png.py $(LAYOUT)/comparator.gds $@
+
+# signoff runs no antenna rules on a drawn block, so Magic's antennacheck stands
+# in. It extracts a copy in build/antenna to keep .ext files out of build/layout.
+ANTENNA := $(BUILD)/antenna
+
+antenna:
+	$(call need_tool,magic)
+	$(call need_file,$(MAGICRC))
+	@test -f $(LAYOUT)/comparator.mag || { echo "$(LAYOUT)/comparator.mag does not exist (run make layout)" >&2; exit 1; }
+	@rm -rf $(ANTENNA)
+	@mkdir -p $(ANTENNA)
+	@cp $(LAYOUT)/*.mag $(ANTENNA)/
+	@cd $(ANTENNA) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/antenna.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -n 20 magic.log >&2; echo "magic failed, see $(ANTENNA)/magic.log" >&2; exit 1; }
+	@count=$$(sed -n 's/^antenna violations = //p' $(ANTENNA)/magic.log); \
+	if [[ ! $$count =~ ^[0-9]+$$ ]]; then \
+	  tail -n 20 $(ANTENNA)/magic.log >&2; echo "no antenna count in $(ANTENNA)/magic.log" >&2; exit 1; \
+	fi; \
+	echo "antenna violations = $$count"; \
+	if (( count > 0 )); then \
+	  grep -B 1 -A 3 "^Antenna violation" $(ANTENNA)/magic.log | head -n 40 >&2; exit 1; \
+	fi
 
 #------------------------------------------------------------------------------
 # Power of each block at typical outside CI

@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 import json
 import math
+import os
 import resource
 import subprocess
 import sys
@@ -10,7 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "flow" / "run.sh"
-METRICS = ROOT / "build" / "flow" / "logs" / "sky130hd" / "sar_ctrl" / "base" / "6_report.json"
+DEFAULT_WORK = ROOT / "build" / "flow"
+FINAL_REPORT = Path("logs") / "sky130hd" / "sar_ctrl" / "base" / "6_report.json"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
@@ -20,6 +22,16 @@ TOLERANCE = 1e-3
 
 class FlowReportError(Exception):
     """A report of the flow is missing, incomplete or unreadable."""
+
+
+#------------------------------------------------------------------------------
+# Work folder
+#------------------------------------------------------------------------------
+def work_folder(environment=os.environ):
+    """The flow's own folder in signoff's run folder, else build/flow."""
+    if environment.get("SIGNOFF_DIR"):
+        return Path(environment["SIGNOFF_DIR"]).resolve() / "flow"
+    return DEFAULT_WORK
 
 
 #------------------------------------------------------------------------------
@@ -37,6 +49,11 @@ def read_metrics(path):
     if not isinstance(metrics, dict):
         raise FlowReportError(f"{path} holds no table of metrics")
     return metrics
+
+
+def final_metrics(work):
+    """The metrics of the final stage in the work folder."""
+    return read_metrics(Path(work) / FINAL_REPORT)
 
 
 def number(metrics, key):
@@ -95,11 +112,12 @@ def figures(final):
 # Run
 #------------------------------------------------------------------------------
 def main():
-    if subprocess.run(["bash", str(RUN)], cwd=ROOT).returncode != 0:
+    work = work_folder()
+    if subprocess.run(["bash", str(RUN), str(work)], cwd=ROOT).returncode != 0:
         raise FlowReportError("flow/run.sh failed")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    final = read_metrics(METRICS)
+    final = final_metrics(work)
     found = figures(final)
     slacks = corner_slacks(final)
     for corner in CORNERS:

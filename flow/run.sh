@@ -6,9 +6,15 @@ set -euo pipefail
 
 flow_dir="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 root="$(dirname "$flow_dir")"
-work="$root/build/flow"
 
 fail() { echo "flow: $*" >&2; exit 1; }
+
+#------------------------------------------------------------------------------
+# Work folder
+#------------------------------------------------------------------------------
+# The first argument, else FLOW_WORK, else build/flow
+work="$(realpath -m "${1:-${FLOW_WORK:-$root/build/flow}}")"
+[[ "$work" != "/" && "$work" != "$root" ]] || fail "$work can't be the work folder"
 
 #------------------------------------------------------------------------------
 # Tools and kit
@@ -28,7 +34,9 @@ done
 # abc hangs on a long TMPDIR
 export TMPDIR=/tmp
 
-rm -rf "$work"
+# Only the folders that ORFS writes are emptied, because the caller chooses
+# the work folder.
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/flow.log"
 mkdir -p "$work"
 echo "flow: running ORFS, log in ${work#"$root"/}/flow.log"
 if ! make -C "$FLOW_HOME" -f "$FLOW_HOME/Makefile" \

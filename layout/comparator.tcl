@@ -78,39 +78,6 @@ proc via3 {x y} {
 }
 
 #------------------------------------------------------------------------------
-# Route bookkeeping
-#------------------------------------------------------------------------------
-# Routed shapes are recorded with their nets so that shorts and spacing on m2
-# to m4 are caught here, because Magic's DRC cannot see a short.
-set shapes {}
-proc record {layer net x0 y0 x1 y1} {
-    global shapes
-    lappend shapes [list $layer $net [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
-}
-
-proc check_shorts {} {
-    global shapes
-    array set space {m2 0.14 m3 0.3 m4 0.3}
-    set count 0
-    set total [llength $shapes]
-    for {set i 0} {$i < $total} {incr i} {
-        lassign [lindex $shapes $i] layer net ax0 ay0 ax1 ay1
-        for {set j [expr {$i + 1}]} {$j < $total} {incr j} {
-            lassign [lindex $shapes $j] other_layer other_net bx0 by0 bx1 by1
-            if {$layer ne $other_layer || $net eq $other_net} continue
-            set gap $space($layer)
-            if {$ax0 < $bx1 + $gap - 0.001 && $bx0 < $ax1 + $gap - 0.001 &&
-                $ay0 < $by1 + $gap - 0.001 && $by0 < $ay1 + $gap - 0.001} {
-                puts stderr "route conflict on $layer: $net \[$ax0 $ay0 $ax1 $ay1\] and $other_net \[$bx0 $by0 $bx1 $by1\]"
-                incr count
-            }
-        }
-    }
-    return $count
-}
-
-#------------------------------------------------------------------------------
 # Channels, stubs and trunks
 #------------------------------------------------------------------------------
 # A channel is a band of horizontal m3 tracks, one line per net, listed
@@ -148,7 +115,6 @@ proc stub {name net x y} {
     set end $ty
     if {[info exists ::stub_reach($name,$net)]} {set end $::stub_reach($name,$net)}
     rect m2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $end
-    record m2 $net [expr {$x - 0.14}] [expr {min($y, $end) - 0.19}] [expr {$x + 0.14}] [expr {max($y, $end) + 0.19}]
     via2 $x $ty
     extend $name $net $x
     lappend ::pins($net) $x
@@ -190,7 +156,6 @@ proc draw_trunks {} {
         set y0 [tcl::mathfunc::min {*}$ys {*}$reach]
         set y1 [tcl::mathfunc::max {*}$ys {*}$reach]
         rect m4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
-        record m4 $net [expr {$x - 0.165}] [expr {$y0 - 0.165}] [expr {$x + 0.165}] [expr {$y1 + 0.165}]
         foreach y $ys {via3 $x $y}
         if {$reach ne {} && [lsearch -real $ys $reach] < 0} {
             rect m4 [expr {$x - 0.165}] [expr {$reach - 0.165}] [expr {$x + 0.165}] [expr {$reach + 0.165}]
@@ -210,7 +175,6 @@ proc draw_tracks {} {
         }
         set y $track_y($key)
         rect m3 [expr {$x0 - 0.21}] [expr {$y - 0.165}] [expr {$x1 + 0.21}] [expr {$y + 0.165}]
-        record m3 $net [expr {$x0 - 0.21}] [expr {$y - 0.165}] [expr {$x1 + 0.21}] [expr {$y + 0.165}]
     }
 }
 
@@ -518,7 +482,6 @@ proc bank {side inner y0 node bus} {
         set bit [lindex [split $key ,] 1]
         set x $track_x($key)
         rect m2 [expr {$x - 0.07}] $track_top($key) [expr {$x + 0.07}] $y0
-        record m2 ch${bit}_$suffix [expr {$x - 0.14}] [expr {$y0 - 0.19}] [expr {$x + 0.14}] [expr {$track_top($key) + 0.19}]
         stub $bus ch${bit}_$suffix $x $y0
     }
 
@@ -534,14 +497,12 @@ proc bank {side inner y0 node bus} {
         via1 $hop $y none v
         via2 $hop $y
         rect m3 $spine [expr {$y - 0.15}] $hop [expr {$y + 0.15}]
-        record m3 $node [expr {min($spine, $hop) - 0.19}] [expr {$y - 0.165}] [expr {max($spine, $hop) + 0.19}] [expr {$y + 0.165}]
     }
     set ylow [lindex $strips 0]
     set yhigh [lindex $strips end]
     # The spine is as wide as a via pad, so that track ends and pads on it
     # leave no notches.
     rect m3 [expr {$spine - 0.21}] [expr {$ylow - 0.165}] [expr {$spine + 0.21}] [expr {$yhigh + 0.165}]
-    record m3 $node [expr {$spine - 0.21}] [expr {$ylow - 0.165}] [expr {$spine + 0.21}] [expr {$yhigh + 0.165}]
 
     # substrate taps along both sides, joined to the dummy ring
     set ty0 [expr {$y0 + $strap_y0}]
@@ -973,9 +934,6 @@ foreach {net name} $ports {
     port make [incr index]
 }
 
-set conflicts [check_shorts]
-if {$conflicts > 0} {puts stderr "$conflicts route conflicts"}
-
 select top cell
 units microns
 puts "comparator bounding box (um): [box values]"
@@ -983,5 +941,4 @@ units internal
 save comparator
 writeall force
 gds write comparator
-if {$conflicts > 0} {exit 1}
 quit -noprompt

@@ -46,11 +46,35 @@ def test_zero_slack_prints_without_sign():
 
 
 #------------------------------------------------------------------------------
+# Work folder
+#------------------------------------------------------------------------------
+def test_work_folder_under_signoff(tmp_path):
+    assert flow.work_folder({"SIGNOFF_DIR": str(tmp_path)}) == tmp_path.resolve() / "flow"
+
+
+def test_work_folder_alone():
+    assert flow.work_folder({}) == flow.ROOT / "build" / "flow"
+
+
+def test_report_read_from_the_work_folder(tmp_path):
+    report = tmp_path / flow.FINAL_REPORT
+    report.parent.mkdir(parents=True)
+    report.write_text((CASES / "known.json").read_text())
+    assert flow.figures(flow.final_metrics(tmp_path))["violations"] == 3
+
+
+#------------------------------------------------------------------------------
 # Reports that must fail
 #------------------------------------------------------------------------------
 def test_missing_report_fails():
     with pytest.raises(FlowReportError, match="does not exist"):
         flow.read_metrics(CASES / "absent.json")
+
+
+def test_missing_report_in_the_work_folder_fails(tmp_path):
+    (tmp_path / flow.FINAL_REPORT).parent.mkdir(parents=True)
+    with pytest.raises(FlowReportError, match="does not exist"):
+        flow.final_metrics(tmp_path)
 
 
 def test_garbled_report_fails():
