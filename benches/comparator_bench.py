@@ -1,6 +1,7 @@
 #------------------------------------------------------------------------------
 # comparator_bench.py    Comparator testbench circuit and decision query
 #------------------------------------------------------------------------------
+import math
 import sys
 from pathlib import Path
 
@@ -16,7 +17,11 @@ FIRST_EDGE = 5e-9
 READ_DELAY = 50e-9
 # The controller registers cmp on the falling clock edge, 100 ns after the rising one
 LATE_READ_DELAY = 95e-9
+DAC_STEP = 1e-9
 LOGIC_SHARE = 0.1
+# The secant searches read the StrongARM's differential voltage once its outputs'
+# common mode has fallen by this share of vdd, early in regeneration
+READ_SHARE = 0.05
 
 
 def code_bits(code):
@@ -49,17 +54,24 @@ class Timing:
         self.late_read = self.edge + LATE_READ_DELAY
         self.single_late_read = FIRST_EDGE + LATE_READ_DELAY
 
-    def inp_wave(self, vcm, previous):
-        """inp steps FORCE away from vcm for the forced decision and returns to vcm at that
-        cycle's falling edge, when the controller moves the DAC; without a forced decision
-        it stays at vcm."""
+    def dac_wave(self, previous):
+        """The far plate of the 2.4 pF capacitor, as the DAC's bottom plates. It steps
+        FORCE after the operating point, moving inn against the forced decision, and
+        returns at that cycle's falling edge, when the controller moves the DAC;
+        without a forced decision it stays at 0."""
         if previous is None:
-            return f"0 {vcm:.6f}"
-        forced = vcm + FORCE * (2 * previous - 1)
-        points = [(0.0, forced), (self.release - self.ramp / 2, forced), (self.release + self.ramp / 2, vcm)]
+            return "0 0"
+        forced = -FORCE * (2 * previous - 1)
+        points = [(0.0, 0.0), (DAC_STEP, 0.0), (DAC_STEP + self.ramp, forced),
+                  (self.release - self.ramp / 2, forced), (self.release + self.ramp / 2, 0.0)]
         return " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
 
 
+# The forced decision comes from the DAC moving inn, never from inp. An
+# operating point taken with inp moved away from vcm fixes the charge on inn
+# with the tail in a state that the converter never has, which read as 0.21 to
+# 0.25 mV of history (design note 27).
+#
 # The deck integrates with Gear at trtol 1. At ngspice's default of 7 one ff_hot
 # sample's trimmed offset moved by 0.2 mV and the forced history by 0.44 mV
 # (design note 14). KLU saves about a fifth of the CPU on the extracted netlist.
@@ -79,11 +91,12 @@ def write_deck(conditions, timing, path, saved):
 vsupply vdd 0 {{vdd}}
 
 * inputs
-vinp_src inp_s 0 pwl({timing.inp_wave(vcm, 0)})
+vinp_src inp_s 0 dc {vcm:.6f}
 rinp inp_s inp {{rsrc_ref}}
 vinn_src inn_s 0 dc {vcm:.6f}
 rinn inn_s inn {INN_HOLD:g}
-cinn inn 0 {CDAC:g}
+cinn inn dac {CDAC:g}
+vdac dac 0 pwl({timing.dac_wave(0)})
 
 * clocks as the controller gives them
 vclk clk_s 0 pulse(0 {{vdd}} {clock})
@@ -101,6 +114,30 @@ xload clkn cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 .options method=gear trtol=1 klu
 .end
 """)
+
+
+def early_differential(times, outp, outn, edge, vdd, share=READ_SHARE):
+    """outp - outn at the first instant after the clock edge at which the outputs' common
+    mode has fallen by 'share' of vdd from its level at the edge. Near the threshold the
+    difference is still a small part of vdd there, and close to linear in the input."""
+    if not len(times) == len(outp) == len(outn) or len(times) < 2:
+        raise ngspice.SimulationError("the StrongARM outputs and the time vector differ in length")
+    start = ngspice.value_at(times, outp, edge) + ngspice.value_at(times, outn, edge)
+    level = start / 2 - share * vdd
+    first = next((index for index, time in enumerate(times) if time > edge), None)
+    if first is None:
+        raise ngspice.SimulationError("the run ends at the clock edge")
+    last_common, last_time = start / 2, edge
+    for index in range(first, len(times)):
+        common = (outp[index] + outn[index]) / 2
+        if not math.isfinite(common):
+            raise ngspice.SimulationError(f"the StrongARM outputs are not finite at {times[index]:g} s")
+        if common <= level:
+            instant = last_time + (last_common - level) / (last_common - common) * (times[index] - last_time)
+            return ngspice.value_at(times, outp, instant) - ngspice.value_at(times, outn, instant)
+        last_common, last_time = common, times[index]
+    raise ngspice.SimulationError(f"the StrongARM outputs' common mode never fell by {share:.0%} of vdd "
+                                  f"after the edge at {edge:g} s")
 
 
 class ComparatorBench:
@@ -182,7 +219,7 @@ class ComparatorBench:
         if previous not in (0, 1, None):
             raise ValueError(f"previous decision {previous!r} is not 0, 1 or None")
         self._alter("inn", f"alter vinn_src dc={self.vcm - float(v):.9f}")
-        self._alter("inp", f"alter @vinp_src[pwl] = [ {self.timing.inp_wave(self.vcm, previous)} ]")
+        self._alter("dac", f"alter @vdac[pwl] = [ {self.timing.dac_wave(previous)} ]")
         for bit, level in enumerate(code_bits(code)):
             self._alter(f"trim{bit}", f"alter vtrim{bit} dc={self.vdd * level:.6f}")
         self.session.command("destroy all")
@@ -215,6 +252,15 @@ class ComparatorBench:
             raise ngspice.SimulationError(f"the forced decision gave {int(forced)}, not {previous}")
         read = self.timing.late_read if late else self.timing.read
         return self._decision(times, cmp, read, "late read instant" if late else "read instant")
+
+    def probe(self, v, code, previous):
+        """The decision, as decide(), and v(outp) - v(outn) of the StrongARM early in
+        regeneration, from the same run."""
+        high = self.decide(v, code, previous)
+        edge = self.timing.forced_edge if previous is None else self.timing.edge
+        times = self.session.vector("time")
+        outp, outn = (self.session.vector(f"v({name})") for name in self.outputs)
+        return high, early_differential(times, outp, outn, edge, self.vdd)
 
     def decision_time(self, v, code, previous):
         """Time from the measured clock edge to cmp crossing half the supply. The forced

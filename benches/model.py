@@ -26,7 +26,8 @@ AC_FREQUENCY = 1e6
 SWITCH_CURRENT = 10e-6
 
 # Trim law points and their search. The law fits the points to about 0.2 mV, so
-# they are bisected to 60 uV.
+# they are found to 60 uV, by secant steps on the latch's early differential
+# voltage, confirmed by a decision to each side (bisection where that fails).
 LAW_CODES = (-64, -32, 0, 31, 63)
 LAW_RESOLUTION = 60e-6
 LIMIT = 0.3
@@ -162,7 +163,7 @@ def law(codes, vos0, idgm, trim_a):
 
 
 def fit_law(codes, offsets):
-    """Vos(0), Id/gm and a of the artanh law through the bisected offsets. The step at
+    """Vos(0), Id/gm and a of the artanh law through the searched offsets. The step at
     the middle fixes the product Id/gm a, and the rise of the step toward the end codes
     fixes a."""
     codes, offsets = np.asarray(codes, dtype=float), np.asarray(offsets, dtype=float)
@@ -199,11 +200,11 @@ def trim_law(conditions, session):
     law is odd about code -1/2), and the end codes from the law through those three
     with the nominal a, since three points so close to the middle hardly fix a."""
     bench = comparator_bench.ComparatorBench(conditions, session=session, deck_name="model_comparator.sp")
+    secant = offset_search.SecantSearch(bench.probe, LAW_RESOLUTION, LIMIT)
     offsets = {}
 
     def search(code, guess, width):
-        offsets[code] = offset_search.threshold(lambda v: bench.decide(v, code, None), guess, width,
-                                                LAW_RESOLUTION, LIMIT)
+        offsets[code] = secant.find(code, None, guess, width)
 
     search(0, 0.0, FIRST_WIDTH)
     search(31, offsets[0] - 31 * STEP_GUESS, SECOND_WIDTH)
@@ -253,7 +254,7 @@ SOURCES = [
     "C_k, Cp: one .ac at 1 MHz of the CDAC with the open top switch and the comparator on vtop",
     "Ron(vin), Rtop: .dc of the closed sampling array over vrefl to vrefh and of the closed top switch at vcm",
     "leak: operating point of the open switches' current into vtop at vcm, over Ctot + Cp",
-    "vos0, idgm, trim_a: artanh law fitted to one-cycle bisections at codes -64, -32, 0, 31 and 63",
+    "vos0, idgm, trim_a: artanh law fitted to one-cycle offset searches at codes -64, -32, 0, 31 and 63",
     "noise_rms: the noise bench's .noise at mid-integration (an estimate), from a shorter transient "
     "(edge 10 ns in, 80 ns long, 0.1 ns largest step) and 20 points a decade",
     "kick_high, kick_low: the kickback bench's residual for each decision, runs ended 1.2 periods after the "

@@ -19,22 +19,25 @@ REFERENCE_TEMPERATURE = 27.0
 DRIFT_TEMPERATURES = (-40.0, 85.0)
 
 
-def search_code(bench):
+def search_code(bench, search=None):
     """The code that best cancels the offset at the bench's temperature, with the
     worse-history offset it leaves and the offset after each forced history. The code
     and a first estimate come from one-cycle decisions; the offsets of the two candidate
     codes are then measured after a forced previous decision of each polarity."""
-    return offset_search.best_code(bench.decide, WIDTH, RESOLUTION, LIMIT, refine_width=REFINE_WIDTH)
+    search = search or offset_search.SecantSearch(bench.probe, RESOLUTION, LIMIT)
+    return offset_search.best_code(search.decide, WIDTH, RESOLUTION, LIMIT, refine_width=REFINE_WIDTH,
+                                   find=search.find)
 
 
-def reference_code(bench):
+def reference_code(search):
     """The 27 C code from one-cycle decisions alone, for the drift figure."""
-    code, _, _ = offset_search.best_code(bench.decide, WIDTH, RESOLUTION, LIMIT, histories=(None,))
+    code, _, _ = offset_search.best_code(search.decide, WIDTH, RESOLUTION, LIMIT, histories=(None,),
+                                         find=search.find)
     return code
 
 
-def one_cycle_offset(bench, code, width):
-    return offset_search.threshold(lambda v: bench.decide(v, code, None), 0.0, width, RESOLUTION, LIMIT)
+def one_cycle_offset(search, code, width, guess=0.0):
+    return search.find(code, None, guess, width)
 
 
 def main():
@@ -43,22 +46,27 @@ def main():
     conditions = ngspice.bench_conditions()
     started = time.process_time()
     bench = comparator_bench.ComparatorBench(conditions)
+    search = offset_search.SecantSearch(bench.probe, RESOLUTION, LIMIT)
 
-    before = one_cycle_offset(bench, 0, UNTRIMMED_WIDTH)
-    code, after, histories = search_code(bench)
+    before = one_cycle_offset(search, 0, UNTRIMMED_WIDTH)
+    code, after, histories = search_code(bench, search)
 
     if conditions["temp"] == REFERENCE_TEMPERATURE:
         reference = code
     else:
         bench.set_temperature(REFERENCE_TEMPERATURE)
-        reference = reference_code(bench)
+        search.forget()
+        reference = reference_code(search)
     drift = []
     for temperature in DRIFT_TEMPERATURES:
         bench.set_temperature(temperature)
-        drift.append(one_cycle_offset(bench, reference, UNTRIMMED_WIDTH))
+        search.forget()
+        drift.append(one_cycle_offset(search, reference, UNTRIMMED_WIDTH))
 
     print(f"runs = {bench.runs}")
     print(f"late_runs = {bench.late_runs}")
+    print(f"searches = {search.searches}")
+    print(f"fallbacks = {search.fallbacks}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
     print(f"before_mv = {abs(before) * 1e3:.4f}")
     print(f"code = {code}")

@@ -1,6 +1,7 @@
 #------------------------------------------------------------------------------
 # trim_sweep.py    Comparator offset at every trim code
 #------------------------------------------------------------------------------
+import math
 import sys
 import time
 from pathlib import Path
@@ -17,6 +18,8 @@ HISTORY = None
 FIRST_WIDTH = 10e-3
 STEP_GUESS = 1e-3
 MIDDLE = 8
+WINDOW_LOW = -18
+WINDOW_HIGH = 18
 INSTANCE = "xcmp"
 # The tail node has settled 1.5 ns after the clock edge; later in the integration
 # the margin shrinks slowly, and goes once the pair leaves saturation near the end.
@@ -39,24 +42,38 @@ def worst_margin(margins):
 #------------------------------------------------------------------------------
 # Sweep and tail margins
 #------------------------------------------------------------------------------
-def sweep(bench):
-    """Offset at each code from -64 up, each point a one-cycle transient from the
-    operating point (the offset bench adds the forced previous decisions). Each search starts from the last code's
-    offset less the last step, so most codes take four or five decisions."""
-    offsets = {}
-    step = STEP_GUESS
+def sweep(search):
+    """Offset at each code from -64 up, each a one-cycle search from the operating point
+    (the offset bench adds the forced previous decisions). The second code starts from
+    the first less STEP_GUESS; from then on the zero of the differential voltage is
+    extrapolated from the last two codes, so that most searches only confirm the
+    prediction with one decision to each side."""
+    offsets, zeros = {}, {}
     for code in range(offset_search.CODE_LOW, offset_search.CODE_HIGH + 1):
-        decide = lambda v, code=code: bench.decide(v, code, HISTORY)
         if not offsets:
-            offsets[code] = offset_search.threshold(decide, 0.0, FIRST_WIDTH, RESOLUTION, LIMIT)
-            continue
-        last = offsets[code - 1]
-        guess = last - step
+            guess, width = 0.0, FIRST_WIDTH
+        elif code - 2 not in offsets:
+            guess, width = offsets[code - 1] - STEP_GUESS, STEP_GUESS
+        elif zeros.get(code - 1) is not None and zeros.get(code - 2) is not None:
+            guess, width = search.predict(2 * zeros[code - 1] - zeros[code - 2]), 2 * RESOLUTION
+        else:
+            guess, width = 2 * offsets[code - 1] - offsets[code - 2], 2 * RESOLUTION
         if abs(guess) >= LIMIT:
             raise offset_search.SearchError(f"offset at code {code - 1} is near the search limit")
-        offsets[code] = offset_search.threshold(decide, guess, 2 * RESOLUTION, RESOLUTION, LIMIT)
-        step = min(max(last - offsets[code], RESOLUTION), 10 * STEP_GUESS)
+        offsets[code] = search.find(code, HISTORY, guess, width)
+        zeros[code] = search.last.zero
     return offsets
+
+
+def step_window(offsets, low=WINDOW_LOW, high=WINDOW_HIGH):
+    """Largest and smallest step between adjacent codes from 'low' to 'high'."""
+    missing = [code for code in range(low, high + 1) if code not in offsets]
+    if high <= low or missing:
+        raise ValueError(f"no offsets at codes {missing} of the window {low} to {high}")
+    steps = [offsets[code] - offsets[code + 1] for code in range(low, high)]
+    if not all(math.isfinite(step) for step in steps):
+        raise ValueError("a step in the window is not finite")
+    return max(steps), min(steps)
 
 
 def tail_margins(bench, offsets, device):
@@ -82,7 +99,8 @@ def main():
     wiring = {node: netlist.wiring(text, "comparator", ["xsa", node]) for node in ("dp", "dn")}
     bench = comparator_bench.ComparatorBench(conditions)
     bench.save(*vector_names(device[0], device[1]))
-    offsets = sweep(bench)
+    search = offset_search.SecantSearch(bench.probe, RESOLUTION, LIMIT)
+    offsets = sweep(search)
     margins = tail_margins(bench, offsets, device)
 
     steps = [offsets[code] - offsets[code + 1] for code in range(offset_search.CODE_LOW, offset_search.CODE_HIGH)]
@@ -91,9 +109,11 @@ def main():
     reach = min(abs(offsets[offset_search.CODE_LOW] - zero), abs(span))
     middle = (offsets[-MIDDLE] - offsets[MIDDLE]) / (2 * MIDDLE)
     largest = max(range(len(steps)), key=lambda index: steps[index])
+    window_max, window_min = step_window(offsets)
 
     print(f"runs = {bench.runs}")
     print(f"late_runs = {bench.late_runs}")
+    print(f"fallbacks = {search.fallbacks}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
     print(f"vos_zero_mv = {zero * 1e3:.4f}")
     print(f"vos_low_mv = {offsets[offset_search.CODE_LOW] * 1e3:.4f}")
@@ -104,6 +124,8 @@ def main():
     print(f"step_max_mv = {steps[largest] * 1e3:.4f}")
     print(f"step_max_code = {offset_search.CODE_LOW + largest}")
     print(f"step_min_mv = {min(steps) * 1e3:.4f}")
+    print(f"step_window_max_mv = {window_max * 1e3:.4f}")
+    print(f"step_window_min_mv = {window_min * 1e3:.4f}")
     print(f"step_carry_zero_mv = {(offsets[-1] - offsets[0]) * 1e3:.4f}")
     print(f"step_carry_32_mv = {(offsets[31] - offsets[32]) * 1e3:.4f}")
     print(f"tail_margin_low_mv = {margins[offset_search.CODE_LOW] * 1e3:.2f}")

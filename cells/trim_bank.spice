@@ -8,7 +8,7 @@
 * A unit is an nfet whose gate is the discharge node and whose source and drain
 * form the channel, held at vss (on, inverted) or vdd (off) by the bit driver.
 .subckt trim_unit node channel vss
-xcap channel node channel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.9 fF on minus off, half its total
+xcap channel node channel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.75 fF on minus off: a 0.81 mV step at tt, under 1 mV at ff_hot (design note 28)
 .ends trim_unit
 
 .subckt trim_unit2 node channel vss
@@ -75,7 +75,7 @@ xb5 node ch5 vss trim_unit32
 xb6 node ch6 vss trim_unit64
 
 * edge dummies, tied off
-xdummy0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as a unit
-xdummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as a unit
+xdummy0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as a unit
+xdummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as a unit
 
 .ends trim_bank

@@ -595,3 +595,100 @@ Cause
 Fix
    The bench selects the newest plot titled "Noise Spectral Density Curves"
    from ngspice's list of plots, in its own runs and in the model bench's.
+
+27 History from the bench's operating point
+===========================================
+
+Failure
+   The offset bench printed a history (offset after a forced 1 minus the
+   offset after a forced 0) of 0.21 to 0.25 mV on the extracted comparator,
+   against a budget of 0.15 mV; half of it adds to the residual after trim.
+
+Cause
+   The bench forced the previous decision by holding inp 0.2 V away from
+   vcm from the start, so the operating point was taken there: inn, which
+   floats on its 2.4 pF capacitor, took its charge with the tail at 0.629 or
+   0.787 V, states that the converter never has. Before the measured edge
+   every node agreed between the two histories but inn, which differed by
+   0.227 mV: that was the history. Found with scratch runs of the offset
+   bench's deck on the extracted comparator at tt, whose outputs are not
+   kept.
+
+Fix
+   The forced decision now comes from the DAC, as in the converter: the far
+   plate of the 2.4 pF capacitor steps 0.2 V 1 ns after the operating point
+   and returns at that cycle's falling edge, and inp stays at vcm. The same
+   scratch runs then gave 0.016 mV at tt, ss_cold and ff_hot, one search
+   resolution. The offset bench (``signoff sim signoff/ricsar.toml offset
+   --corner C --samples N``, extracted comparator) printed -0.002 to
+   0.017 mV at tt (2 samples), 0.009 to 0.037 mV at ss_cold (4) and 0.009 to
+   0.025 mV at ff_hot (4).
+
+28 Trim step too large for the stretch row
+==========================================
+
+Failure
+   Offset after trim reached 0.648 mV at ff_hot, 11 of 72 samples over the
+   stretch limit of 0.5 mV, in the last CI run before this change.
+
+Cause
+   The residual after trim is half a step plus half the history. With trim
+   units 0.35 um long the middle step was 1.039 mV at ff_hot, so half of it
+   alone was 0.52 mV.
+
+Fix
+   With the history gone (note 27), the units were shortened, which lowers
+   the step and the reach together. Scratch runs of the trim bench's deck
+   with the DAC-forced bench (extracted comparator, outputs not kept): at
+   0.30 um the step at ff_hot was 0.953 mV and the reach at ss_cold
+   45.06 mV; at 0.28 um, with the comparator redrawn, 0.922 mV and
+   43.56 mV, with 0.81 mV and 52.6 mV at tt. 0.28 um was kept: the reach
+   limit is 40 mV. The offset bench then gave at most 0.467 mV after trim
+   at ff_hot (4 samples) and 0.312 mV at ss_cold (4). Still over their
+   budgets: the step at ff_hot (0.85 mV within codes -18 to 18), the spread
+   of the middle step from ss_cold to ff_hot (about 1.37 against 1.24) and
+   the reach at ss_cold (43.56 against 44 mV), since the fixed tail current
+   leaves Id/gm following temperature (note 29).
+
+29 Constant-overdrive bias out of headroom
+==========================================
+
+Failure
+   A tail bias that follows mu Cox, from a replica held at a fixed Vgs - Vth
+   (an nfet in triode as the resistor, a pfet mirror and an inverter to
+   start it), stuck in its zero-current state or ran out of headroom at
+   ss_cold in scratch operating-point runs (not kept).
+
+Cause
+   Gate-source voltages from those runs at ss_cold, tt and ff_hot: nfet
+   0.5/0.5 um at 0.7 uA 0.750, 0.673 and 0.606 V; pfet 4/1 um at 1 uA
+   1.167, 1.046 and 0.937 V. A branch needs Vsg of the pfet, the drain
+   headroom and Vgs of the nfet within 1.7 V at ss_cold, which the
+   standard-threshold devices of the comparator do not leave. The kit's
+   nfet_01v8 also fails model binning above about 20 um of length, and the
+   pfet above 20 um.
+
+Fix
+   None in this change: the tail keeps its fixed current. The spread of the
+   step and the drift with the 27 C code held (row offset_drift_held) stay
+   over their budgets and on the pending list.
+
+30 Comparator energy over its budget
+====================================
+
+Failure
+   Row comparator_energy measured 1.665 pJ a decision at tt with the
+   0.35 um trim units, against 1.3 pJ.
+
+Cause
+   About 1.02 pJ of it resets dp, dn, outp and outn each cycle, Csum vdd^2
+   with about 35 fF of drawn wiring and the trim bank on each discharge
+   node; about 0.65 pJ is the evaluation and 0.2 pJ the bias (a split of
+   the comparator_energy deck's supply current by phase, not kept).
+
+Fix
+   Three attempts, each a single run of the comparator_energy bench at tt:
+   units 0.30 um long, 1.587 pJ; units 0.28 um, 1.555 pJ on the schematic
+   and 1.545 pJ drawn; the bias source halved with two 20 um pfets in
+   series, 1.617 pJ, higher, for a reason not analysed (undone). The row stays pending: a lower Csum shrinks the reach, which at
+   ss_cold is 43.56 mV against a limit of 40.

@@ -28,7 +28,7 @@ set clock2_p_w  1.68
 set track_pitch 0.66
 set device_gap  0.40
 set unit_pitch_x 1.2
-set unit_l       0.35
+set unit_l       0.28
 set pair_gap     1.2
 set mixed_pitch_x 2.0
 

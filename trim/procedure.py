@@ -11,7 +11,7 @@ UPPER_HALF = 128
 # Nominal die
 VCM         = 0.9
 LSB         = 1 / 256
-STEP        = 0.95e-3
+STEP        = 0.81e-3     # middle step at tt, trim bench on the drawn comparator; 0.67 to 0.92 mV over corners
 ATTENUATION = 1 / 1.07
 STEP_SPREAD = 0.25
 
