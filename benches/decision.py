@@ -14,6 +14,7 @@ import offset_search  # noqa: E402
 OVERDRIVE = 0.1e-3
 RESOLUTION = 5e-6
 WIDTH = 1e-3
+SECOND_WIDTH = 10 * RESOLUTION
 LIMIT = 0.3
 CODE = 0
 
@@ -29,21 +30,26 @@ def slower(times):
 
 
 def main():
-    """The threshold is bisected after each forced history, since the previous decision
-    moves it by a fraction of a millivolt, and the input is then set 0.1 mV past it on
-    the side that flips the output."""
+    """The threshold is searched after each forced history, since the previous decision
+    can move it, and the input is then set 0.1 mV past it on the side that flips the
+    output. The second history's search starts from the first one's threshold, within
+    tens of microvolts of it."""
     conditions = ngspice.bench_conditions()
     started = time.process_time()
     bench = comparator_bench.ComparatorBench(conditions)
+    search = offset_search.SecantSearch(bench.probe, RESOLUTION, LIMIT)
 
     found = {}
+    guess, width = 0.0, WIDTH
     for previous in (0, 1):
-        offset = offset_search.threshold(lambda v: bench.decide(v, CODE, previous), 0.0, WIDTH, RESOLUTION, LIMIT)
+        offset = search.find(CODE, previous, guess, width)
+        guess, width = offset, SECOND_WIDTH
         overdrive = OVERDRIVE if previous == 0 else -OVERDRIVE
         found[previous] = (offset, bench.decision_time(offset + overdrive, CODE, previous))
 
     print(f"runs = {bench.runs}")
     print(f"late_runs = {bench.late_runs}")
+    print(f"fallbacks = {search.fallbacks}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
     print(f"offset_after_low_mv = {found[0][0] * 1e3:.4f}")
     print(f"offset_after_high_mv = {found[1][0] * 1e3:.4f}")

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# offset_search.py    Offset bisection and best trim code search
+# offset_search.py    Offset searches (bisection and secant steps) and best trim code search
 #------------------------------------------------------------------------------
 """Searches on a comparator given as a callable.
 

@@ -56,9 +56,9 @@ xrop  outp clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 *------------------------------------------------------------------------------
 * Discharge node capacitance
 *------------------------------------------------------------------------------
-* No fixed capacitor is drawn. The drawn dp and dn wiring, about 35 fF a side and
+* No fixed capacitor is drawn. The drawn dp and dn wiring, about 33 fF a side and
 * equal within 1 fF in the extraction, is the balanced fixed part of Csum and holds
-* x(63) near 0.31, where the end step is 1.11 times the middle at tt.
+* x(63) near 0.27 (the model bench's fit at tt), where the end step is about 1.1 times the middle.
 
 xbankp dp pon0 pon1 pon2 pon3 pon4 pon5 pon6 vdd vss trim_bank
 xbankn dn non0 non1 non2 non3 non4 non5 non6 vdd vss trim_bank

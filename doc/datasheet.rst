@@ -38,8 +38,8 @@ as schematics with estimated wire loads. "Schematic" means the hand-written
 netlists with the kit's models. "Model" means the real-number model of
 section 6, whose parameters come from block simulations at the same corner on
 the extracted comparator. Unless a figure says otherwise it comes from the CI
-run of commit 9b46fcc (``.ci/run`` on a clean clone, ``signoff run`` of both
-configurations), whose figures equal those of the CI run of commit 511945a.
+run of commit e44994f (``.ci/run`` on a clean clone, ``signoff run`` of both
+configurations), the first with trim units 0.28 um long.
 The comparator's input-referred noise is a .noise estimate, because ngspice
 has no periodic noise analysis.
 
@@ -123,20 +123,20 @@ offsets, which are also the worst of 24 samples a corner.
      - extracted, whole converter
    * - Model against transistors on the same ten inputs
      - 0 codes
-     - 1 code
+     - 0 codes
      - 0 codes
      - at most 1
      - model and extracted
    * - DNL, worst sample
-     - 0.141 LSB
-     - 0.141 LSB
+     - 0.156 LSB
+     - 0.125 LSB
      - 0.156 LSB
      - at most 0.5 LSB
      - model
    * - INL, worst sample
-     - 0.109 LSB
-     - 0.150 LSB
-     - 0.131 LSB
+     - 0.141 LSB
+     - 0.117 LSB
+     - 0.136 LSB
      - at most 0.75 LSB
      - model
    * - Missing codes, worst sample
@@ -146,45 +146,57 @@ offsets, which are also the worst of 24 samples a corner.
      - none
      - model
    * - SNDR, 248.5 kHz sine 1 LSB inside full scale
-     - 49.60 dB
-     - 49.72 dB
-     - 49.55 dB
+     - 49.63 dB
+     - 49.67 dB
+     - 49.64 dB
      - at least 46 dB
      - model
    * - Comparator offset before trim, worst sample
-     - 10.34 mV
-     - 9.85 mV
-     - 10.58 mV
+     - 14.32 mV
+     - 13.70 mV
+     - 15.16 mV
      - inside the trim's reach
      - extracted
    * - Comparator offset after trim, worst sample
-     - 0.520 mV
-     - 0.508 mV
-     - 0.648 mV
-     - at most 1.0 mV
+     - 0.369 mV
+     - 0.313 mV
+     - 0.467 mV
+     - at most 1.0 mV (stretch 0.5 mV)
+     - extracted
+   * - Offset drift, -40 to 85 C with the 27 C code held, worst sample
+     - 1.61 mV
+     - 1.65 mV
+     - 2.01 mV
+     - own row, at most 1.5 mV (missed)
+     - extracted
+   * - Comparator energy a decision
+     - 1.545 pJ
+     -
+     -
+     - own row, at most 1.3 pJ (missed)
      - extracted
    * - Comparator noise, input-referred (estimate)
-     - 189 uV
-     - 167 uV
-     - 206 uV
+     - 198 uV
+     - 173 uV
+     - 216 uV
      -
      - extracted, .noise
    * - vtop residual of one evaluation
-     - 0.180 mV
-     - 0.116 mV
-     - 0.212 mV
+     - 0.181 mV
+     - 0.118 mV
+     - 0.213 mV
      - at most 1.95 mV
      - extracted comparator, schematic CDAC
    * - Total power at 500 kS/s
-     - 14.85 uW
-     - 11.63 uW
-     - 21.68 uW
+     - 14.38 uW
+     - 11.32 uW
+     - 20.92 uW
      - at most 40 uW at tt
      - extracted, whole converter
 
-The model's difference of one code at ss_cold falls on the inputs 0.65 and
-1.15 V, which lie exactly on a code transition, where either neighbouring
-code is ideal. The transistors gave 63 and 191 there and the model 64 and 192.
+The inputs 0.65 and 1.15 V lie exactly on a code transition, where either
+neighbouring code is ideal; the transistors and the model gave 64 and 192
+there at every corner.
 
 5 Offset and trim
 =================
@@ -197,20 +209,23 @@ device whose gate is inn) and the remaining 63 - c on dp, so the total on the
 two nodes is the same at every code and a positive code lowers the offset.
 The offset follows Vos(c) = Vos(0) - 2 (Id/gm) (artanh x(c) - artanh x(0)),
 x(c) = (2c + 1) a, so the step grows slightly toward the end codes. The trim
-bench bisects the offset to 20 uV at every code in one-cycle runs from the
+bench finds the offset to 20 uV at every code in one-cycle runs from the
 operating point, on the extracted comparator with inn floating on 2.4 pF as
-vtop does in the converter. Its figures are given next.
+vtop does in the converter. Its figures are given next; the window is codes
+-18 to 18, where trimmed offsets land.
 
-==========  ===========  ============  =============  ==========
-Corner      Middle step  Largest step  Smallest step  Reach
-==========  ===========  ============  =============  ==========
-tt          0.917 mV     1.03 mV       0.910 mV       59.98 mV
-ss_cold     0.756 mV     0.85 mV       0.745 mV       49.35 mV
-ff_hot      1.039 mV     1.17 mV       1.030 mV       68.13 mV
-==========  ===========  ============  =============  ==========
+==========  ===========  =================  ============  =============  ==========
+Corner      Middle step  Steps in window    Largest step  Smallest step  Reach
+==========  ===========  =================  ============  =============  ==========
+tt          0.811 mV     0.791 to 0.830 mV  0.888 mV      0.791 mV       52.61 mV
+ss_cold     0.671 mV     0.653 to 0.690 mV  0.745 mV      0.653 mV       43.57 mV
+ff_hot      0.917 mV     0.899 to 0.943 mV  1.010 mV      0.899 mV       59.52 mV
+==========  ===========  =================  ============  =============  ==========
 
 The limits are a reach of at least 40 mV on the smaller side, a largest step
-of at most 1.4 mV and a positive step at every code.
+of at most 1.4 mV and a positive step at every code. The middle step grows
+1.37 times from ss_cold to ff_hot, because the pair's Id/gm follows
+temperature at a fixed tail current.
 
 .. image:: trim_curve.png
    :alt: Offset against trim code at tt, ss_cold and ff_hot
@@ -224,7 +239,7 @@ DC inputs that returns the codes. The procedure ramps vin across the 127/128
 transition at code 0 (41 conversions over vcm +-80 mV), takes the transition
 from the code density and turns it into an offset with the nominal
 attenuation Ctot / (Ctot + Cp) of 1/1.07. It then predicts the code from the
-nominal step of 0.95 mV, measures the offset there with a fine ramp of 33
+nominal step of 0.81 mV, measures the offset there with a fine ramp of 33
 conversions, corrects the step with the two measurements and measures the
 codes that the corrected step points to until the best one has been
 measured. Most trims take 107 or 140 conversions.
@@ -253,19 +268,33 @@ in the other two, which leave at most 0.61 mV.
 ---------------------
 
 The offset bench finds each sample's best code after forced previous
-decisions of both polarities and reports the worse of the two offsets. The
-figures over 24 samples a corner are given next, on the extracted comparator.
+decisions of both polarities, each forced by the DAC side of the 2.4 pF
+capacitor on inn as in the converter, and reports the worse of the two
+offsets. The history is the offset after a forced 1 minus that after a
+forced 0. The figures over 24 samples a corner are given next, on the
+extracted comparator.
 
-==========  ===================  ===================  ================
-Corner      Before trim, worst   After trim, worst    Drift, worst
-==========  ===================  ===================  ================
-tt          10.34 mV             0.520 mV             1.87 mV
-ss_cold     9.85 mV              0.508 mV             1.47 mV
-ff_hot      10.58 mV             0.648 mV             2.12 mV
-==========  ===================  ===================  ================
+==========  ==================  =================  ==================  ============
+Corner      Before trim, worst  After trim, worst  History             Drift, worst
+==========  ==================  =================  ==================  ============
+tt          14.32 mV            0.369 mV           -0.006 to 0.037 mV  1.61 mV
+ss_cold     13.70 mV            0.313 mV           -0.022 to 0.063 mV  1.65 mV
+ff_hot      15.16 mV            0.467 mV           -0.005 to 0.034 mV  2.01 mV
+==========  ==================  =================  ==================  ============
 
-The drift is the offset change from -40 to 85 C with the 27 C code held. The
-stretch aim of 0.5 mV after trim is missed in 11 of the 72 samples.
+The drift is the largest one-cycle offset at -40 and 85 C with the code
+found at 27 C held; it
+is over the own row's 1.5 mV in 10 of the 72 samples. The stretch limit of
+0.5 mV after trim is met in every sample.
+
+5.4 Comparator energy
+---------------------
+
+The comparator alone on its own supply, driven as in the converter, draws
+1.545 pJ a decision at tt (bench comparator_energy, mean of eight
+alternating decisions), against the own row's 1.3 pJ. Most of it recharges
+dp, dn, outp and outn at every reset, whose capacitance the trim's reach
+needs.
 
 6 Linearity
 ===========
@@ -280,8 +309,8 @@ bench makes and prints with their units:
   through its own 0 V source;
 - the sampling array's on-resistance over 0.4 to 1.4 V and the top switch's
   at vcm from a .dc, which set the tracking time constant;
-- the trim law fitted to one-cycle bisections at codes -64, -32, 0, 31 and 63
-  on the extracted comparator;
+- the trim law fitted to one-cycle offset searches at codes -64, -32, 0, 31
+  and 63 on the extracted comparator;
 - the comparator noise from a shorter run of the noise bench's .noise, and
   the kickback residual of each decision from a shorter run of the kickback
   bench;
@@ -321,28 +350,28 @@ are given next.
 ==========  ==========  ==========  ==============  ==========
 Corner      vdd         vrefh       vrefl and vcm   Total
 ==========  ==========  ==========  ==============  ==========
-tt          13.59 uW    1.26 uW     0 uW            14.85 uW
-ss_cold     10.11 uW    1.53 uW     0 uW            11.63 uW
-ff_hot      20.65 uW    1.04 uW     0 uW            21.68 uW
+tt          13.12 uW    1.26 uW     0 uW            14.38 uW
+ss_cold     9.77 uW     1.56 uW     0 uW            11.32 uW
+ff_hot      19.88 uW    1.04 uW     0 uW            20.92 uW
 ==========  ==========  ==========  ==============  ==========
 
 The split by block at tt is given next. It comes from one run of ``make
-power-split`` outside CI, on the tree of commit 9b46fcc with the extracted
+power-split`` outside CI, on the tree of commit e44994f with the extracted
 comparator, which feeds each block of the top level through a 0 V probe from
 vdd over three conversions (0.45, 0.95 and 1.35 V). The probes slow the run
 about threefold, so it does not use all ten inputs, and its vdd total is
-12.52 uW against 13.59 uW over the ten.
+12.05 uW against 13.12 uW over the ten.
 
 ==============================================  ==========
 Block                                           Power
 ==============================================  ==========
 Controller                                      5.69 uW
-Comparator (StrongARM, trim banks, SR latch)    6.36 uW
+Comparator (StrongARM, trim banks, SR latch)    5.90 uW
 Sampling switch and its drive chain             0.27 uW
 Bottom-plate drivers, logic side                0.19 uW
 Top switch                                      0.005 uW
-CDAC charge from vrefh, through the drivers     1.21 uW
-Total                                           13.73 uW
+CDAC charge from vrefh, through the drivers     1.20 uW
+Total                                           13.25 uW
 ==============================================  ==========
 
 9 Timing
@@ -370,7 +399,7 @@ rising edge in idle gives one conversion, a pulse that covers none gives
 none, and start during a conversion is ignored. Reset clears every register,
 which opens every switch, and the first rising edge after reset enters idle.
 The comparator's slowest decision for 0.1 mV after an opposite decision is
-33.8, 37.6 and 31.6 ns at tt, ss_cold and ff_hot (limit 50 ns, extracted).
+30.4, 33.8 and 28.3 ns at tt, ss_cold and ff_hot (limit 50 ns, extracted).
 
 10 Controller
 =============
@@ -410,10 +439,11 @@ signoff/comparator.toml``.
 =============================================  ==============================
 Check                                          Result
 =============================================  ==============================
-DRC (KLayout deck and Magic's full rules)      no violation (antenna not run)
+DRC (KLayout deck and Magic's full rules)      no violation
+Antenna (Magic's antennacheck, make antenna)   0 violations
 LVS (Netgen)                                   339 devices and 13 ports match
 Area (78.25 x 64.68 um)                        5096.6 um2
-Extracted wiring on dp and dn                  34.53 and 34.63 fF
+Extracted wiring on dp and dn                  33.35 and 33.45 fF
 =============================================  ==============================
 
 .. image:: comparator_layout.png
@@ -432,13 +462,14 @@ The following limits stand at this release.
   comparator core is drawn and extracted.
 - DNL, INL and SNDR come from the model, which is checked against the
   transistors on ten DC inputs only.
-- The stretch aim of 0.5 mV offset after trim is missed in 11 of 72 samples
-  (worst 0.648 mV at ff_hot).
+- The drift with the 27 C code held reaches 2.01 mV at ff_hot, over the own
+  row's 1.5 mV in 10 of 72 samples; the comparator draws 1.545 pJ a decision
+  against its own row's 1.3 pJ.
 - Comparator noise is a .noise estimate at a bias point taken from a
   transient.
 - Power by block is measured at tt only, outside CI, over three conversions.
-- The CPU budgets of the plan for the trim, offset, decision, converter and
-  model benches are missed, and so is its 45 minutes for the whole of CI in
-  one of the two last CI runs (44.5 and 48.0 minutes). They stand in the
-  project's list of open items with their figures (signoff/pending, printed
-  by CI). No row of the specification stands there.
+- The CPU budgets of the plan for the offset, decision and model benches are
+  missed, and so are three design budgets of the trim step (window, spread
+  and the reach budget at ss_cold); they stand in the project's list of open
+  items with their figures (signoff/pending, printed by CI), with the two
+  own rows above. No row of the specification stands there.

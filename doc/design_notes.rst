@@ -692,3 +692,65 @@ Fix
    and 1.545 pJ drawn; the bias source halved with two 20 um pfets in
    series, 1.617 pJ, higher, for a reason not analysed (undone). The row stays pending: a lower Csum shrinks the reach, which at
    ss_cold is 43.56 mV against a limit of 40.
+
+31 Offset searches over their CPU budget
+========================================
+
+Failure
+   In the CI runs of commits 511945a and 9b46fcc the offset bench took 98 to
+   304 s of CPU a sample against 60 s, the trim bench 397 to 445 s a corner
+   against 6 min, and the model bench's mismatch part 25 to 98 s a run
+   against 30 s; the whole of CI took 44.5 and 48.0 minutes.
+
+Cause
+   Every threshold was a bisection of about ten one-cycle transients of the
+   extracted comparator, each about 1 s of CPU.
+
+Fix
+   Each search now reads, besides the decision, the StrongARM's outp - outn
+   at the instant when their common mode has fallen by 5 % of vdd, early in
+   regeneration, where it is close to linear in the input. Secant steps on
+   it land near the offset in one or two runs; one decision half a
+   resolution to each side confirms it, and where both agree single
+   decisions walk a resolution at a time toward the offset. The gap between
+   the zero of the voltage and the decision threshold (the latch's own
+   mismatch acts after the reading) is learnt from the last searches, and
+   a search that still fails falls back to the bisection, so no offset is
+   less exact than before (tests/test_secant_search.py). Single-bench runs
+   on the drawn comparator: trim at tt 194.5 s in 316 runs (40 searches
+   not confirmed at once), offset 43 to 48 s a sample at tt, 52 to 68 s at
+   ss_cold and 65 to 79 s at ff_hot, with four samples at once.
+
+32 Drift with the 27 C code held over its budget
+================================================
+
+Failure
+   Own row offset_drift_held, the largest offset at -40 and 85 C with the
+   code found at 27 C held, reached 1.61, 1.65 and 2.01 mV at tt, ss_cold
+   and ff_hot in the CI run of commit e44994f (limit 1.5 mV; 10 of 72
+   samples over), on the drawn comparator.
+
+Cause
+   Found by fitting each corner's 24 offsets at -40 C and at 85 C to a
+   line in the 27 C code (figures of that CI run). At -40 C the offset
+   follows the code (correlation 0.46 to 0.77, 0.05 to 0.07 mV a code):
+   that is the trim's shift, code times the step, with the step 15 %
+   smaller at -40 C than at 27 C (tt, below). At 85 C it hardly does
+   (slope -0.006 to -0.029 mV a code): the lines cross code 0 at 0.17,
+   0.52 and 0.95 mV at ss_cold, tt and ff_hot, and a spread of 0.34 to
+   0.74 mV rms about them remains, which follows the sample, not the code; ff_hot sample 4, at code -2, reached 2.01 mV. Which
+   devices' mismatch moves the offset at 85 C was not separated: with the
+   latch's nfets four times larger (w 4, l 1) four schematic samples at tt
+   moved both ways by up to 0.5 mV, no clear change. Trim sweeps of the
+   extracted comparator without mismatch at tt, -40, 27 and 85 C
+   (single-bench runs with --at temp, outputs not kept) put the offset at
+   code 0 at -2.87, -3.14 and -3.00 mV, nearly flat, while the middle step
+   went 0.693, 0.811 and 0.892 mV; about half of that offset (1.5 mV) is
+   the kick on inn, which floats on 2.4 pF while inp is held through
+   50 Ohm: giving inp the same floating 2.4 pF in a scratch copy of the
+   bench moved it to -1.52, -1.67 and -1.45 mV.
+
+Fix
+   None yet; the row stands on the pending list with its figures. A bias
+   that holds the step over temperature (note 29) would take the cold
+   part; the hot part needs its devices found first.

@@ -25,6 +25,11 @@ they name. The rows covered by the model, the controller bench and the flow
 (R4, R7, R9, M2, M3, M9, M10 and S2) quote the CI run of commit 511945a; the
 CI run of commit 9b46fcc gave the same figures.
 
+The plan's step toward the offset stretch row (its section 14.1) was reviewed
+by one reader who saw only the specification and the plan (R11 and M14). The
+figures in those rows come from the CI run of commit e44994f, with the
+comparator simulated as its extracted layout.
+
 The model departs from the plan's DAC equation in one term. The plan adds
 every decision's kickback residual to vtop, while the model holds the
 residual of the last decision only, because a run of the kickback fixture to
@@ -312,6 +317,30 @@ fix taken and the test or run that covers it. "CI run" means
        decision_time) on the extracted comparator. In the CI run of
        commit 03a24e8 the slower decision took 33.8, 37.6 and 31.6 ns at
        tt, ss_cold and ff_hot (at most 50 ns): met.
+   * - R11
+     - The first step window could not be met: a 1.0 pJ decision caps
+       Csum near 190 fF, which pulls x(63) to about 0.24, so the reach
+       needs a 0.685 mV middle step at ss_cold against 0.75 mV at ff_hot
+       (a spread of 1.09), while Id/gm keeps about 1.08 over temperature
+       even at constant overdrive, and a constant-gm bias raises the
+       spread to about 1.9.
+     - serious
+     - The stretch limit itself as the budget, with steps in codes -18
+       to 18 at most 0.85 mV and a spread at most 1.24; energy at most
+       1.3 pJ and the drift at most 1.5 mV as own rows. Taken: trim units
+       0.28 um long (design note 28) and the history removed from the
+       bench (design note 27). A constant-overdrive bias was tried and
+       ran out of headroom at ss_cold (design note 29); the tail keeps
+       its fixed current.
+     - CI run, benches trim and offset at three corners and own rows
+       offset_drift_held and comparator_energy. In the CI run of commit
+       e44994f offset_after_trim_stretch was met at every corner (worst
+       0.467 mV at ff_hot over 72 samples) with histories of -0.022 to
+       0.063 mV. Missed and on signoff/pending: the window's steps at
+       ff_hot (0.943 mV), the spread (1.37), the reach budget at ss_cold
+       (43.57 mV against 44; the limit of 40 mV is met), the drift (2.01
+       mV at ff_hot, design note 32) and the energy (1.545 pJ, three
+       attempts, design note 30).
    * - M8
      - An ff_hot middle step budget of 1.25 mV gave a 1.33 mV end step.
      - minor
@@ -355,3 +384,14 @@ fix taken and the test or run that covers it. "CI run" means
      - 50 ns at every corner, half of the 100 ns that the controller
        gives a decision.
      - As R10.
+   * - M14
+     - The step window covers codes -18 to 18, since 10.6 mV at the
+       smallest step needs code 17.
+     - minor
+     - The trim bench prints the largest and smallest step over codes
+       -18 to 18 (step_window_max_mv, step_window_min_mv) at every
+       corner.
+     - CI run, bench trim. In the CI run of commit e44994f the window's
+       steps were 0.791 to 0.830, 0.653 to 0.690 and 0.899 to 0.943 mV
+       at tt, ss_cold and ff_hot. Offsets before trim now reach 15.16 mV,
+       and one ss_cold sample took code -19, outside the window.
