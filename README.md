@@ -35,11 +35,12 @@ The table below gives the figures of the CI run of commit e44994f: `.ci/run` on 
 an empty HOME, which took 25.7 minutes on 8 cores. Its `signoff run signoff/comparator.toml` ended
 SIGNOFF PASS, and its `signoff run signoff/ricsar.toml` SIGNOFF OPEN: every row of the
 specification was met, and the two own rows that this step of the design added, comparator_energy
-and offset_drift_held, were missed and stand on signoff/pending with their figures. In that run the
-own row offset_drift_held was judged at tt alone (24 samples); it now names all three corners, whose
-figures the offset bench printed in the same run (section 1.2). The row comparator_energy was
-listed as an error there, because its record of three attempts named text in place of files; the
-records are now files (doc/attempts/). "Extracted" means that the comparator core was simulated as
+and offset_drift_held, were missed and stand on signoff/pending with their figures. The CI run of
+commit be15b03, on a clean clone in 27.8 minutes, gave every figure the same, with the same
+verdicts, but for the decision times (within 0.04 ns, the decision bench now searching by secant
+steps); in it the own row offset_drift_held was judged at all three corners (in the run of e44994f
+at tt alone), and the row comparator_energy read its three records of attempts from doc/attempts/
+(in the run of e44994f they were text, which signoff listed as an error). "Extracted" means that the comparator core was simulated as
 its C-only extraction from the Magic layout, with the other blocks as schematics with estimated
 wire loads; "schematic" means the hand-written netlists with the kit's models alone; "model" means
 the real-number model, whose parameters the model bench measured at the same corner and sample on
@@ -87,8 +88,8 @@ command bench "on the schematic"; in these runs the comparator was the netlist e
 | sampling_switch_ron_spread (own) | Spread of the sampling array's on-resistance over 0.4 to 1.4 V | at most 150 Ohm | 102.4 Ohm | ss_cold | met | schematic |
 | bp_driver_settling (own) | Bottom-plate error 60 ns after a driver edge, bits 7 and 6 (a quarter LSB) | at most 0.977 mV | 0.00028 mV | ss_cold | met | schematic |
 
-The offset_drift_held figure is the largest over the three corners' 72 samples (the run judged tt
-alone, 1.61 mV at tt sample 4). The setup slack of 0.000 ns is the D pin of the enable latch of the
+The offset_drift_held figure is the largest over the three corners' 72 samples, as the run of
+be15b03 judged it (that of e44994f judged tt alone, 1.61 mV at tt sample 4). The setup slack of 0.000 ns is the D pin of the enable latch of the
 comparator clock, which borrows time while it is open; section 1.5 gives the other endpoints.
 signoff/pending holds the two own rows above, three design budgets of the plan that are missed
 (section 1.1), the antenna check that signoff does not make on a drawn block (section 4) and the CPU
@@ -392,15 +393,17 @@ and the model's block runs (39 to 41 s), which go on while its transistors run.
 | converter, with the model's block runs | 592.8 s (1104 s) | 621.4 s (1139 s) | 595.6 s (1118 s) | 900 s | met |
 | model, a run (25 a corner) | 44.5 to 53.0 s | 40.9 to 56.4 s | 46.4 to 55.5 s | 30 s a sample, 2 min for sndr | over a sample |
 | model, its mismatch part (C_k, Cp, trim law) | 20.3 to 28.3 s | 18.2 to 32.7 s | 23.9 to 32.1 s | 30 s | over in 4 of 75 runs |
-| decision (comparator.toml) | 61.9 s (90 s) | 52.7 s (68 s) | 55.7 s (69 s) | 60 s | over at tt |
+| decision (comparator.toml), secant search from commit be15b03 | 47.1 s (61.9 s) | 36.9 s (52.7 s) | 48.9 s (55.7 s) | 60 s | met |
 | flow | 88 s | | | 10 min | met |
 
-The whole of `.ci/run` took 25.7 minutes (1544 s) on 8 cores, against 48.0 minutes for 9b46fcc:
-within the plan's 45 minutes and its aim of 30. The offset bench's samples that run over 60 s are
-mostly those whose decisions near the threshold are read again at 95 ns (up to 49 late runs in one
-ss_cold sample). After that run the decision bench also moved to the secant search, which took
-37.0 s at tt in a single-bench run (`signoff sim signoff/comparator.toml decision --corner tt`)
-with the same decision time. Every budget missed is listed in signoff/pending.
+The decision bench's figures are from the CI run of commit be15b03, with those of e44994f in
+brackets. The whole of `.ci/run` took 25.7 minutes (1544 s) on 8 cores for e44994f and 27.8 minutes
+(1666 s) for be15b03, against 48.0 minutes for 9b46fcc: within the plan's 45 minutes and its aim of
+30. The offset bench's samples that run over 60 s are mostly those whose decisions near the
+threshold are read again at 95 ns (up to 49 late runs in one ss_cold sample). The CPU times move
+with the load of the machine: in the run of be15b03 the offset bench took 42.9 to 126.2 s a sample
+(52 of 72 over 60 s) and the model's mismatch part 20.4 to 43.5 s (24 of 75 over 30 s), on the same
+figures. Every budget missed is listed in signoff/pending.
 
 ## 6 Documents
 
