@@ -6,8 +6,6 @@
 .param tper   = {1/fclk}
 .param ramp   = {tedge/0.8}
 .param vstep  = 20m
-.param vhigh  = {vcm + vstep}
-.param vlow   = {vcm - vstep}
 .param tstart = 20n
 .param tread  = {tper/2 - 5n}
 
@@ -40,23 +38,25 @@ rtrim6    trim_s trim6 {rsrc_pin}
 *------------------------------------------------------------------------------
 * Inputs
 *------------------------------------------------------------------------------
-* inn is the floating 2.4 pF top plate, held at vcm through 1 GOhm. inp moves
-* at each falling edge, as the DAC does, low for edge 0 and then high and low
-* in turn.
+* As in the converter, inp is vcm through its source and inn is the floating
+* 2.4 pF top plate, held at vcm through 1 GOhm, whose far plate (the DAC's
+* bottom plates) moves. The far plate steps 1 ns after the operating point, so
+* that inn is above vcm for edge 0, and then moves at each falling edge, as the
+* DAC does, putting inn below and above vcm in turn.
+vinp_src inp_s 0 {vcm}
+rinp     inp_s inp {rsrc_ref}
 vinn_src inn_s 0 {vcm}
 rinn     inn_s inn 1g
-cinn     inn   0   2.4p
-
-vinp_src inp_s 0 pwl(0 {vlow}
-+ {tstart + 0.5*tper} {vlow}  {tstart + 0.5*tper + ramp} {vhigh}
-+ {tstart + 1.5*tper} {vhigh} {tstart + 1.5*tper + ramp} {vlow}
-+ {tstart + 2.5*tper} {vlow}  {tstart + 2.5*tper + ramp} {vhigh}
-+ {tstart + 3.5*tper} {vhigh} {tstart + 3.5*tper + ramp} {vlow}
-+ {tstart + 4.5*tper} {vlow}  {tstart + 4.5*tper + ramp} {vhigh}
-+ {tstart + 5.5*tper} {vhigh} {tstart + 5.5*tper + ramp} {vlow}
-+ {tstart + 6.5*tper} {vlow}  {tstart + 6.5*tper + ramp} {vhigh}
-+ {tstart + 7.5*tper} {vhigh} {tstart + 7.5*tper + ramp} {vlow})
-rinp     inp_s inp {rsrc_ref}
+cinn     inn   dac 2.4p
+vdac     dac   0   pwl(0 0 1n 0 {1n + ramp} {vstep}
++ {tstart + 0.5*tper} {vstep}  {tstart + 0.5*tper + ramp} {-vstep}
++ {tstart + 1.5*tper} {-vstep} {tstart + 1.5*tper + ramp} {vstep}
++ {tstart + 2.5*tper} {vstep}  {tstart + 2.5*tper + ramp} {-vstep}
++ {tstart + 3.5*tper} {-vstep} {tstart + 3.5*tper + ramp} {vstep}
++ {tstart + 4.5*tper} {vstep}  {tstart + 4.5*tper + ramp} {-vstep}
++ {tstart + 5.5*tper} {-vstep} {tstart + 5.5*tper + ramp} {vstep}
++ {tstart + 6.5*tper} {vstep}  {tstart + 6.5*tper + ramp} {-vstep}
++ {tstart + 7.5*tper} {-vstep} {tstart + 7.5*tper + ramp} {vstep})
 
 *------------------------------------------------------------------------------
 * Comparator and its load
@@ -64,7 +64,7 @@ rinp     inp_s inp {rsrc_ref}
 xcmp  inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd_cmp 0 comparator
 xload clkn cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
-.save v(clk) v(inp) v(inn) v(cmp) v(vdd_cmp) i(vsupply_cmp)
+.save v(clk) v(inp) v(inn) v(dac) v(cmp) v(vdd_cmp) i(vsupply_cmp)
 .options method=gear trtol=1
 .tran 0.1n {tstart + 9*tper + 1n} 0 0.5n
 

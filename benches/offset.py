@@ -25,19 +25,19 @@ def search_code(bench, search=None):
     and a first estimate come from one-cycle decisions; the offsets of the two candidate
     codes are then measured after a forced previous decision of each polarity."""
     search = search or offset_search.SecantSearch(bench.probe, RESOLUTION, LIMIT)
-    return offset_search.best_code(search.decide, WIDTH, RESOLUTION, LIMIT, refine_width=REFINE_WIDTH,
+    return offset_search.best_code(bench.decide, WIDTH, RESOLUTION, LIMIT, refine_width=REFINE_WIDTH,
                                    find=search.find)
 
 
-def reference_code(search):
+def reference_code(bench, search):
     """The 27 C code from one-cycle decisions alone, for the drift figure."""
-    code, _, _ = offset_search.best_code(search.decide, WIDTH, RESOLUTION, LIMIT, histories=(None,),
+    code, _, _ = offset_search.best_code(bench.decide, WIDTH, RESOLUTION, LIMIT, histories=(None,),
                                          find=search.find)
     return code
 
 
-def one_cycle_offset(search, code, width, guess=0.0):
-    return search.find(code, None, guess, width)
+def one_cycle_offset(search, code, width):
+    return search.find(code, None, 0.0, width)
 
 
 def main():
@@ -56,7 +56,7 @@ def main():
     else:
         bench.set_temperature(REFERENCE_TEMPERATURE)
         search.forget()
-        reference = reference_code(search)
+        reference = reference_code(bench, search)
     drift = []
     for temperature in DRIFT_TEMPERATURES:
         bench.set_temperature(temperature)

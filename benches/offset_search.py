@@ -284,9 +284,6 @@ class SecantSearch:
         """Expected offset where the differential voltage crosses zero at 'zero'."""
         return _number("zero", zero) + self.gap(zero)
 
-    def decide(self, v, code, previous):
-        return _reading(lambda value: self.probe(value, code, previous), v)[0]
-
     def find(self, code, previous, guess, width):
         """Offset at a code after a forced previous decision (0, 1 or None). An offset
         found before in this session is not searched again."""

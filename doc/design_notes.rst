@@ -754,3 +754,42 @@ Fix
    None yet; the row stands on the pending list with its figures. A bias
    that holds the step over temperature (note 29) would take the cold
    part; the hot part needs its devices found first.
+
+33 Own rows judged short of what they claim
+===========================================
+
+Failure
+   In the CI run of commit e44994f the own row offset_drift_held was judged
+   at tt alone, over 24 samples, although the plan budgets the drift at
+   every corner, and the row comparator_energy was listed as an error.
+
+Cause
+   A row with samples and no corners list is judged at the typical corner
+   only; and the row's out_of_reach list named its three attempts in words,
+   where signoff reads each entry as the path of a record.
+
+Fix
+   offset_drift_held names tt, ss_cold and ff_hot (72 values from the CI
+   run of commit be15b03 on), and each attempt is a record in
+   doc/attempts/ that the row names.
+
+34 Energy bench driven from inp
+===============================
+
+Failure
+   A reading of the comparator_energy deck after the CI runs found it
+   moving inp 20 mV about vcm through 50 Ohm, while in the converter inp
+   stays at vcm and inn, the floating top plate, is moved by the DAC
+   through the 2.4 pF capacitor: the bench drove the comparator as the
+   converter does not (the same kind of difference as note 27).
+
+Cause
+   The deck was written before the offset benches moved their forced
+   decisions to the DAC side.
+
+Fix
+   inp is held at vcm and the far plate of the 2.4 pF capacitor on inn
+   steps 20 mV after the operating point and at each falling edge. At tt
+   the energy went from 1.5450 to 1.5459 pJ (single-bench run,
+   ``signoff sim signoff/ricsar.toml comparator_energy --corner tt``):
+   the figure holds, since most of it is the reset.

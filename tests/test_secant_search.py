@@ -215,10 +215,10 @@ def test_the_session_counts_its_fallbacks():
     assert (session.searches, session.fallbacks) == (1, 1)
 
 
-def test_session_decisions_are_checked():
+def test_session_readings_are_checked():
     session = offset_search.SecantSearch(lambda v, code, previous: (1, 0.0), RESOLUTION, LIMIT)
     with pytest.raises(SearchError):
-        session.decide(0.0, 0, None)
+        session.find(0, None, 0.0, 1e-3)
 
 
 @pytest.mark.parametrize("start, history, shift, code", [(20.3e-3, 0.0, 0.0, 20), (-30.8e-3, 0.0, 0.0, -31),
@@ -228,7 +228,7 @@ def test_best_code_agrees_with_the_bisection(start, history, shift, code):
     secant = TrimmedLatch(start, 1e-3, history=history, gap=30e-6, shift=shift)
     plain = TrimmedLatch(start, 1e-3, history=history, shift=shift)
     session = offset_search.SecantSearch(secant, RESOLUTION, LIMIT)
-    found = offset_search.best_code(session.decide, 1e-3, RESOLUTION, LIMIT, refine_width=0.1e-3, find=session.find)
+    found = offset_search.best_code(lambda v, c, p: secant(v, c, p)[0], 1e-3, RESOLUTION, LIMIT, refine_width=0.1e-3, find=session.find)
     expected = offset_search.best_code(lambda v, c, p: plain(v, c, p)[0], 1e-3, RESOLUTION, LIMIT,
                                        refine_width=0.1e-3)
     assert found[0] == expected[0] == code
