@@ -170,7 +170,7 @@ offsets, which are also the worst of 24 samples a corner.
      - own row, at most 1.5 mV (missed)
      - extracted
    * - Comparator energy a decision
-     - 1.545 pJ
+     - 1.546 pJ
      -
      -
      - own row, at most 1.3 pJ (missed)
@@ -291,8 +291,8 @@ is over the own row's 1.5 mV in 10 of the 72 samples. The stretch limit of
 ---------------------
 
 The comparator alone on its own supply, driven as in the converter, draws
-1.545 pJ a decision at tt (bench comparator_energy, mean of eight
-alternating decisions), against the own row's 1.3 pJ. Most of it recharges
+1.546 pJ a decision at tt (bench comparator_energy, mean of eight
+alternating decisions, CI run of commit 37de9b7), against the own row's 1.3 pJ. Most of it recharges
 dp, dn, outp and outn at every reset, whose capacitance the trim's reach
 needs.
 
@@ -463,7 +463,7 @@ The following limits stand at this release.
 - DNL, INL and SNDR come from the model, which is checked against the
   transistors on ten DC inputs only.
 - The drift with the 27 C code held reaches 2.01 mV at ff_hot, over the own
-  row's 1.5 mV in 10 of 72 samples; the comparator draws 1.545 pJ a decision
+  row's 1.5 mV in 10 of 72 samples; the comparator draws 1.546 pJ a decision
   against its own row's 1.3 pJ.
 - Comparator noise is a .noise estimate at a bias point taken from a
   transient.

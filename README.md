@@ -40,7 +40,9 @@ commit be15b03, on a clean clone in 27.8 minutes, gave every figure the same, wi
 verdicts, but for the decision times (within 0.04 ns, the decision bench now searching by secant
 steps); in it the own row offset_drift_held was judged at all three corners (in the run of e44994f
 at tt alone), and the row comparator_energy read its three records of attempts from doc/attempts/
-(in the run of e44994f they were text, which signoff listed as an error). "Extracted" means that the comparator core was simulated as
+(in the run of e44994f they were text, which signoff listed as an error). The CI run of commit
+37de9b7, on a clean clone in 29.5 minutes, gave every figure and verdict as be15b03 but for the
+energy per decision, 1.546 pJ, from the energy deck now driving inn as the converter does. "Extracted" means that the comparator core was simulated as
 its C-only extraction from the Magic layout, with the other blocks as schematics with estimated
 wire loads; "schematic" means the hand-written netlists with the kit's models alone; "model" means
 the real-number model, whose parameters the model bench measured at the same corner and sample on
@@ -77,7 +79,7 @@ command bench "on the schematic"; in these runs the comparator was the netlist e
 | comparator_area | Area of the drawn comparator core, reported, never gating | no limit | 5096.6 um2 | | measured | layout |
 | decision_time (own, comparator.toml) | Clock edge to cmp at half supply for 0.1 mV after an opposite decision | at most 50 ns | 33.8 ns | ss_cold | met | extracted |
 | offset_drift_held (own) | Offset at -40 and 85 C with the 27 C code held, largest absolute value | at most 1.5 mV | 2.01 mV | ff_hot sample 4 | missed, pending | extracted |
-| comparator_energy (own) | Comparator supply energy per decision at tt, mean of eight alternating decisions | at most 1.3 pJ | 1.545 pJ | tt | missed, pending (three attempts) | extracted |
+| comparator_energy (own) | Comparator supply energy per decision at tt, mean of eight alternating decisions | at most 1.3 pJ | 1.546 pJ | tt | missed, pending (three attempts) | extracted |
 | dnl_extremes (own) | DNL at the worst mismatch sample of ss_cold and ff_hot | at most 0.5 LSB | 0.156 LSB | ff_hot sample 6 | met | model |
 | missing_codes_extremes (own) | Missing codes at the worst mismatch sample of ss_cold and ff_hot | at most 0 codes | 0 codes | every sample | met | model |
 | inl_extremes (own) | INL at the worst mismatch sample of ss_cold and ff_hot | at most 0.75 LSB | 0.136 LSB | ff_hot sample 13 | met | model |
@@ -140,10 +142,12 @@ codes -18 to 18. In 13 of the 72 samples some decisions near the threshold were 
 50 ns after the clock edge and were read again at 95 ns, where the controller reads them (design
 note 23).
 
-The comparator draws 1.545 pJ from its own supply a decision at tt (bench comparator_energy, mean
-of eight alternating decisions after a warm-up clock edge), against the own row's 1.3 pJ. Most of it
-resets dp, dn, outp and outn; design note 30 and the three records in doc/attempts/ give the
-attempts.
+The comparator draws 1.546 pJ from its own supply a decision at tt (bench comparator_energy, mean
+of eight alternating decisions after a warm-up clock edge, CI run of commit 37de9b7), against the
+own row's 1.3 pJ. From that commit the deck moves inn through the DAC side of its 2.4 pF capacitor
+with inp at vcm, as the converter does; moving inp instead, as before, gave 1.545 pJ (design note
+34). Most of it resets dp, dn, outp and outn; design note 30 and the three records in doc/attempts/
+give the attempts.
 
 ### 1.3 Conversions
 
@@ -374,7 +378,8 @@ signoff runs no antenna rules on a drawn block (its help says so), and the input
 units' gates hang on long wires, so `make antenna` (layout/antenna.tcl) runs Magic's antenna check
 on the drawn comparator in build/antenna/ and fails on any violation or on output it cannot read;
 CI runs it, and signoff/pending keeps a row whose reason starts with 'tool:' for what signoff leaves
-out. A long wire planted on a gate in a scratch copy gave 17 violations there.
+out. A long wire planted on a gate in a scratch copy of the layout gave 17 violations in a run of
+the same check outside CI, whose output is not kept.
 
 ## 5 CPU time
 
