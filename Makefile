@@ -119,51 +119,74 @@ flow:
 	python3 benches/flow.py
 
 #------------------------------------------------------------------------------
-# Comparator layout
+# Drawn cells
 #------------------------------------------------------------------------------
-# Magic writes comparator.mag, its subcells and comparator.gds into build/layout
-layout: $(LAYOUT)/comparator.mag
+# Magic writes comparator.mag, its subcells and comparator.gds into build/layout,
+# and every other drawn cell into a folder of its own there
+DRAWN := comparator cdac top_switch
 
-$(LAYOUT)/comparator.mag: layout/comparator.tcl
+layout: $(LAYOUT)/comparator.mag $(LAYOUT)/cdac/cdac.mag $(LAYOUT)/top_switch/top_switch.mag
+
+define draw
 	$(call need_tool,magic)
 	$(call need_file,$(MAGICRC))
-	@mkdir -p $(LAYOUT)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1 \
-		|| { grep -i "error\|conflict" $(LAYOUT)/magic.log >&2; exit 1; }
-	@test -f $@ || { grep -i "error" $(LAYOUT)/magic.log >&2; exit 1; }
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(dir $@)magic.log 2>&1 \
+		|| { grep -i "error\|conflict" $(dir $@)magic.log >&2; exit 1; }
+	@test -f $@ || { grep -i "error" $(dir $@)magic.log >&2; exit 1; }
+endef
 
-layout-png: doc/comparator_layout.png
+$(LAYOUT)/comparator.mag: layout/comparator.tcl
+	$(draw)
 
-doc/comparator_layout.png: $(LAYOUT)/comparator.mag layout/comparator_png.py
-	$(PYTHON_KLAYOUT) layout/comparator_png.py $(LAYOUT)/comparator.gds $@
+$(LAYOUT)/cdac/cdac.mag: layout/cdac.tcl
+	$(draw)
+
+$(LAYOUT)/top_switch/top_switch.mag: layout/top_switch.tcl
+	$(draw)
+
+layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
+
+doc/comparator_layout.png: $(LAYOUT)/comparator.mag layout/layout_png.py
+	$(PYTHON_KLAYOUT) layout/layout_png.py $(LAYOUT)/comparator.gds $@
+
+doc/cdac_layout.png: $(LAYOUT)/cdac/cdac.mag layout/layout_png.py
+	$(PYTHON_KLAYOUT) layout/layout_png.py $(LAYOUT)/cdac/cdac.gds $@
+
+doc/top_switch_layout.png: $(LAYOUT)/top_switch/top_switch.mag layout/layout_png.py
+	$(PYTHON_KLAYOUT) layout/layout_png.py $(LAYOUT)/top_switch/top_switch.gds $@
 
 # signoff runs no antenna rules on a drawn block, so Magic's antennacheck stands
-# in. It extracts a copy in build/antenna to keep .ext files out of build/layout.
+# in. It extracts copies in build/antenna to keep .ext files out of build/layout.
 ANTENNA := $(BUILD)/antenna
 
 antenna:
 	$(call need_tool,magic)
 	$(call need_file,$(MAGICRC))
-	@test -f $(LAYOUT)/comparator.mag || { echo "$(LAYOUT)/comparator.mag does not exist (run make layout)" >&2; exit 1; }
 	@rm -rf $(ANTENNA)
-	@mkdir -p $(ANTENNA)
-	@cp $(LAYOUT)/*.mag $(ANTENNA)/
-	@cd $(ANTENNA) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/antenna.tcl < /dev/null > magic.log 2>&1 \
-		|| { tail -n 20 magic.log >&2; echo "magic failed, see $(ANTENNA)/magic.log" >&2; exit 1; }
-	@count=$$(sed -n 's/^antenna violations = //p' $(ANTENNA)/magic.log); \
-	if [[ ! $$count =~ ^[0-9]+$$ ]]; then \
-	  tail -n 20 $(ANTENNA)/magic.log >&2; echo "no antenna count in $(ANTENNA)/magic.log" >&2; exit 1; \
-	fi; \
-	echo "antenna violations = $$count"; \
-	if (( count > 0 )); then \
-	  grep -B 1 -A 3 "^Antenna violation" $(ANTENNA)/magic.log | head -n 40 >&2; exit 1; \
-	fi
+	@status=0; for cell in $(DRAWN); do \
+	  folder=$(LAYOUT); [[ $$cell == comparator ]] || folder=$(LAYOUT)/$$cell; \
+	  test -f $$folder/$$cell.mag || { echo "$$folder/$$cell.mag does not exist (run make layout)" >&2; exit 1; }; \
+	  mkdir -p $(ANTENNA)/$$cell && cp $$folder/*.mag $(ANTENNA)/$$cell/; \
+	  log=$(ANTENNA)/$$cell/magic.log; \
+	  ( cd $(ANTENNA)/$$cell && ANTENNA_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) \
+	      $(CURDIR)/layout/antenna.tcl < /dev/null > magic.log 2>&1 ) \
+	    || { tail -n 20 $$log >&2; echo "magic failed, see $$log" >&2; exit 1; }; \
+	  count=$$(sed -n 's/^antenna violations = //p' $$log); \
+	  if [[ ! $$count =~ ^[0-9]+$$ ]]; then \
+	    tail -n 20 $$log >&2; echo "no antenna count in $$log" >&2; exit 1; \
+	  fi; \
+	  echo "$$cell: antenna violations = $$count"; \
+	  if (( count > 0 )); then \
+	    grep -B 1 -A 3 "^Antenna violation" $$log | head -n 40 >&2; status=1; \
+	  fi; \
+	done; exit $$status
 
 #------------------------------------------------------------------------------
 # Power of each block at typical outside CI
 #------------------------------------------------------------------------------
-# The converter run with a probe on each block's supply; the README and the
-# datasheet record its figures
+# The converter run with a probe on each block's supply; the datasheet
+# records its figures
 power-split: deps netlist layout
 	$(call need_tool,signoff)
 	signoff sim signoff/ricsar.toml power_split --corner tt --out $(BUILD)/power_split
@@ -172,8 +195,8 @@ power-split: deps netlist layout
 # Crossings outside CI
 #------------------------------------------------------------------------------
 # Slow devices hot and fast devices cold, each at its own corner's supply, and
-# fast devices hot at the low supply. Results go to build/crossings/; the README
-# records them.
+# fast devices hot at the low supply. Results go to build/crossings/; the
+# datasheet records them.
 CROSSINGS     := ss_cold:temp=85 ff_hot:temp=-40 ff_hot:vdd=1.7
 CROSS_BENCHES := trim top_switch sampling_switch_ron bp_driver_settling
 

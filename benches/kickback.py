@@ -1,6 +1,7 @@
 #------------------------------------------------------------------------------
 # kickback.py    Top-plate residual of one comparator evaluation
 #------------------------------------------------------------------------------
+import argparse
 import sys
 from pathlib import Path
 
@@ -14,7 +15,7 @@ SHIFT_BIT = 3
 EDGE_MARGIN = 2e-9
 
 
-def write_deck(conditions, path, periods_after=2.5):
+def write_deck(conditions, path, periods_after=2.5, cdac_schematic=False):
     """The CDAC is sampled at vcm with code 0x80 and bit 3 at 'before', then bit 3 moves to
     'after', which puts vtop about 29 mV above or below vcm. The DAC then stays still while
     the comparator evaluates, three times unless 'periods_after' cuts the run short."""
@@ -32,11 +33,15 @@ def write_deck(conditions, path, periods_after=2.5):
             level = "{vdd}" if (START_CODE >> bit) & 1 else "0"
         bits.append(f"vdac{bit} dac{bit}_s 0 {level}\nrdac{bit} dac{bit}_s dac{bit} {{rsrc_pin}}")
     sizes = {7: "wn=1 wp=2.4", 6: "wn=0.5 wp=1.6"}
+    # The specification judges the drawn comparator on the CDAC's schematic,
+    # which is then left out of the cells that signoff supplies
+    cdac = f".include {ROOT / 'cells' / 'cdac.spice'}" if cdac_schematic else ""
     drivers = "\n".join(f"xdrv{bit} dac{bit} drv_en vrefh vrefl bp{bit} vdd 0 bp_driver {sizes.get(bit, 'wn=0.42 wp=0.84')}"
                         for bit in range(8))
     path.write_text(f"""* ricsar kickback on the CDAC top plate
 .include {conditions['header']}
 .include {conditions['netlist']}
+{cdac}
 .param before=0
 .param after=1
 
@@ -85,9 +90,9 @@ def residual(session, first_edge, period, stop, before, after, max_step=0.5e-9):
     return measure.kickback_residual(times, difference, edges, EDGE_MARGIN), decision
 
 
-def both_residuals(conditions, session, folder, periods_after=2.5, max_step=0.5e-9):
+def both_residuals(conditions, session, folder, periods_after=2.5, max_step=0.5e-9, cdac_schematic=False):
     """Residuals with vtop above and below vcm, after checking both decisions."""
-    deck, first_edge, period, stop = write_deck(conditions, folder / "kickback.sp", periods_after)
+    deck, first_edge, period, stop = write_deck(conditions, folder / "kickback.sp", periods_after, cdac_schematic)
     session.load(deck)
     vdd = conditions["vdd"]
 
@@ -100,9 +105,13 @@ def both_residuals(conditions, session, folder, periods_after=2.5, max_step=0.5e
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Top-plate residual of one comparator evaluation.")
+    parser.add_argument("--cdac-schematic", action="store_true",
+                        help="simulate cells/cdac.spice rather than the CDAC that signoff supplies")
+    options = parser.parse_args()
     conditions = ngspice.bench_conditions()
     session = ngspice.Session(conditions["dir"] / "ngspice.log")
-    above, below = both_residuals(conditions, session, conditions["dir"])
+    above, below = both_residuals(conditions, session, conditions["dir"], cdac_schematic=options.cdac_schematic)
     print(f"residual_above_mv = {above * 1e3:.4f}")
     print(f"residual_below_mv = {below * 1e3:.4f}")
     print(f"residual_mv = {abs(measure.worst_magnitude([above, below])) * 1e3:.4f}")

@@ -9,19 +9,12 @@ import sys
 from pathlib import Path
 
 #------------------------------------------------------------------------------
-# Unit and wire estimates
+# Unit
 #------------------------------------------------------------------------------
 BITS           = 8
 UNIT_W_UM      = 2.0     # kit minimum, smallest unit that keeps DNL sigma low
 UNIT_L_UM      = 2.0
 MIN_SIDE_UM    = 2.0
-
-# Estimated wire loads to vss until the array is drawn, in fF. The top plate
-# (capm, met4 strap) sees less substrate than the met3 bottom plates do.
-TOP_BASE_FF    = 30.0
-TOP_UNIT_FF    = 0.15
-BOTTOM_BASE_FF = 4.0
-BOTTOM_UNIT_FF = 0.8
 
 KIT_CAP = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -38,7 +31,6 @@ def netlist(bits=BITS, width=UNIT_W_UM, length=UNIT_L_UM):
     for name, side in (("width", width), ("length", length)):
         if not isinstance(side, (int, float)) or isinstance(side, bool) or not side >= MIN_SIDE_UM or side > 30:
             raise ValueError(f"unit {name} must be from {MIN_SIDE_UM} to 30 um, not {side!r}")
-    total = sum(count for _, count in counts)
     ports = " ".join(name for name, _ in counts)
     rule = "*" + "-" * 78
 
@@ -57,11 +49,7 @@ def netlist(bits=BITS, width=UNIT_W_UM, length=UNIT_L_UM):
             lines.append(f"xu_{name}_{index} vtop {name} {KIT_CAP} w={width:g} l={length:g}")
         lines.append("")
 
-    lines.append("* wire loads")
-    lines.append(f"cw_vtop vtop vss {TOP_BASE_FF + TOP_UNIT_FF * total:.2f}f")
-    for name, count in counts:
-        lines.append(f"cw_{name:<5} {name:<4} vss {BOTTOM_BASE_FF + BOTTOM_UNIT_FF * count:.2f}f")
-    lines += ["", ".ends cdac", ""]
+    lines += [".ends cdac", ""]
     return "\n".join(lines)
 
 

@@ -18,11 +18,4 @@ xinvn trkb trk vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.
 xswn vtop trk  vcm vss sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58 ps=5.58 $ its charge offsets the pfet's
 xswp vtop trkb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2.5  l=0.35 ad=0.725  as=0.725  pd=5.58 ps=5.58 $ kit minimum length, carries ss_cold
 
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-cw_vtop vtop vss 2f
-cw_vcm  vcm  vss 5f
-cw_trk  trk  vss 3f
-
 .ends top_switch

@@ -238,7 +238,9 @@ trim/ (Python). The die is given as a function of a trim code and a list of
 DC inputs that returns the codes. The procedure ramps vin across the 127/128
 transition at code 0 (41 conversions over vcm +-80 mV), takes the transition
 from the code density and turns it into an offset with the nominal
-attenuation Ctot / (Ctot + Cp) of 1/1.07. It then predicts the code from the
+attenuation Ctot / (Ctot + Cp) of 1/1.0207, from the C_k and Cp that the
+model bench measured at tt on the drawn CDAC, top switch and comparator
+(2566.9 and 53.2 fF, single-bench run). It then predicts the code from the
 nominal step of 0.81 mV, measures the offset there with a fine ramp of 33
 conversions, corrects the step with the two measurements and measures the
 codes that the corrected step points to until the best one has been
@@ -449,11 +451,111 @@ Extracted wiring on dp and dn                  33.35 and 33.45 fF
 .. image:: comparator_layout.png
    :alt: Comparator core layout
 
-The sampling switch, CDAC, drivers, top switch and the macro's top level are
-not drawn, and every figure that uses them is from their schematics with
-estimated wire loads.
+The CDAC is a 16 x 16 array of 2 x 2 um MIM units at a pitch of 5.0 x
+3.6 um, set by the spacing that the kit keeps between metal 3 and an
+unrelated MIM, inside a ring of dummy units whose plates sit on vss. Each
+bit of two units or more is mirrored about both axes of the array, and bits
+0 and 1 and the dummy share the four centre units. The outer columns hold
+bits 7, 6, 5 and 4 in proportion to their units, so that every bit has the
+same share of units beside the ring (design note 35). Each unit's bottom
+plate drops to a metal 2 track under its column, and the nine bottom-plate
+nets leave on the south edge in bit order at a pitch of 5.0 um. The top
+plates join on one metal 4 strap a column and leave north on metal 5, so no
+bottom-plate wire runs beside vtop outside the array.
 
-12 Known limits
+The top switch is drawn as its own cell, with the nfet and pfet of the
+transmission gate mirrored about the axis on which vtop leaves on metal 4,
+and the inverter for the pfet's gate below them.
+
+The checks of both cells are given next, from ``signoff run
+signoff/cdac.toml`` and ``signoff run signoff/top_switch.toml`` in the CI
+run of commit CIRUN, with ``make antenna`` of the same run.
+
+=============================================  ==============  ==============
+Check                                          CDAC            Top switch
+=============================================  ==============  ==============
+DRC (KLayout deck and Magic's full rules)      no violation    no violation
+Antenna (Magic's antennacheck, make antenna)   0 violations    0 violations
+LVS (Netgen)                                   256 devices     4 devices
+Area (bounding box)                            7198.3 um2      27.8 um2
+Extracted wiring, whole cell                   619.7 fF        5.6 fF
+Own row                                        CARRYROW        INJROW
+=============================================  ==============  ==============
+
+.. image:: cdac_layout.png
+   :alt: CDAC layout
+
+.. image:: top_switch_layout.png
+   :alt: Top switch layout
+
+The sampling switch, the bottom-plate drivers and the macro's top level are
+not drawn yet, and every figure that uses them is from their schematics.
+
+12 Verification
+===============
+
+12.1 Planted faults
+-------------------
+
+Each planted fault is a patch that signoff applies to a copy of the
+project, whose first lines say that it is a deliberate test bug. The faults
+and the checks that caught them in the CI run of commit CIRUN are given
+next.
+
+==========================================  ======================================  ===================================
+Fault                                       Patch                                   Caught by
+==========================================  ======================================  ===================================
+Top switch's pfet gate on trk               top_switch_pfet_gate.patch              FAULT_TS
+CDAC bit 5 with 31 units                    cdac_bit5_short.patch                   FAULT_B5
+One unit of bit 7 wired to bp6              cdac_bit7_unit_on_bp6.patch             LVS of signoff/cdac.toml
+Inn device's drain drawn on dp              inn_drain_on_dp.patch                   LVS of signoff/comparator.toml
+Trial bit kept at 1 when cmp is 0           trial_bit_stuck.patch                   FAULT_TB
+==========================================  ======================================  ===================================
+
+The patches are in tests/faults/. The two faults of the top switch and bit
+5 patch both the schematic and the layout script, so that LVS still
+matches and the extraction carries the fault. The top switch's own row
+(injection into 2.4 pF) does not see its fault, because the planted pfet
+keeps vtop at vcm (design note 37).
+
+12.2 Crossings of the corners
+-----------------------------
+
+``make crossings`` runs the trim, top_switch, sampling_switch_ron and
+bp_driver_settling benches of signoff/ricsar.toml and the decision bench of
+signoff/comparator.toml at three crossings of the corners: ss at 85 C and ff
+at -40 C, each at its own corner's supply, and ff at 85 C with the supply at
+1.7 V. The figures below are from one run on the tree of commit e44994f,
+outside CI (``signoff sim ... --at``, which is not a sign-off), on the
+extracted comparator for trim and decision and on the schematics, with
+estimated wire loads, for the others. Every row was met there.
+
+==================  =========  ============  =============  ======================  ========  =========  =========
+Crossing            Reach      Largest step  Smallest step  Tail margin, -64 / 63   Decision  Injection  Hold
+==================  =========  ============  =============  ======================  ========  =========  =========
+ss, 1.7 V, 85 C     55.09 mV   0.921 mV      0.831 mV       58.9 / 93.1 mV          34.3 ns   0.068 mV   3.2e-5 %
+ff, 1.9 V, -40 C    45.72 mV   0.768 mV      0.684 mV       43.4 / 77.1 mV          29.2 ns   0.303 mV   9.7e-6 %
+ff, 1.7 V, 85 C     51.19 mV   0.858 mV      0.771 mV       101.6 / 137.0 mV        39.4 ns   0.210 mV   0.0025 %
+==================  =========  ============  =============  ======================  ========  =========  =========
+
+The sampling array's largest on-resistance there was 78.9, 34.0 and
+49.1 Ohm, and the bottom-plate error 60 ns after an edge at most 0.0003 mV.
+The decision at ff with 1.7 V and 85 C is the slowest found, 39.4 ns
+against the 50 ns limit. The crossings have not been run on the drawn CDAC
+and top switch.
+
+12.3 CPU time
+-------------
+
+Every bench runs one ngspice thread. The CPU times that the benches
+printed in the CI run of commit CIRUN are given next, where signoff runs up
+to eight benches at once, against the budgets of the plan. The converter's
+time includes its trim code search and the model's block runs, which go on
+while its transistors run.
+
+CPUTABLE
+
+13 Known limits
 ===============
 
 The following limits stand at this release.

@@ -793,3 +793,100 @@ Fix
    the energy went from 1.5450 to 1.5459 pJ (single-bench run,
    ``signoff sim signoff/ricsar.toml comparator_energy --corner tt``):
    the figure holds, since most of it is the reset.
+
+35 CDAC carry at the array's edge
+=================================
+
+Failure
+   The first drawn CDAC, with bit 7 alone in both outer columns of the
+   16 x 16 array, read a carry error of -0.19 unit at bit 7 in the .ac
+   of its extraction (bench cdac_carry at tt, single-bench run), against
+   the own row's 0.1 unit.
+
+Cause
+   Each unit's bottom plate picks up about 0.14 fF from the top plate of
+   its neighbour in the row. A unit of the outer column has a dummy,
+   whose plates sit on vss, on one side instead, so bit 7 lost that
+   share on 32 of its units. The 0.14 fF is fitted from the bits' totals,
+   not read unit by unit.
+
+Fix
+   The outer columns hold bits 7, 6, 5 and 4 in proportion to their
+   units (8, 4, 2 and 2 units a column), so every bit has the same share
+   of edge units. The largest carry error is then 0.0375 unit at tt
+   (bit 4), 0.031 at ss_cold and 0.045 at ff_hot (single-bench runs).
+
+36 CDAC carry row judged at one corner
+======================================
+
+Failure
+   The CDAC's carry row was first set to tt alone, on the ground that a
+   capacitor-only MIM ratio does not move with the corner's capacitance
+   setting. The single-bench runs of note 35 showed it does: 0.031,
+   0.0375 and 0.045 unit at ss_cold, tt and ff_hot.
+
+Cause
+   The corner's setting scales the MIM units by about -18 % and +22 %
+   but leaves the extracted wiring, about 0.14 fF a unit from its
+   neighbour, as it is, so the wiring's share of each bit moves.
+
+Fix
+   The row is judged at every corner. Each corner's .ac takes about a
+   second.
+
+37 Top-switch fault not seen by the switch's own row
+====================================================
+
+Failure
+   With the top switch's pfet gate planted on trk, the switch's own row
+   on the block alone (switch_injection, bench top_switch_injection)
+   read 0.0018, 0.019 and 0.0005 mV at tt, ss_cold and ff_hot, all met.
+
+Cause
+   The planted pfet turns on as trk falls, so vtop stays tied to vcm and
+   nothing is injected. The fault shows only once the DAC moves vtop
+   away from vcm, which the block's bench does not do.
+
+Fix
+   The fault stays with row top_switch_hold of the converter's
+   configuration, whose deck moves bit 7 with the switch open (100.5 %
+   at tt on the drawn switch, single-bench run on a patched copy). The
+   top switch's own configuration carries no planted fault.
+
+38 Figures moved by the drawn CDAC and top switch
+=================================================
+
+Failure
+   None of the converter's rows failed, but its figures moved once the
+   CDAC and the top switch were simulated as their extractions, and the
+   CDAC holds more capacitance than its estimate.
+
+Cause
+   The schematic CDAC had 256 units of 9.245 fF (2366.7 fF) and estimated
+   wire loads, 68.6 fF of them on the top plate, so Cp was 81 fF (3.4 % of
+   Ctot) at tt as the model bench measured it with the comparator and the
+   top switch. The extracted array adds about 0.78 fF a unit between each
+   unit's plates, from the metal 4 strap over the bottom plate's edge;
+   whether part of it repeats the fringe that the kit's MIM model already
+   holds was not checked. The model bench at tt (single-bench run) read the
+   following C_k, in fF.
+
+   ======  ======  ======  ======  ======  ======  ======  =======  ======
+   C_0     C_1     C_2     C_3     C_4     C_5     C_6     C_7      C_d
+   ======  ======  ======  ======  ======  ======  ======  =======  ======
+   10.07   20.12   40.18   80.25   160.26  320.94  641.51  1283.54  10.09
+   ======  ======  ======  ======  ======  ======  ======  =======  ======
+
+   Ctot is 2566.9 fF and Cp 53.2 fF (2.07 %), of which 40.9 fF is the
+   CDAC's own top plate to vss and 12.3 fF the comparator's input and the
+   top switch.
+
+Fix
+   None needed for the rows. The trim procedure's nominal attenuation is
+   now 1/1.0207 from these figures (1/1.07 before). In single-bench runs at
+   tt the converter's power went from 14.38 to 14.76 uW, with the larger
+   array to charge, and the worst DNL of the 24 samples from 0.156 to
+   0.203 LSB; the extracted netlist lists the units in another order, so
+   each sample's fixed seed draws a different mismatch for each unit. The
+   kickback residual on the drawn CDAC and top switch was 0.170 mV at tt,
+   against 0.187 mV on the schematic CDAC.

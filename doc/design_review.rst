@@ -30,6 +30,13 @@ by one reader who saw only the specification and the plan (R11 and M14). The
 figures in those rows come from the CI run of commit e44994f, with the
 comparator simulated as its extracted layout.
 
+The plan's step that draws the CDAC and the top switch (its section 14.2)
+was reviewed with the modes by one reader (R15 and M15), and again, with the
+analog core and the macro, by one reader who also read the project at commit
+6f6a249 and ran its CI (R16, C6 and C7). The figures in those rows come from
+the CI run of commit CIRUN, with the comparator, the CDAC and the top switch
+simulated as their extracted layouts.
+
 The model departs from the plan's DAC equation in one term. The plan adds
 every decision's kickback residual to vtop, while the model holds the
 residual of the last decision only, because a run of the kickback fixture to
@@ -395,3 +402,52 @@ fix taken and the test or run that covers it. "CI run" means
        steps were 0.791 to 0.830, 0.653 to 0.690 and 0.899 to 0.943 mV
        at tt, ss_cold and ff_hot. Offsets before trim now reach 15.16 mV,
        and one ss_cold sample took code -19, outside the window.
+   * - R15
+     - The CDAC weight row took C_u as (Ctot - Cp) / 257 while Ctot was
+       the sum of C_k, which reads bit 7 about 4.4 units off on a perfect
+       array (Cp 81 fF, 3.4 % of Ctot, as the model bench measured it on
+       the schematic); a tolerance of 0.1 unit a bit also let the errors
+       add up to 0.8 unit at the MSB carry.
+     - serious
+     - C_u is the sum of the nine bottom-plate capacitances over 256, and
+       each carry error, from bit 1 to bit 7, is at most 0.1 unit. The row
+       is judged at every corner rather than at tt alone, because the
+       corner's capacitance setting moves the MIM units but not the
+       extracted wiring (design note 36).
+     - Row cdac_carry_error of signoff/cdac.toml, bench cdac_carry, one .ac
+       of the extracted array with mismatch off: CARRY in the CI run.
+   * - R16
+     - With the dummy in the partial sum a perfect array reads 1.0 unit at
+       every bit, and the array holds 256 units, not 257.
+     - serious
+     - The dummy is left out of the partial sum (it never switches at a
+       carry), and C_u counts 256 units.
+     - Row cdac_carry_error, which reads near 0 on the drawn array
+       (largest error CARRY over the three corners in the CI run). Row
+       core_carry_error comes with the analog core.
+   * - M15
+     - The schematic CDAC of row vtop_disturbance loses its estimated
+       wire loads once the CDAC is drawn.
+     - minor
+     - Row vtop_disturbance keeps the specification's wording, on the
+       schematic CDAC that the kickback bench includes itself; own row
+       vtop_disturbance_drawn runs the same bench on the drawn CDAC and
+       top switch.
+     - CI run, benches kickback and kickback_drawn: KICK.
+   * - C6
+     - The README carried the history of five CI runs in its results and
+       ran to 424 lines.
+     - minor
+     - The README is a product page with one table from one named CI run;
+       the per-block tables are in the datasheet and the history of runs
+       in the design notes.
+     - Read in the README of this commit; no test.
+   * - C7
+     - The trim procedure's nominal attenuation was 1/1.07 (0.934),
+       against Ctot / (Ctot + Cp) = 0.967 measured at tt on the schematic.
+     - minor
+     - The nominal attenuation is taken from the model bench's C_k and Cp
+       at tt on the drawn CDAC, top switch and comparator, with its source
+       beside it in trim/procedure.py.
+     - tests/test_trim_procedure.py, whose dies use the model with the
+       nominal attenuation.

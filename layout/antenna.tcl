@@ -1,12 +1,15 @@
 #------------------------------------------------------------------------------
-# antenna.tcl    Magic antenna check of the comparator layout
+# antenna.tcl    Magic antenna check of one drawn cell
 #------------------------------------------------------------------------------
-load comparator
+# The cell's name comes from ANTENNA_CELL, its .mag files from the folder that
+# Magic starts in
+set cell $::env(ANTENNA_CELL)
+load $cell
 select top cell
 
 # Magic loads an unreadable file as a new empty cell, which would pass
-if {[llength [cellname list children comparator]] == 0} {
-    puts "comparator holds no devices"
+if {[llength [cellname list children $cell]] == 0} {
+    puts "$cell holds no devices"
     quit -noprompt
 }
 

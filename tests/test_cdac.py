@@ -50,19 +50,13 @@ def test_ports_follow_the_bit_count():
     assert sum(units_per_port(text).values()) == 8
 
 
-def test_no_multiplier_and_every_port_loaded():
+def test_no_multiplier_and_no_wire_load():
     text = cdac.netlist()
     assert not re.search(r"\b(m|mult)\s*=", text)
-    for port in ["vtop"] + [name for name, _ in cdac.unit_counts(8)]:
-        assert re.search(rf"^cw_{port}\s+{port}\s+vss\s+[0-9.]+f$", text, re.M), port
-
-
-def test_wire_load_grows_with_the_bit():
-    text = cdac.netlist()
-    load = {port: float(value) for port, value in re.findall(r"^cw_(\w+)\s+\w+\s+vss\s+([0-9.]+)f$", text, re.M)}
-    assert load["bp7"] > load["bp6"] > load["bp0"]
-    assert load["bp0"] == pytest.approx(load["bpd"])
-    assert load["vtop"] < 0.1 * 256 * 9.2
+    # the drawn array's extraction carries the wiring
+    devices = [line for line in text.splitlines() if line and line[0] not in "*."]
+    assert len(devices) == 256
+    assert all(UNIT.match(line) for line in devices)
 
 
 def test_committed_netlist_is_current():

@@ -17,7 +17,7 @@ TrimError = procedure.TrimError
 FIRST_SEED = 4001
 TRIM_A = 0.25 / 127
 NOISE_RMS = 0.19e-3
-CP_SHARE = 0.07
+CP_SHARE = 0.0207
 MOST_CONVERSIONS = 240
 
 # Id/gm for middle steps of about 0.76, 0.95 and 1.04 mV

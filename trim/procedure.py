@@ -12,7 +12,7 @@ UPPER_HALF = 128
 VCM         = 0.9
 LSB         = 1 / 256
 STEP        = 0.81e-3     # middle step at tt, trim bench on the drawn comparator; 0.67 to 0.92 mV over corners
-ATTENUATION = 1 / 1.07
+ATTENUATION = 1 / 1.0207  # Ctot / (Ctot + Cp), 2566.9 and 53.2 fF, model bench at tt on the drawn CDAC
 STEP_SPREAD = 0.25
 
 # Ramps in vin

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# comparator_png.py    Picture of the comparator layout for the documents
+# layout_png.py    Picture of a drawn cell for the documents
 #------------------------------------------------------------------------------
 import argparse
 
@@ -17,6 +17,7 @@ LAYERS = [
     ((69, 20), 0xE040E0, 9, "met2"),
     ((70, 20), 0x00B0B0, 9, "met3"),
     ((71, 20), 0xE0A000, 13, "met4"),
+    ((89, 44), 0xC02060, 9, "capm"),
 ]
 
 
