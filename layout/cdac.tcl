@@ -58,6 +58,8 @@ array set mixed_rows {
 
 set bus_order {0 1 2 3 4 5 6 7 d}
 
+source layout/paint.tcl
+
 #------------------------------------------------------------------------------
 # Output folder
 #------------------------------------------------------------------------------
@@ -68,39 +70,8 @@ cd build/layout/cdac
 foreach stale [glob -nocomplain *.mag] {file delete $stale}
 
 #------------------------------------------------------------------------------
-# Paint helpers
+# Helpers of this cell
 #------------------------------------------------------------------------------
-proc on_grid {value} {expr {round($value * 200.0) / 200.0}}
-proc um {value} {format %.3fum [on_grid $value]}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square via1 $x $y 0.13
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
-proc via2 {x y} {
-    square via2 $x $y 0.14
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
-proc via3 {x y} {
-    square via3 $x $y 0.16
-    square m4 $x $y 0.165
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-}
-
 proc via4 {x y} {
     global m5_w
     square via4 $x $y 0.59
@@ -265,24 +236,7 @@ set x0 [expr {$west - 0.205}]
 set x1 [expr {$east + 0.205}]
 set y0 [expr {$ring_south - 0.205}]
 set y1 [expr {$ring_north + 0.205}]
-foreach {ax0 ay0 ax1 ay1} [list $x0 $y0 $x1 [expr {$y0 + 0.41}] \
-        $x0 [expr {$y1 - 0.41}] $x1 $y1 \
-        $x0 $y0 [expr {$x0 + 0.41}] $y1 \
-        [expr {$x1 - 0.41}] $y0 $x1 $y1] {
-    rect psd $ax0 $ay0 $ax1 $ay1
-    rect li [expr {$ax0 + 0.12}] [expr {$ay0 + 0.12}] [expr {$ax1 - 0.12}] [expr {$ay1 - 0.12}]
-    rect m1 [expr {$ax0 + 0.09}] [expr {$ay0 + 0.09}] [expr {$ax1 - 0.09}] [expr {$ay1 - 0.09}]
-    # contacts stop short of the corners, where li and m1 could not end past them
-    if {$ax1 - $ax0 > $ay1 - $ay0} {
-        set cx0 [expr {$ax0 + 0.5}]; set cx1 [expr {$ax1 - 0.5}]
-        set cy0 [expr {$ay0 + 0.12}]; set cy1 [expr {$ay1 - 0.12}]
-    } else {
-        set cx0 [expr {$ax0 + 0.12}]; set cx1 [expr {$ax1 - 0.12}]
-        set cy0 [expr {$ay0 + 0.5}]; set cy1 [expr {$ay1 - 0.5}]
-    }
-    rect psc $cx0 $cy0 $cx1 $cy1
-    rect mcon $cx0 $cy0 $cx1 $cy1
-}
+tap_ring $x0 $y0 $x1 $y1
 foreach x [list $west $east] {
     foreach y [list $south_row $north_row] {
         via1 $x $y

@@ -27,6 +27,8 @@ set trk_y          -2.3
 set tap_gap         1.05
 set cell_top        2.0
 
+source layout/paint.tcl
+
 #------------------------------------------------------------------------------
 # Output folder
 #------------------------------------------------------------------------------
@@ -37,41 +39,8 @@ cd build/layout/top_switch
 foreach stale [glob -nocomplain *.mag] {file delete $stale}
 
 #------------------------------------------------------------------------------
-# Paint helpers
+# Helpers of this cell
 #------------------------------------------------------------------------------
-proc on_grid {value} {expr {round($value * 200.0) / 200.0}}
-proc um {value} {format %.3fum [on_grid $value]}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-# Metal around a via grows along the given axis (v, h or none) to meet the
-# 0.085 um end enclosure.
-proc via1 {x y {m1 v} {m2 v}} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    foreach {layer axis} [list m1 $m1 m2 $m2] {
-        switch $axis {
-            v {rect $layer [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]}
-            h {rect $layer [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]}
-        }
-    }
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-}
-
 proc tap {type x y} {
     set contact [expr {$type eq "ptap" ? "psc" : "nsc"}]
     set diffusion [expr {$type eq "ptap" ? "psd" : "nsd"}]
