@@ -31,15 +31,18 @@ ten 200 ns cycles per conversion from a 5 MHz clock.
                         (sky130_fd_sc_hd) <---------------------------------------------+---+--------------+
                              +--> code[7:0], done                                        cmp_clk
 
-Every figure below names its source and run. "Extracted" means the comparator
-core (StrongARM latch, both trim banks, trim inverters and SR latch) simulated
-as its C-only extraction from the Magic layout, with the other analog blocks
-as schematics with estimated wire loads. "Schematic" means the hand-written
-netlists with the kit's models. "Model" means the real-number model of
-section 6, whose parameters come from block simulations at the same corner on
-the extracted comparator. Unless a figure says otherwise it comes from the CI
-run of commit e44994f (``.ci/run`` on a clean clone, ``signoff run`` of both
-configurations), the first with trim units 0.28 um long.
+Every figure below names its source and run. "Extracted" means that the
+comparator core (StrongARM latch, both trim banks, trim inverters and SR
+latch), the CDAC and the top switch that a bench uses were simulated as their
+C-only extractions from the Magic layouts, with the sampling switch and the
+bottom-plate drivers as schematics with estimated wire loads. "Schematic"
+means the hand-written netlists with the kit's models. "Model" means the
+real-number model of section 6, whose parameters come from block simulations
+at the same corner on the extracted blocks. Unless a figure says otherwise it
+comes from the CI run of commit 6c87b3b (``.ci/run`` on a clean clone,
+``signoff run`` of the four configurations). The figures of the comparator
+alone (trim, offset, noise, decision and energy) equal those of the earlier
+runs since commit e44994f, as the comparator has not changed.
 The comparator's input-referred noise is a .noise estimate, because ngspice
 has no periodic noise analysis.
 
@@ -128,15 +131,15 @@ offsets, which are also the worst of 24 samples a corner.
      - at most 1
      - model and extracted
    * - DNL, worst sample
+     - 0.203 LSB
      - 0.156 LSB
-     - 0.125 LSB
-     - 0.156 LSB
+     - 0.203 LSB
      - at most 0.5 LSB
      - model
    * - INL, worst sample
-     - 0.141 LSB
-     - 0.117 LSB
-     - 0.136 LSB
+     - 0.162 LSB
+     - 0.145 LSB
+     - 0.172 LSB
      - at most 0.75 LSB
      - model
    * - Missing codes, worst sample
@@ -147,8 +150,8 @@ offsets, which are also the worst of 24 samples a corner.
      - model
    * - SNDR, 248.5 kHz sine 1 LSB inside full scale
      - 49.63 dB
-     - 49.67 dB
-     - 49.64 dB
+     - 49.63 dB
+     - 49.61 dB
      - at least 46 dB
      - model
    * - Comparator offset before trim, worst sample
@@ -182,15 +185,21 @@ offsets, which are also the worst of 24 samples a corner.
      -
      - extracted, .noise
    * - vtop residual of one evaluation
-     - 0.181 mV
-     - 0.118 mV
-     - 0.213 mV
+     - 0.187 mV
+     - 0.121 mV
+     - 0.221 mV
      - at most 1.95 mV
-     - extracted comparator, schematic CDAC
+     - extracted comparator and top switch, schematic CDAC
+   * - vtop residual of one evaluation, drawn CDAC
+     - 0.170 mV
+     - 0.112 mV
+     - 0.196 mV
+     - own row, at most 1.95 mV
+     - extracted comparator, CDAC and top switch
    * - Total power at 500 kS/s
-     - 14.38 uW
-     - 11.32 uW
-     - 20.92 uW
+     - 14.76 uW
+     - 11.65 uW
+     - 21.31 uW
      - at most 40 uW at tt
      - extracted, whole converter
 
@@ -294,9 +303,9 @@ is over the own row's 1.5 mV in 10 of the 72 samples. The stretch limit of
 
 The comparator alone on its own supply, driven as in the converter, draws
 1.546 pJ a decision at tt (bench comparator_energy, mean of eight
-alternating decisions, CI run of commit 37de9b7), against the own row's 1.3 pJ. Most of it recharges
-dp, dn, outp and outn at every reset, whose capacitance the trim's reach
-needs.
+alternating decisions, CI run of commit 6c87b3b), against the own row's
+1.3 pJ. Most of it recharges dp, dn, outp and outn at every reset, whose
+capacitance the trim's reach needs.
 
 6 Linearity
 ===========
@@ -325,6 +334,23 @@ before every edge after the first (design note 24). DNL and INL come from the
 code density of a ramp of 64 conversions a code over the whole range and 2 LSB
 beyond it, with the end-point line.
 
+The model's figures in the CI run of commit 6c87b3b are given next, on the
+extracted comparator, CDAC and top switch. Each corner ran without mismatch
+and with 24 fixed-seed samples.
+
+=======  =========  =====================  =================  =================  =================  =================  =============
+Corner   Trim code  DNL, INL, no mismatch  SNDR, no mismatch  DNL, worst sample  INL, worst sample  SNDR, samples      Missing codes
+=======  =========  =====================  =================  =================  =================  =================  =============
+tt       -4         0.125, 0.120 LSB       49.63 dB           0.203 LSB          0.162 LSB          49.48 to 49.66 dB  none
+ss_cold  -4         0.109, 0.087 LSB       49.63 dB           0.156 LSB          0.145 LSB          49.51 to 49.74 dB  none
+ff_hot   -3         0.141, 0.103 LSB       49.61 dB           0.203 LSB          0.172 LSB          49.49 to 49.67 dB  none
+=======  =========  =====================  =================  =================  =================  =================  =============
+
+The worst DNL rose from 0.156 LSB on the schematic CDAC, because the
+extracted netlist lists the units in another order, so each sample's seed
+draws another mismatch for each unit (design note 38). The quantisation
+limit for the sine's amplitude is 49.86 dB.
+
 .. image:: model_linearity.png
    :alt: DNL and INL of the worst mismatch sample
 
@@ -352,9 +378,9 @@ are given next.
 ==========  ==========  ==========  ==============  ==========
 Corner      vdd         vrefh       vrefl and vcm   Total
 ==========  ==========  ==========  ==============  ==========
-tt          13.12 uW    1.26 uW     0 uW            14.38 uW
-ss_cold     9.77 uW     1.56 uW     0 uW            11.32 uW
-ff_hot      19.88 uW    1.04 uW     0 uW            20.92 uW
+tt          13.12 uW    1.64 uW     0 uW            14.76 uW
+ss_cold     9.75 uW     1.90 uW     0 uW            11.65 uW
+ff_hot      19.90 uW    1.42 uW     0 uW            21.31 uW
 ==========  ==========  ==========  ==============  ==========
 
 The split by block at tt is given next. It comes from one run of ``make
@@ -375,6 +401,11 @@ Top switch                                      0.005 uW
 CDAC charge from vrefh, through the drivers     1.20 uW
 Total                                           13.25 uW
 ==============================================  ==========
+
+The split has not been run on the drawn CDAC. In the converter bench of the
+CI run of commit 6c87b3b, vrefh delivered 1.64 uW at tt against 1.26 uW on
+the schematic CDAC, because the drawn array holds 2566.9 fF against
+2366.7 fF (design note 38).
 
 9 Timing
 ========
@@ -469,18 +500,19 @@ and the inverter for the pfet's gate below them.
 
 The checks of both cells are given next, from ``signoff run
 signoff/cdac.toml`` and ``signoff run signoff/top_switch.toml`` in the CI
-run of commit CIRUN, with ``make antenna`` of the same run.
+run of commit 6c87b3b, with ``make antenna`` of the same run.
 
-=============================================  ==============  ==============
-Check                                          CDAC            Top switch
-=============================================  ==============  ==============
-DRC (KLayout deck and Magic's full rules)      no violation    no violation
-Antenna (Magic's antennacheck, make antenna)   0 violations    0 violations
-LVS (Netgen)                                   256 devices     4 devices
-Area (bounding box)                            7198.3 um2      27.8 um2
-Extracted wiring, whole cell                   619.7 fF        5.6 fF
-Own row                                        CARRYROW        INJROW
-=============================================  ==============  ==============
+=============================================  ==================  ==================
+Check                                          CDAC                Top switch
+=============================================  ==================  ==================
+DRC (KLayout deck and Magic's full rules)      no violation        no violation
+Antenna (Magic's antennacheck, make antenna)   0 violations        0 violations
+LVS (Netgen)                                   256 devices match   4 devices match
+Area (bounding box)                            7198.3 um2          27.8 um2
+Extracted wiring, whole cell                   619.7 fF            5.6 fF
+Own row, worst of three corners                0.045 unit          0.323 mV
+Own row's limit                                0.1 unit            0.5 mV
+=============================================  ==================  ==================
 
 .. image:: cdac_layout.png
    :alt: CDAC layout
@@ -499,18 +531,18 @@ not drawn yet, and every figure that uses them is from their schematics.
 
 Each planted fault is a patch that signoff applies to a copy of the
 project, whose first lines say that it is a deliberate test bug. The faults
-and the checks that caught them in the CI run of commit CIRUN are given
+and the checks that caught them in the CI run of commit 6c87b3b are given
 next.
 
-==========================================  ======================================  ===================================
+==========================================  ======================================  ======================================
 Fault                                       Patch                                   Caught by
-==========================================  ======================================  ===================================
-Top switch's pfet gate on trk               top_switch_pfet_gate.patch              FAULT_TS
-CDAC bit 5 with 31 units                    cdac_bit5_short.patch                   FAULT_B5
+==========================================  ======================================  ======================================
+Top switch's pfet gate on trk               top_switch_pfet_gate.patch              top_switch_hold, 93.6 to 101.0 %
+CDAC bit 5 with 31 units                    cdac_bit5_short.patch                   sndr, 44.63 to 44.67 dB
 One unit of bit 7 wired to bp6              cdac_bit7_unit_on_bp6.patch             LVS of signoff/cdac.toml
 Inn device's drain drawn on dp              inn_drain_on_dp.patch                   LVS of signoff/comparator.toml
-Trial bit kept at 1 when cmp is 0           trial_bit_stuck.patch                   FAULT_TB
-==========================================  ======================================  ===================================
+Trial bit kept at 1 when cmp is 0           trial_bit_stuck.patch                   logic_bench, 488 failed checks
+==========================================  ======================================  ======================================
 
 The patches are in tests/faults/. The two faults of the top switch and bit
 5 patch both the schematic and the layout script, so that LVS still
@@ -548,20 +580,38 @@ and top switch.
 -------------
 
 Every bench runs one ngspice thread. The CPU times that the benches
-printed in the CI run of commit CIRUN are given next, where signoff runs up
+printed in the CI run of commit 6c87b3b are given next, where signoff runs up
 to eight benches at once, against the budgets of the plan. The converter's
 time includes its trim code search and the model's block runs, which go on
 while its transistors run.
 
-CPUTABLE
+==========================================  ============  ============  ============  =====================
+Bench                                       tt            ss_cold       ff_hot        Budget of the plan
+==========================================  ============  ============  ============  =====================
+converter, with the model's block runs      812.1 s       863.5 s       844.6 s       900 s
+trim                                        209.9 s       200.5 s       226.6 s       360 s
+offset, a sample (24 a corner)              43.3-103.0 s  58.8-133.6 s  63.3-94.6 s   60 s
+model, a run (25 a corner)                  47.5-81.9 s   45.9-61.7 s   51.4-66.4 s   2 min for sndr
+model, its mismatch part                    22.2-50.1 s   20.8-35.8 s   25.4-40.6 s   30 s
+decision (comparator.toml)                  56.5 s        51.1 s        69.1 s        60 s
+==========================================  ============  ============  ============  =====================
+
+The offset bench is over its budget in 52 of 72 samples, mostly those whose
+decisions near the threshold are read again at 95 ns (design note 23), the
+model's mismatch part in 39 of 75 runs and the decision bench at ff_hot;
+each stands in signoff/pending. The whole of ``.ci/run`` took 30.4 minutes
+and 224 CPU minutes on 8 cores.
 
 13 Known limits
 ===============
 
 The following limits stand at this release.
 
-- The CDAC, switches, drivers and the top level are schematics; only the
-  comparator core is drawn and extracted.
+- The comparator core, the CDAC and the top switch are drawn and extracted;
+  the sampling switch, the bottom-plate drivers and the top level are
+  schematics with estimated wire loads.
+- The power split by block and the crossings of the corners were last run
+  on the schematic CDAC and top switch.
 - DNL, INL and SNDR come from the model, which is checked against the
   transistors on ten DC inputs only.
 - The drift with the 27 C code held reaches 2.01 mV at ff_hot, over the own

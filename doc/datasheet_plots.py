@@ -88,7 +88,7 @@ def linearity(spec, output, run):
         axis.grid(alpha=0.3)
         axis.set_xlim(0, 255)
     upper.set_title(f"worst sample: {folder.name.replace('_sample_', ' sample ')}", fontsize=9)
-    figure(output, run, "model, parameters from block runs on the extracted comparator")
+    figure(output, run, "model, parameters from block runs on the extracted comparator, CDAC and top switch")
 
 
 def spectrum(spec, output, run, cycles=509):
@@ -113,7 +113,7 @@ def spectrum(spec, output, run, cycles=509):
     plt.ylim(-120, 5)
     plt.grid(alpha=0.3)
     plt.title(f"{codes.size} samples, {cycles} cycles, SNDR {sndr:.1f} dB", fontsize=9)
-    figure(output, run, "model at tt, parameters from block runs on the extracted comparator")
+    figure(output, run, "model at tt, parameters from block runs on the extracted comparator, CDAC and top switch")
 
 
 def main():

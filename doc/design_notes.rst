@@ -406,7 +406,7 @@ Fix
    trim bench's figures from CI are in the README.
 
 18 Offset search stopped on a slow decision
-==========================================
+===========================================
 
 Failure
    The offset bench at ss_cold, sample 3, schematic, with the saturating tail

@@ -34,7 +34,7 @@ The plan's step that draws the CDAC and the top switch (its section 14.2)
 was reviewed with the modes by one reader (R15 and M15), and again, with the
 analog core and the macro, by one reader who also read the project at commit
 6f6a249 and ran its CI (R16, C6 and C7). The figures in those rows come from
-the CI run of commit CIRUN, with the comparator, the CDAC and the top switch
+the CI run of commit 6c87b3b, with the comparator, the CDAC and the top switch
 simulated as their extracted layouts.
 
 The model departs from the plan's DAC equation in one term. The plan adds
@@ -415,7 +415,8 @@ fix taken and the test or run that covers it. "CI run" means
        corner's capacitance setting moves the MIM units but not the
        extracted wiring (design note 36).
      - Row cdac_carry_error of signoff/cdac.toml, bench cdac_carry, one .ac
-       of the extracted array with mismatch off: CARRY in the CI run.
+       of the extracted array with mismatch off: 0.037, 0.031 and 0.045 unit
+       at tt, ss_cold and ff_hot in the CI run.
    * - R16
      - With the dummy in the partial sum a perfect array reads 1.0 unit at
        every bit, and the array holds 256 units, not 257.
@@ -423,7 +424,7 @@ fix taken and the test or run that covers it. "CI run" means
      - The dummy is left out of the partial sum (it never switches at a
        carry), and C_u counts 256 units.
      - Row cdac_carry_error, which reads near 0 on the drawn array
-       (largest error CARRY over the three corners in the CI run). Row
+       (largest error 0.045 unit over the three corners in the CI run). Row
        core_carry_error comes with the analog core.
    * - M15
      - The schematic CDAC of row vtop_disturbance loses its estimated
@@ -433,7 +434,8 @@ fix taken and the test or run that covers it. "CI run" means
        schematic CDAC that the kickback bench includes itself; own row
        vtop_disturbance_drawn runs the same bench on the drawn CDAC and
        top switch.
-     - CI run, benches kickback and kickback_drawn: KICK.
+     - CI run, benches kickback and kickback_drawn: 0.221 mV on the
+       schematic CDAC and 0.196 mV on the drawn one, both at ff_hot.
    * - C6
      - The README carried the history of five CI runs in its results and
        ran to 424 lines.
