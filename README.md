@@ -94,7 +94,7 @@ The macro has the following pins.
 | done | out | high for one clock cycle when code is new |
 
 A conversion starts on the first rising clk with start high, tracks for one cycle and decides bit 7
-to bit 0 in the next eight; code and done follow at the end of the tenth cycle. The trim code of a
+to bit 0 in the next eight, and code and done are updated 9.5 cycles after the start. The trim code of a
 die is found once in production with `trim_die()` of the trim package (datasheet section 5.2).
 
 ## 3 Use
@@ -126,8 +126,9 @@ item that failed is on signoff/pending, the project's one list of what is not me
 `.ci/run` installs the Python packages, builds everything from source in build/ and runs the four
 configurations of signoff/ at once: ricsar.toml (the converter, its model and every row of the
 specification), comparator.toml, cdac.toml and top_switch.toml (each drawn block with its own row).
-The CI run of commit 6c87b3b took 30.4 minutes on 8 cores and 224 CPU minutes, against the plan's 45 minutes. The CPU times of its longest benches are given next; the datasheet (section 12.3) gives
-every bench's.
+The CI run of commit 6c87b3b took 30.4 minutes on 8 cores and 224 CPU minutes, against the plan's
+45 minutes. The CPU times of its longest benches are given next, and the datasheet (section 12.3)
+gives the others.
 
 | Bench | tt | ss_cold | ff_hot | Budget of the plan |
 |---|---|---|---|---|
@@ -143,8 +144,9 @@ The datasheet (doc/datasheet.rst) gives the converter's figures at the three cor
 sources, the trim law and the production trim procedure, linearity and SNDR, power by block, timing,
 the controller, the layout of each drawn block and the verification (planted faults, crossings of
 the corners, CPU). The design notes (doc/design_notes.rst) keep each design failure met so far with
-its cause and fix, and which earlier run gave which figure. The design review table
+its cause and fix. The design review table
 (doc/design_review.rst) lists the findings of the plan's reviews with the test or run that covers
-each. The records of the attempts at a missed row are in doc/attempts/. The plots in doc/ are drawn
-by doc/datasheet_plots.py from a sign-off run's bench outputs and by layout/layout_png.py from the
-layouts, and each names its run and source.
+each. The records of the attempts at a missed row are in doc/attempts/. The datasheet's plots are drawn
+by doc/datasheet_plots.py from a sign-off run's bench outputs, and each names its run and source;
+the layout pictures are drawn by layout/layout_png.py from the GDS that `make layout` writes
+(`make layout-png`).
