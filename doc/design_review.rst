@@ -30,10 +30,10 @@ by one reader who saw only the specification and the plan (R11 and M14). The
 figures in those rows come from the CI run of commit e44994f, with the
 comparator simulated as its extracted layout.
 
-The plan's step that draws the CDAC and the top switch (its section 14.2)
-was reviewed with the modes by one reader (R15 and M15), and again, with the
-analog core and the macro, by one reader who also read the project at commit
-6f6a249 and ran its CI (R16, C6 and C7). The figures in those rows come from
+The plan's steps beyond the specification (its section 14) were reviewed by
+one reader, by reading only (R15 and M15 concern the drawn CDAC), and the
+later steps again by one reader, who also read the project at commit
+6f6a249 with a clean-clone CI run (R16, C6 and C7). The figures in those rows come from
 the CI run of commit 6c87b3b, with the comparator, the CDAC and the top switch
 simulated as their extracted layouts.
 
