@@ -121,11 +121,11 @@ flow:
 #------------------------------------------------------------------------------
 # Drawn cells
 #------------------------------------------------------------------------------
-# Magic writes comparator.mag, its subcells and comparator.gds into build/layout,
-# and every other drawn cell into a folder of its own there
+# Magic writes each drawn cell, its subcells and its GDS into a folder of its
+# own in build/layout
 DRAWN := comparator cdac top_switch
 
-layout: $(LAYOUT)/comparator.mag $(LAYOUT)/cdac/cdac.mag $(LAYOUT)/top_switch/top_switch.mag
+layout: $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell)/$(cell).mag)
 
 define draw
 	$(call need_tool,magic)
@@ -136,25 +136,19 @@ define draw
 	@test -f $@ || { grep -i "error" $(dir $@)magic.log >&2; exit 1; }
 endef
 
-$(LAYOUT)/comparator.mag: layout/comparator.tcl
+$(LAYOUT)/comparator/comparator.mag: layout/comparator.tcl layout/paint.tcl
 	$(draw)
 
-$(LAYOUT)/cdac/cdac.mag: layout/cdac.tcl
+$(LAYOUT)/cdac/cdac.mag: layout/cdac.tcl layout/paint.tcl
 	$(draw)
 
-$(LAYOUT)/top_switch/top_switch.mag: layout/top_switch.tcl
+$(LAYOUT)/top_switch/top_switch.mag: layout/top_switch.tcl layout/paint.tcl
 	$(draw)
 
 layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
 
-doc/comparator_layout.png: $(LAYOUT)/comparator.mag layout/layout_png.py
-	$(PYTHON_KLAYOUT) layout/layout_png.py $(LAYOUT)/comparator.gds $@
-
-doc/cdac_layout.png: $(LAYOUT)/cdac/cdac.mag layout/layout_png.py
-	$(PYTHON_KLAYOUT) layout/layout_png.py $(LAYOUT)/cdac/cdac.gds $@
-
-doc/top_switch_layout.png: $(LAYOUT)/top_switch/top_switch.mag layout/layout_png.py
-	$(PYTHON_KLAYOUT) layout/layout_png.py $(LAYOUT)/top_switch/top_switch.gds $@
+doc/%_layout.png: layout/layout_png.py layout
+	$(PYTHON_KLAYOUT) layout/layout_png.py $(LAYOUT)/$*/$*.gds $@
 
 # signoff runs no antenna rules on a drawn block, so Magic's antennacheck stands
 # in. It extracts copies in build/antenna to keep .ext files out of build/layout.
@@ -165,9 +159,8 @@ antenna:
 	$(call need_file,$(MAGICRC))
 	@rm -rf $(ANTENNA)
 	@status=0; for cell in $(DRAWN); do \
-	  folder=$(LAYOUT); [[ $$cell == comparator ]] || folder=$(LAYOUT)/$$cell; \
-	  test -f $$folder/$$cell.mag || { echo "$$folder/$$cell.mag does not exist (run make layout)" >&2; exit 1; }; \
-	  mkdir -p $(ANTENNA)/$$cell && cp $$folder/*.mag $(ANTENNA)/$$cell/; \
+	  test -f $(LAYOUT)/$$cell/$$cell.mag || { echo "$(LAYOUT)/$$cell/$$cell.mag does not exist (run make layout)" >&2; exit 1; }; \
+	  mkdir -p $(ANTENNA)/$$cell && cp $(LAYOUT)/$$cell/*.mag $(ANTENNA)/$$cell/; \
 	  log=$(ANTENNA)/$$cell/magic.log; \
 	  ( cd $(ANTENNA)/$$cell && ANTENNA_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) \
 	      $(CURDIR)/layout/antenna.tcl < /dev/null > magic.log 2>&1 ) \

@@ -801,7 +801,11 @@ Failure
    The first drawn CDAC, with bit 7 alone in both outer columns of the
    16 x 16 array, read a carry error of -0.19 unit at bit 7 in the .ac
    of its extraction (bench cdac_carry at tt, single-bench run), against
-   the own row's 0.1 unit.
+   the own row's 0.1 unit. With that array the converter's own row
+   top_switch_injection read 0.565 mV at ss_cold against 0.5 mV in a
+   single-bench run, all of it at code 0x80: the deck returns vtop through
+   bit 7 alone, so it reads bit 7's weight error as injection (0.21 and
+   0.28 mV at the other codes).
 
 Cause
    Each unit's bottom plate picks up about 0.14 fF from the top plate of
@@ -814,7 +818,8 @@ Fix
    The outer columns hold bits 7, 6, 5 and 4 in proportion to their
    units (8, 4, 2 and 2 units a column), so every bit has the same share
    of edge units. The largest carry error is then 0.0375 unit at tt
-   (bit 4), 0.031 at ss_cold and 0.045 at ff_hot (single-bench runs).
+   (bit 4), 0.031 at ss_cold and 0.045 at ff_hot (single-bench runs), and
+   top_switch_injection 0.298 mV at ss_cold (CI run of commit 6c87b3b).
 
 36 CDAC carry row judged at one corner
 ======================================
@@ -832,7 +837,8 @@ Cause
 
 Fix
    The row is judged at every corner. Each corner's .ac takes about a
-   second.
+   second. Since the deck uses no supply, signoff asks the row for its
+   reason, which says so (the first CI try of the change stopped on that).
 
 37 Top-switch fault not seen by the switch's own row
 ====================================================

@@ -78,12 +78,6 @@ proc via4 {x y} {
     square m5 $x $y [expr {$m5_w / 2.0}]
 }
 
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
 proc column_x {index} {
     global pitch_x columns
     expr {($index - ($columns - 1) / 2.0) * $pitch_x}

@@ -37,8 +37,8 @@ source layout/paint.tcl
 #------------------------------------------------------------------------------
 # Output folder
 #------------------------------------------------------------------------------
-file mkdir build/layout
-cd build/layout
+file mkdir build/layout/comparator
+cd build/layout/comparator
 
 # Cells left by an earlier run would be read back instead of drawn.
 foreach stale [glob -nocomplain *.mag] {file delete $stale}
@@ -167,16 +167,7 @@ proc device_cell {type w l side} {
     return $device_cells($key)
 }
 
-proc place {cell name x y {orientation {}}} {
-    box 0 0 0 0
-    getcell $cell {*}$orientation child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
 # single-finger device geometry
-proc channel_offset {type} {expr {$type eq "nfet" ? 0.155 : 0.18}}
-proc contact_gap {type} {expr {$type eq "nfet" ? 0.16 : 0.205}}
-proc pin_offset {l} {expr {$l / 2.0 + 0.145}}
 proc item_width {item} {
     switch [lindex $item 0] {
         nfet - pfet - dummy {return [expr {[lindex $item 3] + 0.58}]}
@@ -208,7 +199,9 @@ proc row_reach {items} {
     foreach item $items {
         if {[lindex $item 0] ni {nfet pfet dummy}} continue
         lassign $item type name w l
-        set reach [expr {max($reach, $w + [contact_gap $type] + 0.115 + 0.18)}]
+        # a dummy row keeps the larger gap of a pfet
+        set gap [contact_gap [expr {$type eq "dummy" ? "pfet" : $type}]]
+        set reach [expr {max($reach, $w + $gap + 0.115 + 0.18)}]
     }
     return $reach
 }
@@ -251,6 +244,7 @@ proc row {items x0 ref side gate_channel pin_channel} {
                 lassign $item kind net towards
                 set yc [expr {$ref + $side * 0.3}]
                 tap $kind $xc $yc
+                via1 $xc $yc
                 stub [expr {$towards eq "gate" ? $gate_channel : $pin_channel}] $net $xc $yc
                 lappend row_boxes [list [lindex $item 0] [expr {$xc - 0.3}] [expr {$yc - 0.4}] \
                     [expr {$xc + 0.3}] [expr {$yc + 0.4}]]
@@ -258,16 +252,6 @@ proc row {items x0 ref side gate_channel pin_channel} {
         }
         set x [expr {$x + $width + $device_gap}]
     }
-}
-
-proc tap {type x y} {
-    set contact [expr {$type eq "ptap" ? "psc" : "nsc"}]
-    set diffusion [expr {$type eq "ptap" ? "psd" : "nsd"}]
-    rect $diffusion [expr {$x - 0.205}] [expr {$y - 0.375}] [expr {$x + 0.205}] [expr {$y + 0.375}]
-    rect $contact [expr {$x - 0.085}] [expr {$y - 0.25}] [expr {$x + 0.085}] [expr {$y + 0.25}]
-    rect li [expr {$x - 0.085}] [expr {$y - 0.33}] [expr {$x + 0.085}] [expr {$y + 0.33}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    via1 $x $y
 }
 
 # An n-well over every pfet and n-tap of a span of rows.

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# paint.tcl    Paint and via helpers of the drawn cells
+# paint.tcl    Paint, via, tap and placement helpers
 #------------------------------------------------------------------------------
 proc on_grid {value} {expr {round($value * 200.0) / 200.0}}
 proc um {value} {format %.3fum [on_grid $value]}
@@ -59,3 +59,25 @@ proc tap_ring {x0 y0 x1 y1} {
         rect mcon $cx0 $cy0 $cx1 $cy1
     }
 }
+
+# A substrate or well tap up to m1.
+proc tap {type x y} {
+    set contact [expr {$type eq "ptap" ? "psc" : "nsc"}]
+    set diffusion [expr {$type eq "ptap" ? "psd" : "nsd"}]
+    rect $diffusion [expr {$x - 0.205}] [expr {$y - 0.375}] [expr {$x + 0.205}] [expr {$y + 0.375}]
+    rect $contact [expr {$x - 0.085}] [expr {$y - 0.25}] [expr {$x + 0.085}] [expr {$y + 0.25}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.33}] [expr {$x + 0.085}] [expr {$y + 0.33}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc place {cell name x y {orientation {}}} {
+    box 0 0 0 0
+    getcell $cell {*}$orientation child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# Single-finger geometry of the kit's MOS generator, by model or by nfet/pfet
+proc channel_offset {model} {expr {[string match pfet* $model] ? 0.18 : 0.155}}
+proc contact_gap {model} {expr {[string match pfet* $model] ? 0.205 : 0.16}}
+proc pin_offset {l} {expr {$l / 2.0 + 0.145}}

@@ -39,19 +39,6 @@ cd build/layout/top_switch
 foreach stale [glob -nocomplain *.mag] {file delete $stale}
 
 #------------------------------------------------------------------------------
-# Helpers of this cell
-#------------------------------------------------------------------------------
-proc tap {type x y} {
-    set contact [expr {$type eq "ptap" ? "psc" : "nsc"}]
-    set diffusion [expr {$type eq "ptap" ? "psd" : "nsd"}]
-    rect $diffusion [expr {$x - 0.205}] [expr {$y - 0.375}] [expr {$x + 0.205}] [expr {$y + 0.375}]
-    rect $contact [expr {$x - 0.085}] [expr {$y - 0.25}] [expr {$x + 0.085}] [expr {$y + 0.25}]
-    rect li [expr {$x - 0.085}] [expr {$y - 0.33}] [expr {$x + 0.085}] [expr {$y + 0.33}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-}
-
-#------------------------------------------------------------------------------
 # Devices
 #------------------------------------------------------------------------------
 # One kit device cell per size, drawn once and placed by its origin. With
@@ -66,17 +53,6 @@ proc device_cell {model w l side} {
     delete
     return $cell
 }
-
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
-# single-finger geometry of the kit's generator
-proc channel_offset {model} {expr {[string match pfet* $model] ? 0.18 : 0.155}}
-proc contact_gap {model} {expr {[string match pfet* $model] ? 0.205 : 0.16}}
-proc pin_offset {l} {expr {$l / 2.0 + 0.145}}
 
 # A device whose channel edge on the side away from the gate lies at ref.
 # side +1 puts the gate contact above the channel, -1 below it. Returns the
