@@ -9,6 +9,8 @@ KIT_HD     = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_SPICE  = $(KIT_HD)/spice/sky130_fd_sc_hd.spice
 KIT_LIB    = $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_MODELS = $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+# The kit's functional cell models, for the clock gates that the RTL instantiates
+IVERILOG   = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 MAGICRC    = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT    := $(BUILD)/layout
 PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
@@ -24,7 +26,7 @@ define need_file
 	@test -f "$(1)" || { echo "$(1) does not exist (is PDK_ROOT set?)" >&2; exit 1; }
 endef
 
-.PHONY: all convert test deps netlist logic-reset logic-conversion logic-model logic-gates test-netlist layout layout-png antenna crossings flow power-split
+.PHONY: all convert test deps netlist logic-reset logic-conversion logic-model logic-gates test-netlist layout layout-png antenna crossings flow
 
 #------------------------------------------------------------------------------
 # The two commands of the README
@@ -80,14 +82,16 @@ logic-reset:
 	$(call need_tool,iverilog)
 	$(call need_tool,vvp)
 	@mkdir -p $(CTRL)
-	@iverilog -g2012 -o $(CTRL)/reset_tb.vvp rtl/sar_ctrl.sv tests/sar_ctrl_reset_tb.sv
+	$(call need_file,$(KIT_HD)/verilog/sky130_fd_sc_hd.v)
+	@$(IVERILOG) -o $(CTRL)/reset_tb.vvp $(KIT_MODELS) rtl/sar_ctrl.sv tests/sar_ctrl_reset_tb.sv
 	@vvp -N $(CTRL)/reset_tb.vvp
 
 logic-conversion:
 	$(call need_tool,iverilog)
 	$(call need_tool,vvp)
 	@mkdir -p $(CTRL)
-	@iverilog -g2012 -o $(CTRL)/conversion_tb.vvp rtl/sar_ctrl.sv tests/sar_ctrl_conversion_tb.sv
+	$(call need_file,$(KIT_HD)/verilog/sky130_fd_sc_hd.v)
+	@$(IVERILOG) -o $(CTRL)/conversion_tb.vvp $(KIT_MODELS) rtl/sar_ctrl.sv tests/sar_ctrl_conversion_tb.sv
 	@vvp -N $(CTRL)/conversion_tb.vvp
 
 # Typical parameters and noise seed of the controller bench around the model
@@ -98,7 +102,8 @@ logic-model:
 	$(call need_tool,iverilog)
 	$(call need_tool,vvp)
 	@mkdir -p $(CTRL)
-	@iverilog -g2012 -o $(CTRL)/model_tb.vvp rtl/sar_ctrl.sv rtl/ricsar_model.sv tests/sar_ctrl_model_tb.sv
+	$(call need_file,$(KIT_HD)/verilog/sky130_fd_sc_hd.v)
+	@$(IVERILOG) -o $(CTRL)/model_tb.vvp $(KIT_MODELS) rtl/sar_ctrl.sv rtl/ricsar_model.sv tests/sar_ctrl_model_tb.sv
 	@vvp -N $(CTRL)/model_tb.vvp +model_parameters=$(MODEL_PARAMETERS) +model_seed=$(MODEL_SEED)
 
 # Synthesised netlist on the kit's functional cell models
@@ -107,7 +112,7 @@ logic-gates: $(CTRL)/sar_ctrl.spice
 	$(call need_tool,vvp)
 	$(call need_file,$(KIT_HD)/verilog/primitives.v)
 	$(call need_file,$(KIT_HD)/verilog/sky130_fd_sc_hd.v)
-	@iverilog -g2012 -DFUNCTIONAL -o $(CTRL)/gates_tb.vvp $(KIT_MODELS) $(CTRL)/sar_ctrl.v tests/sar_ctrl_conversion_tb.sv 2> $(CTRL)/gates_tb.log
+	@$(IVERILOG) -o $(CTRL)/gates_tb.vvp $(KIT_MODELS) $(CTRL)/sar_ctrl.v tests/sar_ctrl_conversion_tb.sv 2> $(CTRL)/gates_tb.log
 	@vvp -N $(CTRL)/gates_tb.vvp
 
 #------------------------------------------------------------------------------
@@ -174,15 +179,6 @@ antenna:
 	    grep -B 1 -A 3 "^Antenna violation" $$log | head -n 40 >&2; status=1; \
 	  fi; \
 	done; exit $$status
-
-#------------------------------------------------------------------------------
-# Power of each block at typical outside CI
-#------------------------------------------------------------------------------
-# The converter run with a probe on each block's supply; the datasheet
-# records its figures
-power-split: deps netlist layout
-	$(call need_tool,signoff)
-	signoff sim signoff/ricsar.toml power_split --corner tt --out $(BUILD)/power_split
 
 #------------------------------------------------------------------------------
 # Crossings outside CI

@@ -107,7 +107,7 @@ rclkn clkn_s clkn {{rsrc_pin}}
 * trim pins
 {trims}
 
-xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
+xcmp inp inn clk 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
 xload clkn cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .save {' '.join(saved)}

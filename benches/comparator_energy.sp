@@ -61,7 +61,7 @@ vdac     dac   0   pwl(0 0 1n 0 {1n + ramp} {vstep}
 *------------------------------------------------------------------------------
 * Comparator and its load
 *------------------------------------------------------------------------------
-xcmp  inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd_cmp 0 comparator
+xcmp  inp inn clk 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd_cmp 0 comparator
 xload clkn cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .save v(clk) v(inp) v(inn) v(dac) v(cmp) v(vdd_cmp) i(vsupply_cmp)

@@ -1,6 +1,7 @@
 #------------------------------------------------------------------------------
 # converter.py    Ten DC conversions of the whole converter
 #------------------------------------------------------------------------------
+import re
 import resource
 import subprocess
 import sys
@@ -19,6 +20,12 @@ ROOT = Path(__file__).resolve().parents[1]
 INPUTS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35]
 CYCLES = 10
 REFERENCES = ("vrefh", "vrefl", "vcm")
+TOP = ROOT / "cells" / "ricsar.spice"
+
+# Instance name prefix and the block it belongs to; each block's vdd pin gets a
+# supply source of its own in the deck. The CDAC has no supply pin.
+BLOCKS = [("xctrl", "controller"), ("xsample", "sampling"), ("xtop", "top_switch"),
+          ("xdrv", "drivers"), ("xcmp", "comparator")]
 # Largest time step. The clock, reset and input sources put breakpoints at every edge.
 # At this step the trapezoidal rule rings on the logic nodes and once lost a count of
 # the controller, so the deck integrates with Gear. Gear at ngspice's default
@@ -56,9 +63,102 @@ def trim_bits(code):
 #------------------------------------------------------------------------------
 # Deck
 #------------------------------------------------------------------------------
+class SplitError(RuntimeError):
+    pass
+
+
+def split_top(text):
+    """The top subcircuit as ricsar_split, with each block's vdd pin on a supply port
+    of its own, named vdd_BLOCK and added after the other ports. Everything else is
+    kept, the top's own vdd port among them."""
+    joined = re.sub(r"\n\+", " ", text)
+    lines = joined.splitlines()
+    header = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt ricsar ")]
+    if len(header) != 1:
+        raise SplitError("the top netlist holds no single '.subckt ricsar'")
+    supplies = [f"vdd_{block}" for _, block in BLOCKS]
+    words = lines[header[0]].split()
+    lines[header[0]] = " ".join([words[0], "ricsar_split", *words[2:], *supplies])
+    found = {block: 0 for _, block in BLOCKS}
+    for index, line in enumerate(lines):
+        name = line.split()[0].lower() if line.split() else ""
+        for prefix, block in BLOCKS:
+            if name.startswith(prefix):
+                words = line.split()
+                if words.count("vdd") != 1:
+                    raise SplitError(f"{words[0]} has {words.count('vdd')} vdd pins, not one")
+                lines[index] = " ".join(f"vdd_{block}" if word == "vdd" else word for word in words)
+                found[block] += 1
+    missing = [block for block, count in found.items() if count == 0]
+    if missing:
+        raise SplitError(f"no instance of {', '.join(missing)} in the top netlist")
+    body = "\n".join(lines).replace(".ends ricsar", ".ends ricsar_split")
+    if ".ends ricsar_split" not in body:
+        raise SplitError("the top netlist has no '.ends ricsar'")
+    return body + "\n"
+
+
+def supply_sources():
+    """A source at vdd for each block's supply port, and one for the top's own vdd."""
+    lines = ["vsupply vdd 0 {vdd}"]
+    lines += [f"vsupply_{block} vdd_{block} 0 {{vdd}}" for _, block in BLOCKS]
+    return "\n".join(lines)
+
+
+def supply_currents():
+    return ["i(vsupply)"] + [f"i(vsupply_{block})" for _, block in BLOCKS]
+
+
+def reference_currents():
+    return [f"i(v{name}_src)" for name in REFERENCES]
+
+
+#------------------------------------------------------------------------------
+# Deck parts shared with the standby bench
+#------------------------------------------------------------------------------
+def source_lines():
+    """The supplies, and each reference from its source resistance."""
+    references = "\n".join(f"v{name}_src {name}_s 0 {{{name}}}\nr{name} {name}_s {name} {{rsrc_ref}}"
+                           for name in REFERENCES)
+    return f"{supply_sources()}\n{references}"
+
+
+def trim_lines(code):
+    return "\n".join(f"vtrim{bit} trim{bit}_s 0 {'{vdd}' if value else 0}\nrtrim{bit} trim{bit}_s trim{bit} {{rsrc_pin}}"
+                     for bit, value in enumerate(trim_bits(code)))
+
+
+def converter_lines():
+    """The converter with a supply port for each block, and the load of its outputs."""
+    supplies = " ".join(f"vdd_{block}" for _, block in BLOCKS)
+    loads = "\n".join(f"cload{bit} code{bit} 0 5f" for bit in range(8))
+    return f"""xdut vin vrefh vrefl vcm clk rst_n start pd trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ code0 code1 code2 code3 code4 code5 code6 code7 done vdd 0 {supplies} ricsar_split
+{loads}
+cloaddone done 0 5f"""
+
+
+def run_lines(stop, data, saved):
+    """The transient and the table of the saved vectors that it writes."""
+    return f""".save {saved}
+.options method=gear trtol={TRTOL} klu
+.tran 0.5n {stop:.6e} 0 {MAX_STEP:g}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata {data} {saved}
+.endc
+.end
+"""
+
+
 def schedule(conditions):
-    """Instants of the run. The first conversion's c0 is the third rising edge: the
-    first after reset enters idle, the second sees start."""
+    """Instants of the run. Reset leaves the converter asleep, so the first rising edge
+    after it wakes the converter and the second, which sees start, begins the first
+    conversion's c0."""
     period = 1 / conditions["fclk"]
     first_rise = period / 2
     reset_release = first_rise + 0.75 * period
@@ -77,27 +177,21 @@ def input_steps(period, first_c0, inputs=INPUTS):
 
 
 def write_deck(conditions, code, path, data, inputs=INPUTS):
+    top = path.parent / "ricsar_split.spice"
+    top.write_text(split_top(TOP.read_text()))
     period, first_rise, reset_release, first_c0 = schedule(conditions)
     stop = first_c0 + (len(inputs) * CYCLES + 1) * period
     ramp = conditions["tedge"] / 0.8
     pwl = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in input_steps(period, first_c0, inputs))
-    trims = "\n".join(f"vtrim{bit} trim{bit}_s 0 {'{vdd}' if value else 0}\nrtrim{bit} trim{bit}_s trim{bit} {{rsrc_pin}}"
-                      for bit, value in enumerate(trim_bits(code)))
-    saved = " ".join(["v(xdut.trk)", "v(done)", *(f"v(code{bit})" for bit in range(8)), "i(vsupply)",
-                      *(f"i(v{name}_src)" for name in REFERENCES), "v(vin)", "v(xdut.vtop)"])
+    saved = " ".join(["v(xdut.trk)", "v(done)", *(f"v(code{bit})" for bit in range(8)), *supply_currents(),
+                      *reference_currents(), "v(vin)", "v(xdut.vtop)"])
     path.write_text(f"""* ricsar converter, ten DC conversions, trim code {code}
 .include {conditions['header']}
 .include {conditions['netlist']}
-.include {ROOT / 'cells' / 'ricsar.spice'}
+.include {top}
 
-* supply and references
-vsupply vdd 0 {{vdd}}
-vvrefh_src vrefh_s 0 {{vrefh}}
-rvrefh vrefh_s vrefh {{rsrc_ref}}
-vvrefl_src vrefl_s 0 {{vrefl}}
-rvrefl vrefl_s vrefl {{rsrc_ref}}
-vvcm_src vcm_s 0 {{vcm}}
-rvcm vcm_s vcm {{rsrc_ref}}
+* supplies and references
+{source_lines()}
 
 * input
 vin_src vin_s 0 pwl({pwl})
@@ -110,27 +204,14 @@ vrst rst_s 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + ramp:.6e} {{vdd}})
 rrst rst_s rst_n {{rsrc_pin}}
 vstart start_s 0 {{vdd}}
 rstart start_s start {{rsrc_pin}}
-{trims}
+vpd pd_s 0 0
+rpd pd_s pd {{rsrc_pin}}
+{trim_lines(code)}
 
 * converter and the load of its outputs
-xdut vin vrefh vrefl vcm clk rst_n start trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ code0 code1 code2 code3 code4 code5 code6 code7 done vdd 0 ricsar
-{chr(10).join(f'cload{bit} code{bit} 0 5f' for bit in range(8))}
-cloaddone done 0 5f
+{converter_lines()}
 
-.save {saved}
-.options method=gear trtol={TRTOL} klu
-.tran 0.5n {stop:.6e} 0 {MAX_STEP:g}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-run
-wrdata {data} {saved}
-.endc
-.end
-""")
+{run_lines(stop, data, saved)}""")
     return period, first_c0, stop
 
 
@@ -182,6 +263,18 @@ def check_inputs(data, period, found):
                 raise ngspice.SimulationError(f"vin is {seen:.4f} V at {instant:.4g} s, not {volts} V")
 
 
+def block_powers(data, conditions, window):
+    """Power that vdd delivers to each block, and to the top's own vdd pin (rest)."""
+    missing = [name for name in supply_currents() if name not in data]
+    if missing:
+        raise ngspice.SimulationError(f"the run holds no {', '.join(missing)}")
+    level = np.full_like(data["time"], conditions["vdd"])
+    powers = {block: measure.delivered_power(data["time"], level, data[f"i(vsupply_{block})"], *window)
+              for _, block in BLOCKS}
+    powers["rest"] = measure.delivered_power(data["time"], level, data["i(vsupply)"], *window)
+    return powers
+
+
 def main():
     conditions = ngspice.bench_conditions()
     folder = conditions["dir"]
@@ -214,7 +307,8 @@ def main():
                                                            conditions["vrefl"], conditions["vrefh"])
     start = found[0][0] - period
     window = (start, start + len(INPUTS) * CYCLES * period)
-    supply = measure.delivered_power(data["time"], np.full_like(data["time"], conditions["vdd"]), data["i(vsupply)"], *window)
+    blocks = block_powers(data, conditions, window)
+    supply = sum(blocks.values())
     references = {name: measure.delivered_power(data["time"], np.full_like(data["time"], conditions[name]),
                                                 data[f"i(v{name}_src)"], *window) for name in REFERENCES}
 
@@ -229,6 +323,8 @@ def main():
     print(f"max_code_error = {worst}")
     print(f"model_code_diff = {max(abs(result - modelled) for (_, result), modelled in zip(found, model_codes))}")
     print(f"worst_vin_mv = {worst_vin * 1000:.1f}")
+    for block, watts in blocks.items():
+        print(f"power_{block}_uw = {watts * 1e6:.3f}")
     print(f"power_vdd_uw = {supply * 1e6:.3f}")
     for name, watts in references.items():
         print(f"power_{name}_uw = {watts * 1e6:.3f}")
@@ -242,6 +338,6 @@ if __name__ == "__main__":
     try:
         main()
     except (ngspice.SimulationError, measure.MeasurementError, model.ModelBenchError, model_run.ModelError,
-            offset_search.SearchError, ValueError) as failure:
+            offset_search.SearchError, SplitError, ValueError) as failure:
         print(f"converter bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -68,7 +68,7 @@ xdac vtop bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bpd 0 cdac
 {drivers}
 xdrvd 0 drv_en vrefh vrefl bpd vdd 0 bp_driver wn=0.42 wp=0.84
 xtop vtop vcm trk vdd 0 top_switch
-xcmp vcm vtop clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
+xcmp vcm vtop clk 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
 xload clk cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
 .save v(vtop) v(vcm) v(cmp)

@@ -84,7 +84,7 @@ xsample vin_open low {' '.join(f'{plate}' for plate in plates)} vdd 0 sampling_s
 rvin_open vin_open 0 1g
 xtop vtop vcm low vdd 0 top_switch
 vvcm vcm 0 {{vcm}}
-xcmp vcm vtop low low low low low low low low cmp vdd 0 comparator
+xcmp vcm vtop low low low low low low low low low cmp vdd 0 comparator
 
 * sampling array and top switch closed, two copies each
 vin_src vin 0 {{vcm}}

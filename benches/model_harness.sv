@@ -14,8 +14,9 @@ module model_harness;
 
   real              vin = 0.9;
   logic             clk = 1'b0;
-  logic             rst_n = 1'b0;
+  logic             rst_n;
   logic             start = 1'b1;
+  logic             pd = 1'b0;
   logic signed [6:0] trim = '0;
   logic [7:0]       code;
   logic             done;
@@ -79,7 +80,10 @@ module model_harness;
   //----------------------------------------------------------------------------
   // Reset releases between edges; start stays high, so conversions follow
   // back to back and the first one tracks from the third rising edge
-  initial #(1.25 * PERIOD) rst_n = 1'b1;
+  initial begin
+    rst_n = 1'b0;
+    #(1.25 * PERIOD) rst_n = 1'b1;
+  end
 
   int taken = 0;
 

@@ -2,12 +2,15 @@
 # model_run.py    Icarus runs of the ricsar real-number model
 #------------------------------------------------------------------------------
 import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "sar_ctrl.sv", ROOT / "rtl" / "ricsar_model.sv", ROOT / "benches" / "model_harness.sv"]
+# The controller instantiates the kit's clock gates, whose functional models come from the kit
+KIT_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
 RON_POINTS = 11
 
 # Name, unit and meaning of every parameter, in the order the file is written
@@ -61,6 +64,18 @@ def describe(values):
     return [f"  {name:<10} {values[name]:>14.6g} {unit:<4} {meaning}" for name, unit, meaning in PARAMETERS]
 
 
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ModelError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    folder = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    paths = [folder / name for name in KIT_MODELS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise ModelError(f"the kit's cell models are missing: {', '.join(missing)}")
+    return paths
+
+
 class Model:
     """The model compiled once in a folder of its own, then run for any parameters."""
 
@@ -71,8 +86,9 @@ class Model:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.binary = self.folder / "model.vvp"
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(self.binary), *map(str, SOURCES)],
-                              capture_output=True, text=True)
+        command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(self.binary),
+                   *map(str, kit_models()), *map(str, SOURCES)]
+        done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode != 0:
             raise ModelError(f"iverilog failed: {done.stderr.strip()}")
         self.runs = 0

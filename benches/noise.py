@@ -28,7 +28,7 @@ vinn inn_s 0 {{vcm - {INPUT_STEP}}}
 rinn inn_s inn {hold:g}
 cinn inn 0 2.4p
 {chr(10).join(f'vtrim{bit} trim{bit}_s 0 0{chr(10)}rtrim{bit} trim{bit}_s trim{bit} {{rsrc_pin}}' for bit in range(7))}
-xcmp inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
+xcmp inp inn clk 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 comparator
 xload clk cmp 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 """
 

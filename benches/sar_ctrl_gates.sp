@@ -16,6 +16,8 @@ vrst   rst_source   0 pwl(0 0 450n 0 '450n + ramp' {vdd})
 rrst   rst_source   rst_n {rsrc_pin}
 vstart start_source 0 pwl(0 0 550n 0 '550n + ramp' {vdd})
 rstart start_source start {rsrc_pin}
+vpd    pd_source    0 0
+rpd    pd_source    pd    {rsrc_pin}
 
 * Comparator decisions 20 ns after each cmp_clk edge: 0xb2, then 0x4d
 vcmp cmp_source 0 pwl(
@@ -31,11 +33,13 @@ rcmp cmp_source cmp {rsrc_pin}
 *------------------------------------------------------------------------------
 * Controller and its loads
 *------------------------------------------------------------------------------
-xctrl clk rst_n start cmp trk drv_en cmp_clk dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
+xctrl clk rst_n start pd cmp trk smp sleep drv_en cmp_clk dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
 + code0 code1 code2 code3 code4 code5 code6 code7 done vdd 0 sar_ctrl
 
 * Estimated inputs of the next stages
 ctrk    trk     0 10f
+csmp    smp     0 5f
+csleep  sleep   0 80f
 cdrv    drv_en  0 20f
 ccmpclk cmp_clk 0 10f
 cdac0   dac0    0 3f
@@ -56,7 +60,8 @@ ccode6  code6   0 5f
 ccode7  code7   0 5f
 cdone   done    0 5f
 
-.save v(clk) v(rst_n) v(start) v(cmp) v(trk) v(drv_en) v(cmp_clk) v(done) i(vsupply)
+.save v(clk) v(rst_n) v(start) v(cmp) v(trk) v(smp) v(sleep) v(drv_en) v(cmp_clk) v(done) i(vsupply)
++ v(xctrl.upper_clk) v(xctrl.lower_clk) v(xctrl.code_clk)
 + v(dac0) v(dac1) v(dac2) v(dac3) v(dac4) v(dac5) v(dac6) v(dac7)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
@@ -69,8 +74,9 @@ cdone   done    0 5f
 * Sequence of the first conversion
 *------------------------------------------------------------------------------
 * Rising clk edges are at 100 ns + k period, so c0 of the first conversion is
-* the fourth edge (700 ns) and its 1.5T point the fifth falling edge.
-.meas tran trk_rise     when v(trk)=   'vdd / 2' rise=1
+* the fourth edge (700 ns) and its 1.5T point the fifth falling edge. The
+* third edge (500 ns) wakes the converter from reset.
+.meas tran sleep_fall   when v(sleep)= 'vdd / 2' fall=1
 .meas tran trk_delay    trig v(clk)    val='vdd / 2' rise=5 targ v(trk)    val='vdd / 2' fall=1
 .meas tran drv_en_delay trig v(clk)    val='vdd / 2' fall=5 targ v(drv_en) val='vdd / 2' rise=1
 .meas tran dac7_delay   trig v(clk)    val='vdd / 2' fall=5 targ v(dac7)   val='vdd / 2' rise=1
@@ -78,11 +84,11 @@ cdone   done    0 5f
 .meas tran cmp_clk_8    when v(cmp_clk)='vdd / 2' rise=8
 .meas tran cmp_clk_9    when v(cmp_clk)='vdd / 2' rise=9
 .meas tran drv_en_fall  when v(drv_en)= 'vdd / 2' fall=1
-.meas tran trk_rise_2   when v(trk)=   'vdd / 2' rise=2
+.meas tran trk_rise     when v(trk)=   'vdd / 2' rise=1
 .meas tran done_rise    when v(done)=  'vdd / 2' rise=1
 .meas tran done_fall    when v(done)=  'vdd / 2' fall=1
 
-.meas tran trk_rise_ns        param='trk_rise * 1e9'
+.meas tran sleep_fall_ns      param='sleep_fall * 1e9'
 .meas tran trk_delay_ns       param='trk_delay * 1e9'
 .meas tran drv_en_delay_ns    param='drv_en_delay * 1e9'
 .meas tran dac7_delay_ns      param='dac7_delay * 1e9'
@@ -90,7 +96,7 @@ cdone   done    0 5f
 .meas tran cmp_clk_eighth_ns  param='cmp_clk_8 * 1e9'
 .meas tran cmp_clk_ninth_ns   param='cmp_clk_9 * 1e9'
 .meas tran drv_en_fall_ns     param='drv_en_fall * 1e9'
-.meas tran trk_rise_second_ns param='trk_rise_2 * 1e9'
+.meas tran trk_rise_ns        param='trk_rise * 1e9'
 .meas tran done_rise_ns       param='done_rise * 1e9'
 .meas tran done_width_ns      param='(done_fall - done_rise) * 1e9'
 
@@ -99,6 +105,15 @@ cdone   done    0 5f
 .meas tran cmp_clk_between max v(cmp_clk) from=2610n to=3095n
 .meas tran cmp_clk_enable_mv  param='cmp_clk_enable * 1e3'
 .meas tran cmp_clk_between_mv param='cmp_clk_between * 1e3'
+
+* Each gated clock of the datapath must stay low from its last pulse of the
+* first conversion to its first of the second: the upper half of the word is
+* clocked in c1 to c5, the lower half in c5 to c9 and the code in c9
+.meas tran upper_clk_off max v(xctrl.upper_clk) from=1905n to=2995n
+.meas tran lower_clk_off max v(xctrl.lower_clk) from=2705n to=3795n
+.meas tran code_clk_off  max v(xctrl.code_clk)  from=2705n to=4595n
+.meas tran gated_clock_runt_mv param='max(max(max(upper_clk_off, lower_clk_off), code_clk_off),
++ max(cmp_clk_enable, cmp_clk_between)) * 1e3'
 
 *------------------------------------------------------------------------------
 * Codes of the first two conversions

@@ -2,7 +2,7 @@
 * comparator.spice    Trimmed StrongARM comparator with output latch
 *------------------------------------------------------------------------------
 
-.subckt comparator inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd vss
+.subckt comparator inp inn clk pd trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd vss
 
 *------------------------------------------------------------------------------
 * Trim pin inverters
@@ -27,7 +27,7 @@ xtn6 trimb6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 *------------------------------------------------------------------------------
 * The dn bank turns on u = code + 64 units (trim6 inverted) and the dp bank the
 * other 127 - u, so the total on dp and dn stays the same at every code.
-xsa inp inn clk
+xsa inp inn clk pd
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trim6
 + trim0 trim1 trim2 trim3 trim4 trim5 trimb6
 + decp decn vdd vss strongarm

@@ -3,19 +3,19 @@
 *------------------------------------------------------------------------------
 * The blocks' own subcircuits come from the cell netlists that the bench loads.
 
-.subckt ricsar vin vrefh vrefl vcm clk rst_n start trim0 trim1 trim2 trim3 trim4 trim5 trim6
+.subckt ricsar vin vrefh vrefl vcm clk rst_n start pd trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + code0 code1 code2 code3 code4 code5 code6 code7 done vdd vss
 
 *------------------------------------------------------------------------------
 * Controller
 *------------------------------------------------------------------------------
-xctrl clk rst_n start cmp trk drv_en cmp_clk dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
+xctrl clk rst_n start pd cmp trk smp sleep drv_en cmp_clk dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
 + code0 code1 code2 code3 code4 code5 code6 code7 done vdd vss sar_ctrl
 
 *------------------------------------------------------------------------------
 * Sampling and CDAC
 *------------------------------------------------------------------------------
-xsample vin trk bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bpd vdd vss sampling_switch
+xsample vin smp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bpd vdd vss sampling_switch
 xdac vtop bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bpd vss cdac
 xtop vtop vcm trk vdd vss top_switch
 
@@ -36,6 +36,6 @@ xdrvd vss drv_en vrefh vrefl bpd vdd vss bp_driver wn=0.42 wp=0.84
 *------------------------------------------------------------------------------
 * Comparator
 *------------------------------------------------------------------------------
-xcmp vcm vtop cmp_clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd vss comparator
+xcmp vcm vtop cmp_clk sleep trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd vss comparator
 
 .ends ricsar

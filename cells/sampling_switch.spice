@@ -2,27 +2,28 @@
 * sampling_switch.spice    Bottom-plate sampling transmission gates
 *------------------------------------------------------------------------------
 
-.subckt sampling_switch vin trk bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bpd vdd vss
+.subckt sampling_switch vin smp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bpd vdd vss
 
 *------------------------------------------------------------------------------
 * Drive chain
 *------------------------------------------------------------------------------
-* The gates open on the third (gate_p) and fourth (gate_n) inversion of trk, one
-* inverter pair after the top switch, so vtop is isolated before the bottom plates.
-xa1p trk_1 trk   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ light load on trk
-xa1n trk_1 trk   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light load on trk
-xa2p trk_2 trk_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ taper of three
-xa2n trk_2 trk_1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ taper of three
+* smp falls with trk, and the gates open on its third (gate_p) and fourth (gate_n)
+* inversion, one inverter pair after the top switch, so vtop is isolated before
+* the bottom plates.
+xa1p smp_1 smp   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ light load on smp
+xa1n smp_1 smp   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light load on smp
+xa2p smp_2 smp_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ taper of three
+xa2n smp_2 smp_1 vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ taper of three
 
 * pfet gates, about 0.55 pF
-xa3p gate_p trk_2 vdd vdd sky130_fd_pr__pfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ sub-ns edge into 0.55 pF
-xa3n gate_p trk_2 vss vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ sub-ns edge into 0.55 pF
+xa3p gate_p smp_2 vdd vdd sky130_fd_pr__pfet_01v8 w=6  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ sub-ns edge into 0.55 pF
+xa3n gate_p smp_2 vss vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ sub-ns edge into 0.55 pF
 
 * nfet gates, about 0.1 pF
-xb3p trk_3 trk_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ light branch
-xb3n trk_3 trk_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light branch
-xb4p gate_n trk_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58  $ sub-ns edge into 0.1 pF
-xb4n gate_n trk_3 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  $ sub-ns edge into 0.1 pF
+xb3p smp_3 smp_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ light branch
+xb3n smp_3 smp_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light branch
+xb4p gate_n smp_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58  $ sub-ns edge into 0.1 pF
+xb4n gate_n smp_3 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  $ sub-ns edge into 0.1 pF
 
 *------------------------------------------------------------------------------
 * Transmission gates
@@ -72,7 +73,7 @@ xpd  vin gate_p bpd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6   l=0.35 ad=0.174  as=
 * Wire loads
 *------------------------------------------------------------------------------
 cw_vin vin vss 20f
-cw_trk trk vss 3f
+cw_trk smp vss 3f
 cw_bp0 bp0 vss 1f
 cw_bp1 bp1 vss 1f
 cw_bp2 bp2 vss 1f

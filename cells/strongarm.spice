@@ -2,7 +2,7 @@
 * strongarm.spice    StrongARM latch with trimmed discharge nodes
 *------------------------------------------------------------------------------
 
-.subckt strongarm inp inn clk pon0 pon1 pon2 pon3 pon4 pon5 pon6
+.subckt strongarm inp inn clk pd pon0 pon1 pon2 pon3 pon4 pon5 pon6
 + non0 non1 non2 non3 non4 non5 non6 decp decn vdd vss
 + tw=10 tl=0.5 dw=0.5 sw=2 bl=20 cbw=4 cbl=4 pw=2.8 pl=1
 
@@ -17,13 +17,19 @@ xck2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 *------------------------------------------------------------------------------
 * Tail bias
 *------------------------------------------------------------------------------
-* A long pfet with its gate on vss feeds the diode, 0.40 to 0.74 uA from ss_cold
-* to ff_hot. The tail is not a precise mirror of it (l=0.5, far lower vds), which
-* keeps its current near 14 uA at every corner. The bias capacitor holds the gate
-* against the kick of the sink node when the switch closes.
-xbsrc bias vss  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={bl}  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A long pfet with its gate on pd feeds the diode, 0.40 to 0.74 uA from ss_cold
+* to ff_hot while pd is low. The tail is not a precise mirror of it (l=0.5, far
+* lower vds), which keeps its current near 14 uA at every corner. The bias
+* capacitor holds the gate against the kick of the sink node when the switch
+* closes.
+xbsrc bias pd   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={bl}  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbdio bias bias vss vss sky130_fd_pr__nfet_01v8 w={dw}  l={tl}  ad={0.29*dw}  as={0.29*dw}  pd={2*(dw+0.29)}  ps={2*(dw+0.29)}
 xbcap vss  bias vss vss sky130_fd_pr__nfet_01v8 w={cbw} l={cbl} ad={0.29*cbw} as={0.29*cbw} pd={2*(cbw+0.29)} ps={2*(cbw+0.29)}
+
+* With pd high the source is off and the pull-down holds bias at 0 V, which
+* gives each wake-up the same start. From there bias is within 0.1 % of its
+* level 180 to 300 ns after pd falls (ff_hot to ss_cold).
+xbpd  bias pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, empties bias in 2 ns and leaks under 5 pA with pd low
 
 *------------------------------------------------------------------------------
 * Tail and input pair

@@ -23,13 +23,13 @@ ten 200 ns cycles per conversion from a 5 MHz clock.
 
                rsrc_in                 bp[8:0]                   vtop
     vin --/\/\--> sampling_switch ----------+--> cdac ------------+-----------> inn -+
-                      ^ trk                 |   (256 Cu)          |                  | comparator --> cmp --+
+                      ^ smp                 |   (256 Cu)          |                  | comparator --> cmp --+
                       |             bp_driver x9                 top_switch <- vcm -> inp -+ (strongarm,     |
     vrefh, vrefl -----+----------->  ^ dac[8:0], drv_en           ^ trk                     trim banks,      |
                       |              |                            |                         sr_latch)        |
-    clk, rst_n, start > sar_ctrl ----+----------------------------+---- cmp_clk --------> ^   ^ trim[6:0]    |
+    clk rst_n start pd >sar_ctrl ----+----------------------------+---- cmp_clk --------> ^   ^ trim[6:0]    |
                         (sky130_fd_sc_hd) <---------------------------------------------+---+--------------+
-                             +--> code[7:0], done                                        cmp_clk
+                             +--> code[7:0], done                                        cmp_clk, sleep
 
 Every figure below names its source and run. "Extracted" means that the
 comparator core (StrongARM latch, both trim banks, trim inverters and SR
@@ -61,6 +61,7 @@ vcm               in       common mode, 0.9 V
 clk               in       5 MHz conversion clock
 rst_n             in       asynchronous reset, active low
 start             in       sampled on rising clk; held high gives back-to-back conversions
+pd                in       power-down, sampled on rising clk (section 8.2)
 trim[6:0]         in       signed two's complement offset trim code, -64 to 63
 code[7:0]         out      result, held for a whole conversion
 done              out      high for one clock cycle when code is new

@@ -896,3 +896,111 @@ Fix
    each sample's fixed seed draws a different mismatch for each unit. The
    kickback residual on the drawn CDAC and top switch was 0.170 mV at tt,
    against 0.187 mV on the schematic CDAC.
+
+39 Clock gates that cost more than they save
+============================================
+
+Failure
+   The first clock-gated controller clocked each SAR register bit through
+   a kit clock gate of its own, only in its trial and decision cycles, and
+   the code register through one more. In the gate-level bench at tt
+   (benches/sar_ctrl_gates.sp with each cell class on a supply of its own,
+   run outside CI) it drew 5.77 uW over a conversion, against 5.89 uW for
+   the ungated controller it replaced and the own row's 4 uW.
+
+Cause
+   A disabled sky130_fd_sc_hd__dlclkp_1 still toggles its latch with every
+   clock and loads the clock with a 4.15 fF pin: 26.7 fJ a cycle, measured
+   on the cell alone at tt with 1 ns edges, against 22.4 fJ for a
+   dfrtp_1 clocked with its D input held (1.79 fF pin). A gate for each
+   bit costs more than the bit it stops. The kit's Liberty gives the
+   flip-flop 47 fJ a clock, about twice what ngspice measures, which is
+   why the plan expected the gates to pay.
+
+Fix
+   Four attempts, each measured in the same bench at tt.
+
+   ==============================================================  ========
+   Controller                                                      Power
+   ==============================================================  ========
+   Ungated, binary count (the previous controller)                 5.89 uW
+   A gate for each SAR bit and one for code, binary count          5.77 uW
+   Five-bit Johnson count, SAR register ungated, code gated        4.43 uW
+   The same with each half of the SAR register behind one gate     4.36 uW
+   Tracking decoded from the count, clk straight to its two loads  4.17 uW
+   ==============================================================  ========
+
+   The Johnson count moves one bit a cycle and every cycle decodes from
+   two bits, which removed most of the decode logic's toggling. Each
+   half of the SAR register is clocked in five cycles of ten (bits 7 to
+   4 in c1 to c5, bits 3 to 0 in c5 to c9), the code register only when it
+   loads, and tracking clears the word asynchronously. The half gates
+   only break even against ungated bits; they stay because they also stop
+   the register in idle. The sequencer's own gate is kept for the
+   clocked standby current.
+
+40 Comparator clock unknown in reset
+====================================
+
+Failure
+   With the comparator clock taken from a kit clock gate, the reset test
+   (``make logic-reset``) read cmp_clk as unknown while reset was asserted
+   and clk was unknown, and the conversion bench counted a ninth comparator
+   edge in the first conversion, from the gate's unknown latch before the
+   first clock.
+
+Cause
+   The kit's clock gate has no reset, so its latch holds whatever its
+   enable was when clk was last low.
+
+Fix
+   The enable passes the kit's latch with reset (dlrtp_1), opened by the
+   inverted sequencer clock, and an AND gate makes cmp_clk, as the earlier
+   controller did with an inferred latch. Both benches pass with 0 unknown
+   outputs.
+
+41 Model sampled the previous input
+===================================
+
+Failure
+   With the sampling switches on smp instead of trk, the model's second
+   DC conversion in tests/test_model.py gave the first one's code (12 for
+   0.55 V).
+
+Cause
+   smp and trk fall in the same time step. Where the model's block on
+   trk's falling edge ran after smp had fallen but before the block on
+   smp's falling edge, it skipped the tracking update and froze the
+   previous conversion's plate voltage.
+
+Fix
+   The model keeps its own record of whether the plates were tracking,
+   set and cleared by the blocks on smp's edges, and the sampling block
+   reads that record. The model's tests pass.
+
+42 Standby current from a delay cell and an undefined latch
+===========================================================
+
+Failure
+   The first standby runs (``signoff sim signoff/ricsar.toml standby``)
+   read 48.25 nA with the clock stopped at ss_cold, against the 50 nA row
+   at tt, and 14.56 uA at tt. Nearly all of it came from the controller's
+   supply.
+
+Cause
+   At ss_cold, the kit's delay cell dlygate4sd3_1 that held the sleep
+   flip-flop's output for the sequencer drew 46.6 nA with its input high,
+   in ngspice, where a buf_1 draws 8 pA (both measured alone). At tt the
+   datapath's clock gates, whose latches have no reset, had never seen
+   their clock low: reset and the power-down that followed kept the
+   sequencer's clock stopped from the start, so those latches held the
+   operating point's solution, which ngspice had put between the rails.
+   The same deck run again with a supply for each cell, whose operating
+   point came out otherwise, read at most 36 pA in any cell. That the
+   latches were the cause is inferred from this and was not probed node
+   by node.
+
+Fix
+   A buf_1 holds the sleep flip-flop's output for the sequencer, and the
+   sequencer's clock runs while reset is asserted, so every clock gate
+   takes its enable before reset ends.

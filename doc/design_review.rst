@@ -35,7 +35,9 @@ one reader, by reading only (R15 and M15 concern the drawn CDAC), and the
 later steps again by one reader, who also read the project at commit
 6f6a249 with a clean-clone CI run (R16, C6 and C7). The figures in those rows come from
 the CI run of commit 6c87b3b, with the comparator, the CDAC and the top switch
-simulated as their extracted layouts.
+simulated as their extracted layouts. R13, R14, R17 and R20 concern the
+power-down and the clock-gated controller; their rows name the rows and
+benches of the CI run that cover them, whose figures are in the datasheet.
 
 The model departs from the plan's DAC equation in one term. The plan adds
 every decision's kickback residual to vtop, while the model holds the
@@ -402,6 +404,58 @@ fix taken and the test or run that covers it. "CI run" means
        steps were 0.791 to 0.830, 0.653 to 0.690 and 0.899 to 0.943 mV
        at tt, ss_cold and ff_hot. Offsets before trim now reach 15.16 mV,
        and one ss_cold sample took code -19, outside the window.
+   * - R13
+     - The controller's power budget was below what the kit's flip-flops
+       draw: 24 flip-flops clocked every cycle took the measured 5.69 uW,
+       and gating code and trim_cal alone would leave at least 3.8 uW.
+     - serious
+     - The kit's clock gates stop the sequencer's clock in power-down,
+       clock each half of the SAR register only in its five cycles and the
+       code register only when it loads. A gate for each bit, as the plan
+       proposed, measured more than the bit it stops, so the halves share
+       one each, and the cycle count is a Johnson counter (design note
+       39). Own rows controller_power (at most 4 uW) and total_power (at
+       most 11 uW), both at tt from a supply source for each block in the
+       converter deck.
+     - CI run, bench converter at tt: rows controller_power and
+       total_power. total_power is open after three attempts
+       (doc/attempts/), with the comparator's own energy row.
+   * - R14
+     - Power-down in mid-conversion could resume with vtop reset and
+       raise done with a wrong code, and a first conversion after wake-up
+       at 0.45 V would hide a slow bias restart.
+     - serious
+     - pd reaches only the sleep flip-flop; sleep blocks done, code and
+       drv_en at the next falling edge and the sequencer aborts at the next
+       rising edge. The comparator's bias node is pulled to 0 V in
+       power-down, so every wake-up starts from the worst case, and c0
+       begins one edge after sleep falls.
+     - CI run: row logic_bench (pd taken at the edge that begins each of
+       c0 to c9 and after c9, with a conversion checked after each, pd for
+       one edge, pd pulses between edges, the clock stopped in pd), planted
+       fault pd_no_abort.patch, and row wake_up, the first two conversions
+       of 0.899 and 0.901 V after power-down at every corner on
+       transistors.
+   * - R17
+     - Standby current could not be met with the clock running: the
+       flip-flop that samples pd alone takes about 131 nA at 5 MHz.
+     - serious
+     - Standby is measured with the clock stopped low once pd has been
+       taken (row standby_current, at most 50 nA at tt, printed at ff_hot
+       by row standby_current_hot), and the clocked figure is its own row
+       with the 1 uA budget (standby_current_clocked). The datasheet tells
+       the integrator to stop the clock in power-down.
+     - CI run, bench standby at every corner: rows standby_current,
+       standby_current_hot, standby_current_clocked and wake_up, whose
+       conversions follow the restart of the clock.
+   * - R20
+     - CPU budgets set from the earlier controller would be missed once
+       the controller grows.
+     - serious
+     - The converter's budget is set from a run with the new controller,
+       and the CI run prints the CPU of its longest benches.
+     - CI run: the converter and standby benches print their CPU, given
+       in the README's CI section and the datasheet's section 12.3.
    * - R15
      - The CDAC weight row took C_u as (Ctot - Cp) / 257 while Ctot was
        the sum of C_k, which reads bit 7 about 4.4 units off on a perfect

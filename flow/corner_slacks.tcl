@@ -23,3 +23,24 @@ foreach corner $::env(CORNERS) {
     }
   }
 }
+
+# The kit's clock gates are glitch-free while their enable meets its setup and
+# hold at the gate, which the log gives for each corner
+set gates {}
+foreach cell [get_cells *] {
+  if { [string match *dlclkp* [get_property $cell ref_name]] } {
+    lappend gates [get_pins -of_objects $cell -filter "name == GATE"]
+  }
+}
+if { [llength $gates] == 0 } {
+  error "no clock gate enable found"
+}
+foreach corner $::env(CORNERS) {
+  foreach {check delay} {setup max hold min} {
+    set ends [find_timing_paths -through $gates -path_delay $delay -scenes $corner -sort_by_slack]
+    if { [llength $ends] == 0 } {
+      error "no $check path to a clock gate enable at the $corner corner"
+    }
+    puts "worst $check slack at clock gate enables at $corner: [sta::format_time [[lindex $ends 0] slack] 4] ns"
+  }
+}

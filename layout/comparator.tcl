@@ -17,6 +17,8 @@ set bias_cap_w  2.0
 set bias_cap_l  4.0
 set source_w    0.42
 set source_l    20
+set pull_down_w 0.42
+set pull_down_l 0.15
 set clock1_n_w  0.42
 set clock1_p_w  0.84
 set clock2_n_w  0.84
@@ -486,9 +488,15 @@ proc bank {side inner y0 node bus} {
 # bias capacitor halves close that row at its ends, and the long bias source
 # has a row of its own above the latch pfets, inside their well. The clock
 # buffer is the middle of the logic row, so that clki comes down the axis.
+#
+# The bias pull-down and its p-tap stand right of the source row, outside the
+# well, and not in the tail row. That row is the widest and sets the core's
+# width, and pd would have to cross the dp and dn tracks to reach it. Here the
+# gates of the source and the pull-down share one pd track.
 proc tail_and_clock {slot} {
     global switch_w switch_l tail_w tail_l diode_w diode_l bias_cap_w bias_cap_l
-    global source_w source_l clock1_n_w clock1_p_w clock2_n_w clock2_p_w
+    global source_w source_l pull_down_w pull_down_l
+    global clock1_n_w clock1_p_w clock2_n_w clock2_p_w
     switch $slot {
         pin_nets {return {sink bias}}
         gate_nets {return {bias}}
@@ -503,7 +511,8 @@ proc tail_and_clock {slot} {
         }
         cap_left {return [list [list nfet xbcap_a $bias_cap_w $bias_cap_l vss bias vss]]}
         cap_right {return [list [list nfet xbcap_b $bias_cap_w $bias_cap_l vss bias vss]]}
-        source {return [list [list pfet xbsrc $source_w $source_l vdd vss bias]]}
+        source {return [list [list pfet xbsrc $source_w $source_l vdd pd bias]]}
+        pull_down {return [list {ptap vss} [list nfet xbpd $pull_down_w $pull_down_l vss pd bias]]}
         pfet {
             return [list [list pfet xck2p $clock2_p_w 0.15 vdd clkb clki] \
                          [list pfet xck1p $clock1_p_w 0.15 vdd clk clkb]]
@@ -549,6 +558,7 @@ set latch_p_items [list {ntap vdd} \
     {ntap vdd}]
 
 set source_items [concat [list {ntap vdd}] [tail_and_clock source] [list {ntap vdd}]]
+set pull_down_items [tail_and_clock pull_down]
 
 set logic_p_items [concat [list {ntap vdd} \
     {pfet xobp 0.84 0.15 vdd qs qspare} \
@@ -682,15 +692,17 @@ row $latch_n_items [expr {-[row_span $latch_n_items] / 2.0}] $ref 1 latch_n_gate
 set y [channel latch_p_pins $y {{decp decn} {} {dp dn} {outn outp} vdd}]
 set ref [expr {$y + 0.15}]
 set well_bottom [expr {$ref - 0.6}]
-set y [channel latch_p_gates [expr {$ref + [row_reach $latch_p_items] + 0.1}] {{} outn clki outp {} bias vdd}]
+set y [channel latch_p_gates [expr {$ref + [row_reach $latch_p_items] + 0.1}] {{} outn clki outp vss bias vdd}]
 row $latch_p_items [expr {-[row_span $latch_p_items] / 2.0}] $ref 1 latch_p_gates latch_p_pins
 
 set logic_nets {vss vdd clkb clki setb resetb qs qr sn rn cmp qspare}
 set ref [expr {$y + 0.15}]
 set well_top [expr {$ref + [row_reach $source_items] + 0.1}]
-set y [channel source_gates $well_top [concat [list {}] $logic_nets]]
-row $source_items [expr {-[row_span $source_items] / 2.0}] $ref 1 source_gates latch_p_gates
-well [expr {-$core_half + 0.2}] $well_bottom [expr {$core_half - 0.2}] $well_top
+set y [channel source_gates $well_top [concat [list pd] $logic_nets]]
+set source_half [expr {[row_span $source_items] / 2.0}]
+row $source_items -$source_half $ref 1 source_gates latch_p_gates
+row $pull_down_items [expr {$source_half + $device_gap}] $ref 1 source_gates latch_p_gates
+well [expr {-$source_half - 0.2}] $well_bottom [expr {$source_half + 0.2}] $well_top
 
 # logic row: pfets left of the axis, nfets right, the clock buffer between
 set logic_items [concat $logic_p_items [list {gap 1.2}] $logic_n_items]
@@ -757,8 +769,13 @@ set outputs_top [expr {max($track_y(latch_p_gates,outp), $track_y(latch_p_gates,
 trunk outn -1.0 {} $outputs_top
 trunk outp 1.0 {} $outputs_top
 # Supply trunks stand on both sides, so that dp and dn see the same ones.
+# Only the right-hand vss trunk joins the source row's pin channel, where the
+# pull-down's vss lies. A trunk on each side would stretch that track across
+# the whole channel.
 foreach side {-1 1} {
-    trunk vss [expr {$side * ($core_half + 0.2)}] {inverter_pins quad_gates latch_n_pins source_gates}
+    set channels {inverter_pins quad_gates latch_n_pins source_gates}
+    if {$side > 0} {lappend channels latch_p_gates}
+    trunk vss [expr {$side * ($core_half + 0.2)}] $channels
     trunk vdd [expr {$side * ($core_half - 0.5)}] {inverter_pins latch_p_pins latch_p_gates source_gates}
 }
 trunk decp [expr {-$core_half + 1.2}]
@@ -854,7 +871,7 @@ foreach x [list [expr {$x0 + 0.205}] [expr {$x1 - 0.205}]] end [list [expr {$tx0
 #------------------------------------------------------------------------------
 # Ports
 #------------------------------------------------------------------------------
-set ports {inp quad_gates inn quad_gates clk logic_gates
+set ports {inp quad_gates inn quad_gates clk logic_gates pd source_gates
     trim0 trim trim1 trim trim2 trim trim3 trim trim4 trim trim5 trim trim6 trim
     cmp source_gates vdd inverter_pins vss inverter_pins}
 set index 0

@@ -14,6 +14,7 @@ module ricsar_model (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             start,
+  input  logic             pd,
   input  logic signed [6:0] trim,
   output logic [7:0]       code,
   output logic             done
@@ -139,7 +140,7 @@ module ricsar_model (
   // Controller
   //----------------------------------------------------------------------------
   logic       cmp = 1'b0;
-  logic       trk, drv_en, cmp_clk;
+  logic       trk, smp, sleep, drv_en, cmp_clk;
   logic [7:0] dac;
 
   sar_ctrl controller (.*);
@@ -147,8 +148,9 @@ module ricsar_model (
   //----------------------------------------------------------------------------
   // Tracking
   //----------------------------------------------------------------------------
-  // dvb/dt = (vin - vb) / ((Rsrc + Ron(vin) + Rtop) Ctot), with vin held
-  // between its events, so each step is an exact exponential
+  // dvb/dt = (vin - vb) / ((Rsrc + Ron(vin) + Rtop) Ctot) while the sampling
+  // switches are closed, with vin held between its events, so each step is an
+  // exact exponential. With them open the bottom plates hold.
 
   function automatic real ctot();
     real sum = 0;
@@ -181,11 +183,22 @@ module ricsar_model (
     moved = $realtime;
   endfunction
 
-  always @(posedge trk)
-    moved = $realtime;
+  // smp and trk fall in the same time step, in either order, so the plates'
+  // own state says whether they were tracking
+  bit plates_tracking = 1'b0;
+
+  always @(posedge smp) begin
+    moved           = $realtime;
+    plates_tracking = 1'b1;
+  end
+
+  always @(negedge smp) begin
+    advance();
+    plates_tracking = 1'b0;
+  end
 
   always @(vin) begin
-    if (trk)
+    if (plates_tracking)
       advance();
     vin_held = vin;
   end
@@ -201,7 +214,8 @@ module ricsar_model (
   realtime sampled = 0;
 
   always @(negedge trk) begin
-    advance();
+    if (plates_tracking)
+      advance();
     vsampled = vb + $sqrt(BOLTZMANN * temp_k / ctot()) * $dist_normal(seed_ktc, 0, 1_000_000) * 1.0e-6;
     kick     = 0;
     sampled  = $realtime;
@@ -241,7 +255,9 @@ module ricsar_model (
 
   logic decision;
 
-  always @(posedge cmp_clk) begin
+  // With its bias off the comparator never resolves, and its output latch
+  // holds the last decision
+  always @(posedge cmp_clk) if (!sleep) begin
     vtop_seen = vtop();
     vos_seen  = offset(trim);
     decision  = (vcm - vtop_seen - vos_seen + noise_rms * $dist_normal(seed_noise, 0, 1_000_000) * 1.0e-6) > 0;

@@ -7,7 +7,8 @@ set root    [file dirname [file dirname [file normalize [info script]]]]
 set out     $::env(SAR_CTRL_OUT)
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-# Power-gating, probe and clock-gating cells stay out of the netlist
+# Power-gating, probe and clock-gating cells are never inferred; the clock
+# tree's cells are instantiated in the RTL
 set dont_use {
     sky130_fd_sc_hd__lpflow_*
     sky130_fd_sc_hd__probe_*
@@ -32,13 +33,6 @@ synth -top sar_ctrl -flatten
 #------------------------------------------------------------------------------
 dfflibmap -liberty $liberty {*}$dont_use_args
 abc -liberty $liberty {*}$dont_use_args
-opt_clean -purge
-
-# The bench clock has 1 ns edges. One buffer gives every clock pin a sharp
-# edge, which keeps the counter's same-edge paths clear of hold races.
-read_liberty -lib -overwrite $liberty
-setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfrtp_1/w:CLK =sky130_fd_sc_hd__dfrtn_1/w:CLK_N
-clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A
 opt_clean -purge
 
 # Constants get tie cells, and every output port its own driver

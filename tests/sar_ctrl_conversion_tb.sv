@@ -9,10 +9,13 @@ module sar_ctrl_conversion_tb;
   localparam int  SEED   = 20240;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n;
   logic       start = 1'b0;
+  logic       pd = 1'b0;
   logic       cmp = 1'b0;
   logic       trk;
+  logic       smp;
+  logic       sleep;
   logic       drv_en;
   logic       cmp_clk;
   logic [7:0] dac;
@@ -67,9 +70,14 @@ module sar_ctrl_conversion_tb;
     if (rst_n && !done)
       fail("code changed without done");
 
+  // trk clears the word at a rising edge, with the drivers already off
   always @(dac)
-    if (clk)
-      fail("dac changed while clk was high");
+    if (clk && drv_en)
+      fail("dac changed while clk was high and the drivers were on");
+
+  always @(trk, smp)
+    if (rst_n && !sleep && smp !== trk)
+      fail("the sampling switches do not follow trk");
 
   always @(posedge trk) begin
     trk_rise = $realtime;
@@ -112,6 +120,7 @@ module sar_ctrl_conversion_tb;
   int         seed = SEED;
 
   initial begin
+    rst_n = 1'b0;
     corner_values = '{8'h00, 8'h01, 8'h7f, 8'h80, 8'hfe, 8'hff, 8'h55, 8'haa};
     target = $urandom(seed);
     target = 8'h00;

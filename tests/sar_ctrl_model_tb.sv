@@ -11,7 +11,7 @@ module sar_ctrl_model_tb;
   localparam real     LSB           = (VREFH - VREFL) / 256;
   localparam int      INPUT_SEED    = 4099;
   localparam int      RANDOM_INPUTS = 48;
-  localparam realtime TIME_LIMIT    = 2.0e6;
+  localparam realtime TIME_LIMIT    = 4.0e6;
   localparam int      SHOWN         = 20;
 
   // Trim code 3 brings the 3 mV vos0 of the typical parameter file to 0.17 mV,
@@ -22,29 +22,36 @@ module sar_ctrl_model_tb;
   logic              clk = 1'b0;
   logic              rst_n;
   logic              start = 1'b0;
+  logic              pd = 1'b0;
   logic signed [6:0] trim = TRIM_CODE;
   logic [7:0]        code;
   logic              done;
 
   ricsar_model dut (.*);
 
-  always #(PERIOD / 2) clk = ~clk;
+  // A stopped clock stays low
+  bit clock_running = 1'b1;
 
-  logic       trk, drv_en, cmp_clk, decision;
+  always #(PERIOD / 2) clk = clock_running ? ~clk : 1'b0;
+
+  logic       trk, smp, sleep, drv_en, cmp_clk, decision;
   logic [7:0] dac;
 
   assign trk      = dut.trk;
+  assign smp      = dut.smp;
+  assign sleep    = dut.sleep;
   assign drv_en   = dut.drv_en;
   assign cmp_clk  = dut.cmp_clk;
   assign dac      = dut.dac;
   assign decision = dut.decision;
 
-  // Bit order: trk, drv_en, cmp_clk, dac[7:0], code[7:0], done
-  localparam logic [19:0] RESET_STATE   = 20'h00000;
-  localparam logic [19:0] IDLE_TRACKING = 20'h80000;
+  // Bit order: trk, smp, sleep, drv_en, cmp_clk, dac[7:0], code[7:0], done.
+  // Asleep, only the top switch is closed.
+  localparam logic [21:0] ASLEEP        = 22'h280000;
+  localparam logic [21:0] IDLE_TRACKING = 22'h300000;
 
-  logic [19:0] outputs;
-  assign outputs = {trk, drv_en, cmp_clk, dac, code, done};
+  logic [21:0] outputs;
+  assign outputs = {trk, smp, sleep, drv_en, cmp_clk, dac, code, done};
 
   //----------------------------------------------------------------------------
   // Checks
@@ -65,7 +72,7 @@ module sar_ctrl_model_tb;
       fail(text);
   endtask
 
-  task automatic check_outputs(input logic [19:0] expected, input string moment);
+  task automatic check_outputs(input logic [21:0] expected, input string moment);
     check(outputs === expected, $sformatf("outputs %b %s, expected %b", outputs, moment, expected));
   endtask
 
@@ -102,6 +109,17 @@ module sar_ctrl_model_tb;
   always @(negedge rst_n)
     converting = 1'b0;
 
+  // sleep rising during a conversion aborts it. The comparator may still fire
+  // at that edge, drv_en falls half a cycle later and done never follows.
+  int      aborts = 0;
+  realtime aborted_at = -1.0;
+
+  always @(posedge sleep) if (rst_n && converting) begin
+    converting = 1'b0;
+    aborted_at = $realtime;
+    aborts++;
+  end
+
   always @(posedge cmp_clk) begin
     check(converting && cmp_edges < 8, "comparator edge outside a conversion");
     check($realtime - sampled_at == (cmp_edges + 1) * PERIOD,
@@ -124,8 +142,12 @@ module sar_ctrl_model_tb;
           $sformatf("drivers came on %0.1f ns after sampling", $realtime - sampled_at));
 
   always @(negedge drv_en) if (rst_n)
-    check(converting && $realtime - sampled_at == 8.5 * PERIOD,
-          $sformatf("drivers went off %0.1f ns after sampling", $realtime - sampled_at));
+    if (converting)
+      check($realtime - sampled_at == 8.5 * PERIOD,
+            $sformatf("drivers went off %0.1f ns after sampling", $realtime - sampled_at));
+    else
+      check($realtime == aborted_at + PERIOD / 2,
+            $sformatf("drivers went off %0.1f ns after an abort", $realtime - aborted_at));
 
   always @(posedge done) begin
     int ideal, error;
@@ -165,6 +187,24 @@ module sar_ctrl_model_tb;
     check(!$isunknown(outputs), $sformatf("unknown output %b", outputs));
   end
 
+  // Asleep from the falling edge after sleep rose: only the top switch closed,
+  // the drivers and the comparator off, no done
+  realtime sleep_rose = 0;
+
+  always @(posedge sleep)
+    sleep_rose = $realtime;
+
+  task automatic check_asleep(input string moment);
+    check(trk === 1'b1 && smp === 1'b0 && drv_en === 1'b0 && cmp_clk === 1'b0 && done === 1'b0,
+          $sformatf("outputs %b %s", outputs, moment));
+  endtask
+
+  always @(clk) if (reset_seen) begin
+    #(1);
+    if (rst_n && sleep && $realtime - 1 >= sleep_rose + PERIOD / 2)
+      check_asleep("asleep");
+  end
+
   //----------------------------------------------------------------------------
   // Stimulus
   //----------------------------------------------------------------------------
@@ -175,6 +215,42 @@ module sar_ctrl_model_tb;
     start = 1'b1;
     repeat (cycles) @(negedge clk);
     start = 1'b0;
+  endtask
+
+  // A pulse on start, or on pd, in the high phase and one in the low phase,
+  // each covering no edge
+  task automatic pulses_between_edges(input bit on_pd);
+    repeat (2) begin
+      if (clk)
+        @(negedge clk);
+      else
+        @(posedge clk);
+      #(PERIOD / 10);
+      if (on_pd)
+        pd = 1'b1;
+      else
+        start = 1'b1;
+      #(PERIOD * 3 / 10);
+      pd    = 1'b0;
+      start = 1'b0;
+    end
+  endtask
+
+  // A conversion started, pd taken at the edge after the given number of
+  // falling edges, and the clock stopped low for 2 us, with pd taken low in
+  // the middle of that if asked
+  task automatic stop_clock_in_conversion(input int falling_edges, input bit pd_falls);
+    pulse_start(1);
+    repeat (falling_edges) @(negedge clk);
+    pd = 1'b1;
+    @(posedge clk);
+    clock_running = 1'b0;
+    #(1000);
+    if (pd_falls)
+      pd = 1'b0;
+    #(1000);
+    check_asleep("with the clock stopped");
+    check(clk === 1'b0, "the clock did not stop low");
   endtask
 
   task automatic expect_conversions(input int baseline, input int count, input string what);
@@ -210,9 +286,9 @@ module sar_ctrl_model_tb;
     rst_n      = 1'b0;
     reset_seen = 1'b1;
     #(1);
-    check_outputs(RESET_STATE, "with reset asserted");
+    check_outputs(ASLEEP, "with reset asserted");
     repeat (3) @(negedge clk);
-    check_outputs(RESET_STATE, "in reset");
+    check_outputs(ASLEEP, "in reset");
     #(PERIOD / 4);
     rst_n = 1'b1;
     @(posedge clk);
@@ -253,16 +329,7 @@ module sar_ctrl_model_tb;
 
     // Pulses between edges, one in each phase
     baseline = conversions;
-    @(posedge clk);
-    #(PERIOD / 10);
-    start = 1'b1;
-    #(PERIOD * 3 / 10);
-    start = 1'b0;
-    @(negedge clk);
-    #(PERIOD / 10);
-    start = 1'b1;
-    #(PERIOD * 3 / 10);
-    start = 1'b0;
+    pulses_between_edges(1'b0);
     repeat (15) @(negedge clk);
     expect_conversions(baseline, 0, "start pulses between edges");
 
@@ -285,10 +352,10 @@ module sar_ctrl_model_tb;
     check(cmp_clk === 1'b1, "reset test missed the comparator phase");
     rst_n = 1'b0;
     #(1);
-    check_outputs(RESET_STATE, "just after reset in c5");
+    check_outputs(ASLEEP, "just after reset in c5");
     repeat (2) @(negedge clk);
     #(1);
-    check_outputs(RESET_STATE, "in reset");
+    check_outputs(ASLEEP, "in reset");
     #(PERIOD / 4);
     rst_n = 1'b1;
     @(posedge clk);
@@ -313,7 +380,7 @@ module sar_ctrl_model_tb;
     #(PERIOD / 4);
     rst_n = 1'b0;
     #(1);
-    check_outputs(RESET_STATE, "just after reset in c7");
+    check_outputs(ASLEEP, "just after reset in c7");
     repeat (2) @(negedge clk);
     #(PERIOD / 4);
     rst_n = 1'b1;
@@ -331,6 +398,136 @@ module sar_ctrl_model_tb;
     repeat (12) @(negedge clk);
     expect_conversions(baseline, 2, "start held through reset");
 
+    // pd taken at the edge that begins each cycle of a conversion, c0 to c9,
+    // and at the edge after c9, then a conversion after pd falls. Only the
+    // conversion that had finished raises done.
+    for (int cycle = 0; cycle <= 10; cycle++) begin
+      baseline = conversions;
+      vin = 0.43 + 0.09 * cycle;
+      @(negedge clk);
+      start = 1'b1;
+      for (int step = 0; step < cycle; step++) begin
+        @(negedge clk);
+        start = 1'b0;
+      end
+      pd = 1'b1;
+      @(negedge clk);
+      start = 1'b0;
+      repeat (3) @(negedge clk);
+      pd = 1'b0;
+      repeat (3) @(negedge clk);
+      expect_conversions(baseline, cycle == 10 ? 1 : 0, $sformatf("pd taken at the edge that begins c%0d", cycle));
+
+      baseline = conversions;
+      vin = 1.37 - 0.09 * cycle;
+      pulse_start(1);
+      repeat (12) @(negedge clk);
+      expect_conversions(baseline, 1, $sformatf("the first start after pd in c%0d", cycle));
+    end
+
+    // Sampling comes two cycles after the edge that takes pd low, with start
+    // already high
+    baseline = conversions;
+    vin = 0.66;
+    @(negedge clk);
+    pd = 1'b1;
+    repeat (3) @(negedge clk);
+    start = 1'b1;
+    pd    = 1'b0;
+    @(posedge clk);
+    release_edge = $realtime;
+    @(negedge trk);
+    check($realtime - release_edge == 2 * PERIOD,
+          $sformatf("sampling came %0.1f ns after the edge that took pd low", $realtime - release_edge));
+    @(negedge clk);
+    start = 1'b0;
+    repeat (12) @(negedge clk);
+    expect_conversions(baseline, 1, "a start held while pd falls");
+
+    // pd held for one edge in c3 of back-to-back conversions: the conversion
+    // is lost, the next one follows when the converter has woken
+    baseline = conversions;
+    vin = 1.11;
+    @(negedge clk);
+    start = 1'b1;
+    repeat (3) @(negedge clk);
+    pd = 1'b1;
+    @(negedge clk);
+    pd = 1'b0;
+    @(posedge done);
+    #(2);
+    start = 1'b0;
+    repeat (12) @(negedge clk);
+    expect_conversions(baseline, 1, "a one-edge pd in c3 with start held");
+
+    // pd pulses between edges, one in each phase, during a conversion
+    baseline = conversions;
+    vin = 0.88;
+    pulse_start(1);
+    pulses_between_edges(1'b1);
+    repeat (12) @(negedge clk);
+    expect_conversions(baseline, 1, "pd pulses between edges");
+
+    // pd taken in c4, the clock stopped low for 2 us, then started again with
+    // pd high for two cycles before it falls
+    baseline = conversions;
+    vin = 0.61;
+    stop_clock_in_conversion(3, 1'b0);
+    clock_running = 1'b1;
+    repeat (2) @(negedge clk);
+    pd = 1'b0;
+    repeat (3) @(negedge clk);
+    expect_conversions(baseline, 0, "pd in c4 with the clock stopped");
+    vin = 1.29;
+    pulse_start(1);
+    repeat (12) @(negedge clk);
+    expect_conversions(baseline, 1, "the first start after the clock stopped in pd");
+
+    // The same in c6, with pd taken low while the clock is stopped
+    baseline = conversions;
+    vin = 0.97;
+    stop_clock_in_conversion(5, 1'b1);
+    // The converter wakes one edge later than with the clock running, and a
+    // start held high is taken as soon as it is awake
+    clock_running = 1'b1;
+    vin = 0.71;
+    @(posedge clk);
+    release_edge = $realtime;
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge trk);
+    check($realtime - release_edge == 3 * PERIOD,
+          $sformatf("sampling came %0.1f ns after the clock restarted", $realtime - release_edge));
+    @(negedge clk);
+    start = 1'b0;
+    repeat (12) @(negedge clk);
+    expect_conversions(baseline, 1, "a start held as the clock restarts after pd fell");
+
+    // Reset with pd high, released and held asleep, then woken
+    @(negedge clk);
+    pd = 1'b1;
+    #(PERIOD / 4);
+    rst_n = 1'b0;
+    #(1);
+    check_outputs(ASLEEP, "in reset with pd high");
+    repeat (2) @(negedge clk);
+    #(PERIOD / 4);
+    rst_n = 1'b1;
+    repeat (4) @(posedge clk);
+    #(1);
+    check_outputs(ASLEEP, "after reset with pd high");
+    baseline = conversions;
+    @(negedge clk);
+    pd = 1'b0;
+    vin = 1.02;
+    repeat (2) @(negedge clk);
+    pulse_start(1);
+    repeat (12) @(negedge clk);
+    expect_conversions(baseline, 1, "the first start after reset with pd high");
+
+    // pd taken at the edges that begin c0 and c1 keeps the top switch closed,
+    // so those conversions never sample and are not counted as aborted
+    check(aborts == 11, $sformatf("%0d sampled conversions were aborted, not 11", aborts));
     check(trk === 1'b1, "idle does not track");
     report();
   end

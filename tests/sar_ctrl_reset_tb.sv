@@ -10,8 +10,11 @@ module sar_ctrl_reset_tb;
   logic       clk;
   logic       rst_n;
   logic       start;
+  logic       pd;
   logic       cmp;
   logic       trk;
+  logic       smp;
+  logic       sleep;
   logic       drv_en;
   logic       cmp_clk;
   logic [7:0] dac;
@@ -20,23 +23,27 @@ module sar_ctrl_reset_tb;
 
   sar_ctrl dut (.*);
 
-  // Bit order: trk, drv_en, cmp_clk, dac[7:0], code[7:0], done
-  localparam int WIDTH = 20;
-  localparam logic [WIDTH-1:0] IDLE_TRACKING = 20'h80000;
+  // Bit order: trk, smp, sleep, drv_en, cmp_clk, dac[7:0], code[7:0], done.
+  // Reset puts the converter to sleep, with the top switch closed.
+  localparam int WIDTH = 22;
+  localparam logic [WIDTH-1:0] ASLEEP        = 22'h280000;
+  localparam logic [WIDTH-1:0] IDLE_TRACKING = 22'h300000;
 
   logic [WIDTH-1:0] outputs;
   logic [WIDTH-1:0] unknown = '0;
   int               wrong   = 0;
   int               unknown_count;
 
-  assign outputs = {trk, drv_en, cmp_clk, dac, code, done};
+  assign outputs = {trk, smp, sleep, drv_en, cmp_clk, dac, code, done};
 
   //----------------------------------------------------------------------------
   // Checks
   //----------------------------------------------------------------------------
 
   function automatic string bit_name(int index);
-    if (index == 19) return "trk";
+    if (index == 21) return "trk";
+    if (index == 20) return "smp";
+    if (index == 19) return "sleep";
     if (index == 18) return "drv_en";
     if (index == 17) return "cmp_clk";
     if (index >= 9)  return $sformatf("dac[%0d]", index - 9);
@@ -72,30 +79,31 @@ module sar_ctrl_reset_tb;
     #(37);
     rst_n = 1'b0;
     #(1);
-    check("with reset asserted and clk unknown", '0, 0);
+    check("with reset asserted and clk unknown", ASLEEP, 0);
 
     clk = 1'b1;
     #(50);
-    check("in reset with clk high", '0, 0);
+    check("in reset with clk high", ASLEEP, 0);
 
     // Clock runs in reset while start and cmp stay unknown
     repeat (3) begin
       half_cycle(1'b0);
-      check("in reset after a falling edge", '0, 0);
+      check("in reset after a falling edge", ASLEEP, 0);
       half_cycle(1'b1);
-      check("in reset after a rising edge", '0, 0);
+      check("in reset after a rising edge", ASLEEP, 0);
     end
 
     // Release in the low phase with start held through reset
     clk   = 1'b0;
     start = 1'b1;
+    pd    = 1'b0;
     cmp   = 1'b0;
     #(HALF / 2);
     rst_n = 1'b1;
     #(HALF / 2);
-    check("after reset release", '0, 0);
+    check("after reset release", ASLEEP, 0);
 
-    // First rising edge enters idle, the second one starts c0
+    // The first rising edge wakes the converter, the second starts c0
     half_cycle(1'b1);
     check("after the first rising edge", IDLE_TRACKING, 0);
     half_cycle(1'b0);
@@ -125,11 +133,11 @@ module sar_ctrl_reset_tb;
     cmp   = 1'bx;
     start = 1'bx;
     #(1);
-    check("after reset during a conversion", '0, 0);
+    check("after reset during a conversion", ASLEEP, 0);
     #(HALF / 2);
     half_cycle(1'b0);
     half_cycle(1'b1);
-    check("in the second reset", '0, 0);
+    check("in the second reset", ASLEEP, 0);
 
     // Release just after a rising edge, start low
     start = 1'b0;
@@ -137,7 +145,7 @@ module sar_ctrl_reset_tb;
     #(1);
     rst_n = 1'b1;
     #(HALF - 1);
-    check("after the second release", '0, 0);
+    check("after the second release", ASLEEP, 0);
     half_cycle(1'b0);
     half_cycle(1'b1);
     check("after the first rising edge of the second release", IDLE_TRACKING, 0);

@@ -10,13 +10,13 @@ per conversion from a 5 MHz clock.
 ```
             rsrc_in                 bp[8:0]                   vtop
  vin ──/\/\──► sampling_switch ──────────┬──► cdac ────────────┬───────────► inn ┐
-                   ▲ trk                 │   (256 Cu)          │                 │ comparator ──► cmp ─┐
+                   ▲ smp                 │   (256 Cu)          │                 │ comparator ──► cmp ─┐
                    │             bp_driver x9                 top_switch ◄─ vcm ► inp ┘ (strongarm,     │
  vrefh, vrefl ─────┼──────────►  ▲ dac[8:0], drv_en            ▲ trk                   trim banks,     │
                    │             │                             │                      sr_latch)        │
- clk, rst_n, start ► sar_ctrl ───┴─────────────────────────────┴──── cmp_clk ──────► ▲   ▲ trim[6:0]   │
+ clk rst_n start pd ►sar_ctrl ───┴─────────────────────────────┴──── cmp_clk ──────► ▲   ▲ trim[6:0]   │
                      (sky130_fd_sc_hd) ◄─────────────────────────────────────────────┼───┼─────────────┘
-                          └──► code[7:0], done                                        cmp_clk
+                          └──► code[7:0], done                                        cmp_clk, sleep
 ```
 
 ## 1 Results
@@ -89,12 +89,16 @@ The macro has the following pins.
 | clk | in | 5 MHz, 1 ns edges |
 | rst_n | in | asynchronous reset, active low |
 | start | in | sampled on rising clk; held high gives back-to-back conversions at 500 kS/s |
+| pd | in | power-down, sampled on rising clk; high aborts a conversion and stops every static current |
 | trim[6:0] | in | signed two's complement offset trim code, -64 to 63 |
 | code[7:0] | out | result, held for a whole conversion |
 | done | out | high for one clock cycle when code is new |
 
 A conversion starts on the first rising clk with start high, tracks for one cycle and decides bit 7
-to bit 0 in the next eight, and code and done are updated 9.5 cycles after the start. The trim code of a
+to bit 0 in the next eight, and code and done are updated 9.5 cycles after the start. Reset leaves
+the converter powered down, and it wakes at the first rising clk with pd low. With pd high it draws
+only leakage once the clock is stopped low, so the clock should be stopped in power-down (datasheet
+section 8.2). The trim code of a
 die is found once in production with `trim_die()` of the trim package (datasheet section 5.2).
 
 ## 3 Use
