@@ -26,14 +26,16 @@ TOP = ROOT / "cells" / "ricsar.spice"
 # supply source of its own in the deck. The CDAC has no supply pin.
 BLOCKS = [("xctrl", "controller"), ("xsample", "sampling"), ("xtop", "top_switch"),
           ("xdrv", "drivers"), ("xcmp", "comparator")]
+
 # Largest time step. The clock, reset and input sources put breakpoints at every edge.
 # At this step the trapezoidal rule rings on the logic nodes and once lost a count of
 # the controller, so the deck integrates with Gear. Gear at ngspice's default
 # truncation-error tolerance (trtol 7) let the controller's flip-flops race through at
-# ff_hot; trtol 3 with the KLU solver counted every conversion there and costs half
-# the CPU of trtol 1 (design notes 8, 11 and 13).
+# ff_hot, and at trtol 3 a SAR bit of the clock-gated controller flipped without a
+# clock at ss_cold; trtol 1 with the KLU solver converts correctly at every corner
+# (design notes 8, 11, 13 and 43).
 MAX_STEP = 2e-9
-TRTOL = 3
+TRTOL = 1
 
 
 #------------------------------------------------------------------------------

@@ -419,8 +419,8 @@ events of a conversion are given next.
 ================  ===========================================================
 Time              Event
 ================  ===========================================================
-0 (c0 rising)     trk high, the top switch and sampling gates close
-T (c1 rising)     trk low, the top switch opens (sampling instant)
+0 (c0 rising)     trk and smp high, the top switch and sampling gates close
+T (c1 rising)     trk and smp low, the top switch opens (sampling instant)
 1.5T              drivers on, DAC word 1000_0000
 2T to 9T          comparator clock, bit 7 to bit 0 decided
 2.5T to 8.5T      previous decision registered, next trial bit set
@@ -430,8 +430,11 @@ T (c1 rising)     trk low, the top switch opens (sampling instant)
 
 start is sampled on rising clk in idle and in c9. A pulse that covers one
 rising edge in idle gives one conversion, a pulse that covers none gives
-none, and start during a conversion is ignored. Reset clears every register,
-which opens every switch, and the first rising edge after reset enters idle.
+none, and start during a conversion or while the converter is powered down
+is ignored. Reset clears every register and leaves the converter powered
+down, with the top switch closed and every other switch open; the first
+rising edge after reset with pd low wakes it into idle, and the second can
+begin c0 (section 8.2).
 The comparator's slowest decision for 0.1 mV after an opposite decision is
 30.4, 33.8 and 28.3 ns at tt, ss_cold and ff_hot (limit 50 ns, extracted).
 
@@ -467,15 +470,18 @@ The comparator core is drawn in Magic from the kit's device generators, with
 no router, and is symmetric about one vertical axis. The input pair is a
 common-centroid quad with dummies at both ends, the dp trim bank lies left
 and the dn bank right as its mirror, and each bit's units are spread over
-its bank. Its checks are given next, from ``signoff run
-signoff/comparator.toml``.
+its bank. The power-down input pd reaches the bias source's gate and the
+bias pull-down, which sits beside the source row, on a track of the source
+row's own channel, so it crosses neither the inputs nor dp and dn (0.03 fF
+at most to outp or outn in the extraction). Its checks are given next, from
+``signoff run signoff/comparator.toml``.
 
 =============================================  ==============================
 Check                                          Result
 =============================================  ==============================
 DRC (KLayout deck and Magic's full rules)      no violation
 Antenna (Magic's antennacheck, make antenna)   0 violations
-LVS (Netgen)                                   339 devices and 13 ports match
+LVS (Netgen)                                   340 devices and 14 ports match
 Area (78.25 x 64.68 um)                        5096.6 um2
 Extracted wiring on dp and dn                  33.35 and 33.45 fF
 =============================================  ==============================

@@ -1004,3 +1004,30 @@ Fix
    A buf_1 holds the sleep flip-flop's output for the sequencer, and the
    sequencer's clock runs while reset is asserted, so every clock gate
    takes its enable before reset ends.
+
+43 SAR bit flipped without a clock in ngspice
+=============================================
+
+Failure
+   In the CI run of commit 962798a the converter converted 1.05 V to 159
+   at ss_cold, 7 codes below the ideal 166, in the seventh of its ten
+   conversions; rows conversion_corners and model_agreement failed there.
+   The same deck rerun with five inputs (0.95, 1.05, 1.05, 0.95 and 1.05 V)
+   gave 159 for the second 1.05 V.
+
+Cause
+   Bit 4's flip-flop went from 0 to 1 in c3, 16 ns after the rising edge,
+   with its gated clock low and its reset released: the word read 1011
+   when bit 5 was decided, so bit 5 came out 0 and every later bit 1. No
+   clock, reset or data edge reached the cell at that instant; the flip
+   took a single 0.5 ns step of ngspice, at trtol 3. The same five-input
+   deck at trtol 1, or at trtol 3 with a 0.5 ns largest step, gave 140,
+   166, 166, 140 and 166, and with three inputs of 1.05 V no setting
+   flipped the bit. It is taken as a failure of the integration, not of
+   the circuit.
+
+Fix
+   The converter and standby decks integrate at trtol 1 (1.38 times the
+   time points of trtol 3 in the five-input deck, against 2.4 times for
+   the 0.5 ns step). At trtol 1 with a 5 ns largest step the first input
+   gave 141 instead of 140, so the 2 ns step stays.

@@ -30,7 +30,7 @@
 //     tracking, so they cannot glitch when it rises either.
 //   - After reset with start held, sleep falls at the first edge and c0 begins
 //     at the second, as after pd is taken low, so the comparator's bias has
-//     two cycles to restart before its first decision.
+//     three cycles to restart before its first decision.
 //
 // Clocks:
 //   - The kit's integrated clock gates stop every clock but the sleep
