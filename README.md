@@ -5,7 +5,9 @@ sampled on the bottom plates of a 256-unit MIM capacitor DAC, and a StrongARM co
 the floating top plate (vtop) with vcm once per bit. The comparator's small input pair disturbs
 vtop little, and the offset that it leaves is removed by a capacitive trim on the latch's two
 discharge nodes, set by a 7-bit code. A controller of sky130_fd_sc_hd cells runs ten 200 ns cycles
-per conversion from a 5 MHz clock.
+per conversion from a 5 MHz clock, with its clocks gated by the kit's clock gates. A power-down pin
+(pd) stops every static current and every clock inside, so that with the clock stopped the macro
+draws only leakage.
 
 ```
             rsrc_in                 bp[8:0]                   vtop
@@ -21,10 +23,10 @@ per conversion from a 5 MHz clock.
 
 ## 1 Results
 
-The table below gives the figures of the CI run of commit 6c87b3b: `.ci/run` on a clean clone with
-an empty HOME, which took 30.4 minutes on 8 cores. Its four `signoff run` ended SIGNOFF PASS for
+The table below gives the figures of the CI run of commit 12fb94a: `.ci/run` on a clean clone with
+an empty HOME, which took 41.5 minutes on 8 cores. Its four `signoff run` ended SIGNOFF PASS for
 comparator.toml, cdac.toml and top_switch.toml, and SIGNOFF OPEN for ricsar.toml, where every row
-of the specification was met and two own rows were missed (on signoff/pending). The last column
+of the specification was met and three own rows were missed (on signoff/pending). The last column
 names the blocks that were simulated as their C-only extractions from the Magic layouts; the
 sampling switch and the bottom-plate drivers are schematics and the controller is its gate-level
 netlist of kit cells. "Model" rows come from the real-number model, whose parameters the model
@@ -35,27 +37,27 @@ project's own; stretch rows are reported and do not gate.
 |---|---|---|---|---|---|---|
 | conversion_typical | Ten DC conversions 0.45 to 1.35 V after trim, largest code error | at most 1 code | 0 codes | tt | met | comparator, CDAC, top switch |
 | conversion_corners | The same at every corner | at most 1 code | 0 codes | every corner | met | comparator, CDAC, top switch |
-| power | Supply and references at 500 kS/s, gate-level controller | at most 40 uW | 14.76 uW | tt | met | comparator, CDAC, top switch |
+| power | Supply and references at 500 kS/s, gate-level controller | at most 40 uW | 12.06 uW | tt | met | comparator, CDAC, top switch |
 | model_agreement | Model against transistors on the same ten inputs | at most 1 code | 0 codes | every corner | met | comparator, CDAC, top switch |
-| dnl | DNL at the worst of 24 mismatch samples | at most 0.5 LSB | 0.203 LSB | tt sample 12 | met | model on comparator, CDAC, top switch |
-| inl | INL at the worst of 24 mismatch samples | at most 0.75 LSB | 0.162 LSB | tt sample 12 | met | model on comparator, CDAC, top switch |
+| dnl | DNL at the worst of 24 mismatch samples | at most 0.5 LSB | 0.172 LSB | tt sample 23 | met | model on comparator, CDAC, top switch |
+| inl | INL at the worst of 24 mismatch samples | at most 0.75 LSB | 0.146 LSB | tt sample 12 | met | model on comparator, CDAC, top switch |
 | missing_codes | Missing codes at the worst of 24 mismatch samples | none | 0 | every tt sample | met | model on comparator, CDAC, top switch |
-| sndr | Near-Nyquist sine 1 LSB inside full scale, with tracking, noise and kT/C | at least 46 dB | 49.61 dB | ff_hot | met | model on comparator, CDAC, top switch |
-| sndr_stretch | SNDR, stretch limit | at least 48 dB | 49.61 dB | ff_hot | met (stretch) | model on comparator, CDAC, top switch |
-| trim_reach | Offset moved by the trim to either end code, smaller side | at least 40 mV | 43.57 mV | ss_cold | met | comparator |
-| trim_step | Largest offset step between adjacent codes | at most 1.4 mV | 1.01 mV | ff_hot | met | comparator |
-| trim_monotonic | Smallest offset step between adjacent codes | at least 0 mV | 0.653 mV | ss_cold | met | comparator |
-| offset_after_trim | Offset after trim, worst of 24 samples a corner | at most 1 mV | 0.467 mV | ff_hot sample 2 | met | comparator |
-| offset_after_trim_stretch | Offset after trim, stretch limit | at most 0.5 mV | 0.467 mV | ff_hot sample 2 | met (stretch) | comparator |
-| offset_before_trim | Offset at code 0 | no limit | 15.16 mV | ff_hot sample 12 | measured | comparator |
-| offset_drift | Offset over -40 to 85 C with the 27 C code held | no limit | 2.01 mV | ff_hot sample 4 | measured | comparator |
-| comparator_noise | Input-referred noise from .noise, an estimate | no limit | 216.3 uV | ff_hot | measured | comparator |
+| sndr | Near-Nyquist sine 1 LSB inside full scale, with tracking, noise and kT/C | at least 46 dB | 49.60 dB | ff_hot | met | model on comparator, CDAC, top switch |
+| sndr_stretch | SNDR, stretch limit | at least 48 dB | 49.60 dB | ff_hot | met (stretch) | model on comparator, CDAC, top switch |
+| trim_reach | Offset moved by the trim to either end code, smaller side | at least 40 mV | 43.56 mV | ss_cold | met | comparator |
+| trim_step | Largest offset step between adjacent codes | at most 1.4 mV | 0.999 mV | ff_hot | met | comparator |
+| trim_monotonic | Smallest offset step between adjacent codes | at least 0 mV | 0.650 mV | ss_cold | met | comparator |
+| offset_after_trim | Offset after trim, worst of 24 samples a corner | at most 1 mV | 0.475 mV | ff_hot sample 5 | met | comparator |
+| offset_after_trim_stretch | Offset after trim, stretch limit | at most 0.5 mV | 0.475 mV | ff_hot sample 5 | met (stretch) | comparator |
+| offset_before_trim | Offset at code 0 | no limit | 14.47 mV | ff_hot sample 12 | measured | comparator |
+| offset_drift | Offset over -40 to 85 C with the 27 C code held | no limit | 2.40 mV | ff_hot sample 4 | measured | comparator |
+| comparator_noise | Input-referred noise from .noise, an estimate | no limit | 216.2 uV | ff_hot | measured | comparator |
 | vtop_disturbance | vtop residual of one comparator evaluation | at most 1.95 mV | 0.221 mV | ff_hot | met | comparator, top switch (CDAC schematic) |
-| logic_bench | Failed checks of the controller bench around the model | 0 | 0 of 4186 | | met | none (RTL in Icarus) |
+| logic_bench | Failed checks of the controller bench around the model | 0 | 0 of 6162 | | met | none (RTL in Icarus) |
 | logic_reset | Output bits unknown after reset | 0 | 0 | | met | none (RTL in Icarus) |
 | flow_violations | Routing DRC and antenna violations of the controller | 0 | 0 | | met | OpenROAD flow |
-| flow_setup_slack | Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.000 ns | slow and fast | met | OpenROAD flow |
-| flow_hold_slack | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.108 ns | fast | met | OpenROAD flow |
+| flow_setup_slack | Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 17.44 ns | slow | met | OpenROAD flow |
+| flow_hold_slack | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.143 ns | fast | met | OpenROAD flow |
 | comparator_area | Area of the drawn comparator core | no limit | 5096.6 um2 | | measured | comparator |
 | decision_time (own, comparator.toml) | Clock edge to cmp for 0.1 mV after an opposite decision | at most 50 ns | 33.8 ns | ss_cold | met | comparator |
 | cdac_carry_error (own, cdac.toml) | Largest carry error of bits 1 to 7, from the bottom-plate currents | at most 0.1 unit | 0.045 unit | ff_hot | met | CDAC |
@@ -68,10 +70,17 @@ project's own; stretch rows are reported and do not gate.
 | sampling_switch_ron_spread (own) | Its spread over 0.4 to 1.4 V | at most 150 Ohm | 102.4 Ohm | ss_cold | met | none (schematic) |
 | bp_driver_settling (own) | Bottom-plate error 60 ns after a driver edge | at most 0.977 mV | 0.0044 mV | ss_cold | met | none (schematic) |
 | dnl_extremes (own) | DNL at the worst sample of ss_cold and ff_hot | at most 0.5 LSB | 0.203 LSB | ff_hot sample 12 | met | model on comparator, CDAC, top switch |
-| inl_extremes (own) | INL at the worst sample of ss_cold and ff_hot | at most 0.75 LSB | 0.172 LSB | ff_hot sample 12 | met | model on comparator, CDAC, top switch |
+| inl_extremes (own) | INL at the worst sample of ss_cold and ff_hot | at most 0.75 LSB | 0.172 LSB | ff_hot sample 3 | met | model on comparator, CDAC, top switch |
 | missing_codes_extremes (own) | Missing codes at ss_cold and ff_hot | none | 0 | every sample | met | model on comparator, CDAC, top switch |
-| offset_drift_held (own) | Offset at -40 and 85 C with the 27 C code held | at most 1.5 mV | 2.01 mV | ff_hot sample 4 | missed, pending | comparator |
-| comparator_energy (own) | Comparator energy a decision, eight alternating decisions | at most 1.3 pJ | 1.546 pJ | tt | missed, pending (three attempts) | comparator |
+| offset_drift_held (own) | Offset at -40 and 85 C with the 27 C code held | at most 1.5 mV | 2.40 mV | ff_hot sample 4 | missed, pending | comparator |
+| comparator_energy (own) | Comparator energy a decision, eight alternating decisions | at most 1.3 pJ | 1.545 pJ | tt | missed, pending (three attempts) | comparator |
+| controller_power (own) | Controller's own supply in the converter run, 500 kS/s | at most 4 uW | 3.836 uW | tt | met | comparator, CDAC, top switch |
+| total_power (own) | Supply and references in the converter run, 500 kS/s | at most 11 uW | 12.06 uW | tt | missed, pending (three attempts) | comparator, CDAC, top switch |
+| standby_current (own) | Supply and references 2 us into power-down, clock stopped low | at most 50 nA | 11.48 nA | tt | met | comparator, CDAC, top switch |
+| standby_current_hot (own) | The same at ff_hot, where leakage is largest | no limit | 1734 nA | ff_hot | measured | comparator, CDAC, top switch |
+| standby_current_clocked (own) | The same with the 5 MHz clock running | at most 1000 nA | 120.9 nA | tt | met | comparator, CDAC, top switch |
+| wake_up (own) | First two conversions after power-down, 0.899 and 0.901 V, codes other than 127 and 128 | 0 | 0 codes | every corner | met | comparator, CDAC, top switch |
+| gated_clock_runt (own) | Highest level of cmp_clk and each datapath clock gate's output while it must stay low | at most 90 mV | 2.23 mV | ff_hot | met | none (gate-level controller) |
 
 Every planted fault was caught in the same run (datasheet section 12.1). signoff's report labels
 every row of a command bench "on the schematic"; in this run the comparator, CDAC and top switch
