@@ -17,7 +17,8 @@ top plate (vtop) with vcm once per bit. The comparator's input pair is small,
 so one evaluation leaves little charge on vtop, and the offset that the small
 pair leaves is removed by a complementary capacitive trim on its two discharge
 nodes, set by a 7-bit code on pins. A controller of sky130_fd_sc_hd cells runs
-ten 200 ns cycles per conversion from a 5 MHz clock.
+ten 200 ns cycles per conversion from a 5 MHz clock, and a power-down input
+stops every static current and every clock inside (section 8.2).
 
 .. code-block:: text
 
@@ -39,7 +40,7 @@ bottom-plate drivers as schematics with estimated wire loads. "Schematic"
 means the hand-written netlists with the kit's models. "Model" means the
 real-number model of section 6, whose parameters come from block simulations
 at the same corner on the extracted blocks. Unless a figure says otherwise it
-comes from the CI run of commit 12fb94a (``.ci/run`` on a clean clone,
+comes from the CI run of commit a95be91 (``.ci/run`` on a clean clone,
 ``signoff run`` of the four configurations). The comparator gained its
 power-down input in that commit, which moved its offsets and drift by a few
 tenths of a millivolt against the earlier runs.
@@ -82,7 +83,7 @@ Temperature              -40 to 85 C
 vin source               0.4 to 1.4 V behind 1 kOhm
 vrefh, vrefl, vcm        1.4, 0.4 and 0.9 V, each behind 50 Ohm
 clk                      5 MHz, 1 ns edges
-Pin sources              clk, start, rst_n and trim behind 50 Ohm
+Pin sources              clk, start, pd, rst_n and trim behind 50 Ohm
 =======================  ====================================================
 
 The three corners of sign-off are tt (typical devices, 1.8 V, 27 C), ss_cold
@@ -310,7 +311,7 @@ is over the own row's 1.5 mV in 9 of the 72 samples. The stretch limit of
 
 The comparator alone on its own supply, driven as in the converter, draws
 1.545 pJ a decision at tt (bench comparator_energy, mean of eight
-alternating decisions, CI run of commit 12fb94a), against the own row's
+alternating decisions, CI run of commit a95be91), against the own row's
 1.3 pJ. Most of it recharges dp, dn, outp and outn at every reset, whose
 capacitance the trim's reach needs.
 
@@ -341,7 +342,7 @@ before every edge after the first (design note 24). DNL and INL come from the
 code density of a ramp of 64 conversions a code over the whole range and 2 LSB
 beyond it, with the end-point line.
 
-The model's figures in the CI run of commit 12fb94a are given next, on the
+The model's figures in the CI run of commit a95be91 are given next, on the
 extracted comparator, CDAC and top switch. Each corner ran without mismatch
 and with 24 fixed-seed samples.
 
@@ -385,7 +386,7 @@ Power is averaged over the ten DC conversions of the converter bench at
 counts vdd and the power that each reference source delivers. Each block's
 vdd pin has a supply source of its own in the bench's deck, so the split by
 block comes from the same run as the total. The figures of the CI run of
-commit 12fb94a are given next. vrefh's power is the CDAC's charge, taken
+commit a95be91 are given next. vrefh's power is the CDAC's charge, taken
 through the drivers, and vrefl and vcm delivered none on average.
 
 ==============================================  ==========  ==========  ==========
@@ -432,7 +433,7 @@ reset, runs the clock for nine cycles, stops it low for 2.2 us and starts it
 again, lowers pd two cycles later with start high, and converts 0.899 and
 0.901 V. The clocked figure is the mean over the last five cycles before the
 stop, the stopped one over the 100 ns before 2 us after it. The figures of
-the CI run of commit 12fb94a are given next, with the comparator, the CDAC
+the CI run of commit a95be91 are given next, with the comparator, the CDAC
 and the top switch extracted.
 
 ==============================================  ==========  ==========  ==========
@@ -451,6 +452,15 @@ two conversions above are the worst case for a slow bias restart; the
 comparator alone restarts its bias to 99.9 % in 226, 293 and 176 ns at tt,
 ss_cold and ff_hot (extracted comparator, outside CI), inside the 600 ns
 before its first decision.
+
+The current of the standby bench at tt is plotted next. The spikes are the
+clock edges that still reach the sleep flip-flop and the sequencer's clock
+gate, and the flat part from 1.9 to 4.1 us is the stopped clock. The first
+0.1 us, before the first clock edge, is the operating point, where the
+datapath's clock gates hold no level yet (design note 42).
+
+.. image:: standby_current.png
+   :alt: Supply and reference current through power-down and wake-up at tt
 
 9 Timing
 ========
@@ -503,7 +513,7 @@ note 39). drv_en is a latch with reset that is open while clk is low, and
 cmp_clk is the sequencer's clock ANDed with it. The netlist holds
 88 cells, 24 of them flip-flops and four clock gates.
 
-The checks of the controller in the CI run of commit 12fb94a are given
+The checks of the controller in the CI run of commit a95be91 are given
 next.
 
 =============================================  ==============================
@@ -515,7 +525,7 @@ Routing DRC and antenna violations             0
 Worst setup slack, slow and fast               17.44 ns (slow)
 Worst hold slack, slow and fast                0.143 ns (fast)
 Clock gate enables, worst setup and hold       17.95 ns (slow), 0.847 ns (fast)
-Gated clocks while off, highest level          2.23 mV (ff_hot; row limit 90 mV)
+Gated clocks while off, highest level          2.21 mV (ff_hot; row limit 90 mV)
 =============================================  ==============================
 
 OpenSTA times the enable of each kit clock gate against its own setup and
@@ -569,7 +579,7 @@ and the inverter for the pfet's gate below them.
 
 The checks of both cells are given next, from ``signoff run
 signoff/cdac.toml`` and ``signoff run signoff/top_switch.toml`` in the CI
-run of commit 12fb94a, with ``make antenna`` of the same run.
+run of commit a95be91, with ``make antenna`` of the same run.
 
 =============================================  ==================  ==================
 Check                                          CDAC                Top switch
@@ -600,7 +610,7 @@ not drawn yet, and every figure that uses them is from their schematics.
 
 Each planted fault is a patch that signoff applies to a copy of the
 project, whose first lines say that it is a deliberate test bug. The faults
-and the checks that caught them in the CI run of commit 12fb94a are given
+and the checks that caught them in the CI run of commit a95be91 are given
 next.
 
 ==========================================  ======================================  ======================================
@@ -650,7 +660,7 @@ and top switch.
 -------------
 
 Every bench runs one ngspice thread. The CPU times that the benches
-printed in the CI run of commit 12fb94a are given next, where signoff runs up
+printed in the CI run of commit a95be91 are given next, where signoff runs up
 to eight benches at once, against the budgets of the plan. The converter's
 time includes its trim code search and the model's block runs, which go on
 while its transistors run; its budget and the standby bench's are set from
@@ -660,17 +670,26 @@ made the earlier budget of 900 s, set for the previous controller, obsolete.
 ==========================================  ============  ============  ============  =====================
 Bench                                       tt            ss_cold       ff_hot        Budget
 ==========================================  ============  ============  ============  =====================
-converter, with the model's block runs      {cpu_conv}    25 min, this run
-standby, with its trim code search          {cpu_sb}    8 min, this run
-sar_ctrl_gates (gate-level controller)      {cpu_gates}
-trim                                        {cpu_trim}    360 s
-offset, a sample (24 a corner)              {cpu_offset}   60 s
-model, a run (25 a corner)                  {cpu_model}    2 min for sndr
-model, its mismatch part                    {cpu_mm}    30 s
-decision (comparator.toml)                  {cpu_dec}    60 s
+converter, with the model's block runs      1224.1 s      1296.4 s      1179.1 s      25 min, set from this run
+standby, with its trim code search          328.8 s       347.0 s       336.3 s       8 min, set from this run
+sar_ctrl_gates, ngspice alone               152.9 s       177.0 s       135.7 s       none
+trim                                        265.4 s       221.7 s       316.1 s       360 s
+offset, a sample (24 a corner)              54.3-101.8 s  57.2-146.1 s  66.1-101.2 s  60 s
+model, a run (25 a corner)                  51.9-81.0 s   51.8-78.2 s   58.7-90.4 s   2 min for sndr
+model, its mismatch part                    22.5-43.6 s   22.6-46.7 s   28.3-48.7 s   30 s
+decision (comparator.toml)                  58.1 s        49.1 s        67.1 s        60 s
 ==========================================  ============  ============  ============  =====================
 
-{cpu_text}
+The offset bench is over its budget in 66 of 72 samples, mostly those whose
+decisions near the threshold are read again at 95 ns (design note 23), the
+model's mismatch part in 54 of 75 runs and the decision bench at ff_hot
+(58.3 s there in the CI run of commit 12fb94a, on the same tree but for the
+gate-level bench's step); each stands in signoff/pending. The gate-level
+bench runs at a 2 ns largest step, which at tt gave the same codes, delays
+and gated-clock levels as 0.5 ns in 60 % of the time. The whole of
+``.ci/run`` took 40.6 minutes and 296 CPU minutes on 8 cores, under the
+plan's 45 minutes but over 40 (41.5 minutes before the gate-level bench's
+step was coarsened).
 
 13 Known limits
 ===============
@@ -684,13 +703,13 @@ The following limits stand at this release.
   switch.
 - DNL, INL and SNDR come from the model, which is checked against the
   transistors on ten DC inputs only.
-- The drift with the 27 C code held reaches {drift} at ff_hot, over the own
-  row's 1.5 mV; the comparator draws {energy} a decision against its own
-  row's 1.3 pJ, and the converter {total_tt} at tt against the own row's
+- The drift with the 27 C code held reaches 2.40 mV at ff_hot, over the own
+  row's 1.5 mV; the comparator draws 1.545 pJ a decision against its own
+  row's 1.3 pJ, and the converter 12.06 uW at tt against the own row's
   11 uW.
 - In power-down the clock should be stopped; with it running the converter
-  draws {clocked_tt} at tt. At ff_hot the stopped standby current is
-  {stopped_ff}, mostly leakage of the analog blocks.
+  draws 120.9 nA at tt. At ff_hot the stopped standby current is
+  1.73 uA, mostly leakage of the analog blocks.
 - Comparator noise is a .noise estimate at a bias point taken from a
   transient.
 - The CPU budgets of the plan for the offset, decision and model benches are

@@ -116,6 +116,30 @@ def spectrum(spec, output, run, cycles=509):
     figure(output, run, "model at tt, parameters from block runs on the extracted comparator, CDAC and top switch")
 
 
+def standby(spec, output, run):
+    path = spec / "standby" / "tt" / "standby.txt"
+    if not path.exists():
+        raise PlotError(f"{path} does not exist")
+    with path.open() as stream:
+        names = stream.readline().split()
+        try:
+            table = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise PlotError(f"{path} holds a value that is not a number: {error}") from None
+    supplies = [index for index, name in enumerate(names) if name.lower().startswith(("i(vsupply", "i(vvref", "i(vvcm"))]
+    if table.shape[1] != len(names) or "time" not in [name.lower() for name in names] or len(supplies) != 9:
+        raise PlotError(f"{path} lacks the time or the nine supply and reference currents")
+    times = table[:, [name.lower() for name in names].index("time")] * 1e6
+    current = np.abs(table[:, supplies]).sum(axis=1) * 1e9
+    plt.figure(figsize=SIZE)
+    plt.semilogy(times, np.maximum(current, 1e-1), linewidth=0.6)
+    plt.xlabel("time (us)")
+    plt.ylabel("supply and reference current (nA)")
+    plt.grid(alpha=0.3, which="both")
+    plt.title("pd high from reset, clock stopped, then wake-up and two conversions", fontsize=9)
+    figure(output, run, "standby bench at tt, extracted comparator, CDAC and top switch")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", type=Path, help="signoff's spec folder, such as build/signoff/ricsar/spec")
@@ -125,6 +149,7 @@ def main():
     trim_curve(options.spec, options.out / "trim_curve.png", options.run)
     linearity(options.spec, options.out / "model_linearity.png", options.run)
     spectrum(options.spec, options.out / "model_spectrum.png", options.run)
+    standby(options.spec, options.out / "standby_current.png", options.run)
 
 
 if __name__ == "__main__":

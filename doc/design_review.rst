@@ -418,8 +418,9 @@ fix taken and the test or run that covers it. "CI run" means
        most 11 uW), both at tt from a supply source for each block in the
        converter deck.
      - CI run, bench converter at tt: rows controller_power and
-       total_power. total_power is open after three attempts
-       (doc/attempts/), with the comparator's own energy row.
+       total_power, 3.836 uW (met) and 12.06 uW in the CI run of commit
+       a95be91. total_power is open after three attempts (doc/attempts/),
+       with the comparator's own energy row.
    * - R14
      - Power-down in mid-conversion could resume with vtop reset and
        raise done with a wrong code, and a first conversion after wake-up
@@ -435,7 +436,9 @@ fix taken and the test or run that covers it. "CI run" means
        one edge, pd pulses between edges, the clock stopped in pd), planted
        fault pd_no_abort.patch, and row wake_up, the first two conversions
        of 0.899 and 0.901 V after power-down at every corner on
-       transistors.
+       transistors. In the CI run of commit a95be91 logic_bench failed 0 of
+       6162 checks, the fault was caught with 296, and the wake-up gave 127
+       and 128 at all three corners.
    * - R17
      - Standby current could not be met with the clock running: the
        flip-flop that samples pd alone takes about 131 nA at 5 MHz.
@@ -447,7 +450,9 @@ fix taken and the test or run that covers it. "CI run" means
        the integrator to stop the clock in power-down.
      - CI run, bench standby at every corner: rows standby_current,
        standby_current_hot, standby_current_clocked and wake_up, whose
-       conversions follow the restart of the clock.
+       conversions follow the restart of the clock. In the CI run of commit
+       a95be91: 11.48 nA stopped and 120.9 nA clocked at tt, 1734 nA
+       stopped at ff_hot.
    * - R20
      - CPU budgets set from the earlier controller would be missed once
        the controller grows.
