@@ -92,6 +92,20 @@ def value_at(times, values, instant):
 #------------------------------------------------------------------------------
 # Power
 #------------------------------------------------------------------------------
+def window_mean(times, values, start, stop):
+    """Mean of a waveform over a window, by the trapezoidal rule on the run's own points
+    with the window's ends interpolated."""
+    times, values = _finite("time", times), _finite("value", values)
+    if not times.shape == values.shape:
+        raise MeasurementError("time and values differ in length")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    level = np.interp(grid, times, values)
+    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2) / (stop - start)
+
+
 def delivered_power(times, volts, amps, start, stop):
     """Average power that a source delivers over a window. ngspice's source current flows
     into its positive terminal, so a delivering source has negative current. A source that
@@ -99,13 +113,7 @@ def delivered_power(times, volts, amps, start, stop):
     times, volts, amps = _finite("time", times), _finite("voltage", volts), _finite("current", amps)
     if not times.shape == volts.shape == amps.shape:
         raise MeasurementError("time, voltage and current differ in length")
-    if not times[0] <= start < stop <= times[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run")
-    inside = (times > start) & (times < stop)
-    grid = np.concatenate(([start], times[inside], [stop]))
-    power = -np.interp(grid, times, volts) * np.interp(grid, times, amps)
-    energy = float(np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2)
-    return max(energy / (stop - start), 0.0)
+    return max(window_mean(times, -volts * amps, start, stop), 0.0)
 
 
 #------------------------------------------------------------------------------

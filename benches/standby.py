@@ -119,18 +119,11 @@ rstart start_s start {{rsrc_pin}}
 def supply_current(data, start, stop):
     """Mean of the current drawn from vdd and the references over a window, each
     source's current taken as a magnitude, so a source that absorbs adds too."""
-    times = measure._finite("time", data["time"])
-    if not times[0] <= start < stop <= times[-1]:
-        raise measure.MeasurementError(f"window {start:g} to {stop:g} s lies outside the run")
     names = [*converter.supply_currents(), *converter.reference_currents()]
     missing = [name for name in names if name not in data]
     if missing:
         raise ngspice.SimulationError(f"the run holds no {', '.join(missing)}")
-    total = sum(np.abs(measure._finite(name, data[name])) for name in names)
-    inside = (times > start) & (times < stop)
-    grid = np.concatenate(([start], times[inside], [stop]))
-    values = np.interp(grid, times, total)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+    return measure.window_mean(data["time"], sum(np.abs(data[name]) for name in names), start, stop)
 
 
 def wake_codes(data, vdd, period, wake):

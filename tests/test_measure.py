@@ -174,3 +174,12 @@ def test_no_crossing_after_the_edge_fails():
         measure.first_crossing_after([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], 0.5, 1.0)
     with pytest.raises(MeasurementError):
         measure.first_crossing_after([0.0, 1.0], [0.0, float("nan")], 0.5, 0.0)
+
+
+def test_window_mean_of_a_ramp_and_its_bad_inputs():
+    times = np.linspace(0, 1e-6, 101)
+    assert measure.window_mean(times, times * 1e6, 0.2e-6, 0.6e-6) == pytest.approx(0.4, rel=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(times, times, 0.5e-6, 2e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(times, np.where(times > 0.5e-6, np.nan, 0.0), 0, 1e-6)
