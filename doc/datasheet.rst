@@ -60,7 +60,7 @@ vin               in       analog input, 0.4 to 1.4 V
 vrefh, vrefl      in       upper and lower reference, 1.4 and 0.4 V
 vcm               in       common mode, 0.9 V
 clk               in       5 MHz conversion clock
-rst_n             in       asynchronous reset, active low
+rst_n             in       asynchronous reset, active low; pulse low after power-up
 start             in       sampled on rising clk; held high gives back-to-back conversions
 pd                in       power-down, sampled on rising clk (section 8.2)
 trim[6:0]         in       signed two's complement offset trim code, -64 to 63
@@ -203,13 +203,13 @@ offsets, which are also the worst of 24 samples a corner.
      - 1.6 nA
      - 1734 nA
      - own row, at most 50 nA at tt
-     - extracted, whole converter
+     - extracted analog blocks, controller on the kit's cell netlists
    * - Total power at 500 kS/s
      - 12.06 uW
      - 10.16 uW
      - 19.03 uW
      - at most 40 uW at tt
-     - extracted, whole converter
+     - extracted analog blocks, controller on the kit's cell netlists
 
 The inputs 0.65 and 1.15 V lie exactly on a code transition, where either
 neighbouring code is ideal; the transistors and the model gave 64 and 192
@@ -382,12 +382,17 @@ decision. The quantisation limit for this amplitude is 49.86 dB.
 -----------------------
 
 Power is averaged over the ten DC conversions of the converter bench at
-500 kS/s, with the controller as its gate-level netlist of kit cells. It
-counts vdd and the power that each reference source delivers. Each block's
-vdd pin has a supply source of its own in the bench's deck, so the split by
-block comes from the same run as the total. The figures of the CI run of
-commit a95be91 are given next. vrefh's power is the CDAC's charge, taken
-through the drivers, and vrefl and vcm delivered none on average.
+500 kS/s, with the controller as its gate-level netlist of kit cells. The
+kit's cell netlists hold no junction areas and no wiring inside the cells,
+so the controller's figures, the totals and the clocked standby current
+understate a drawn controller. It counts vdd and the power that each
+reference source delivers. Each block's vdd pin has a supply source of its
+own in the bench's deck, so the split by block comes from the same run as
+the total. The figures of the CI run of commit a95be91 are given next.
+vrefh's power is the CDAC's charge, taken through the drivers. vrefl sinks
+current on average, the charge of bottom plates sampled above it, and vcm's
+average current depends on the inputs, so both sources must sink as well as
+source. A reference that absorbs power counts as zero in the total.
 
 ==============================================  ==========  ==========  ==========
 Block                                           tt          ss_cold     ff_hot
@@ -401,10 +406,11 @@ vrefh, the CDAC's charge through the drivers    1.646 uW    1.903 uW    1.430 uW
 Total                                           12.062 uW   10.161 uW   19.034 uW
 ==============================================  ==========  ==========  ==========
 
-The controller's own row (at most 4 uW at tt) is met. The own row of the
-total, at most 11 uW at tt, is not: without the controller the converter
-draws 8.226 uW at tt, most of it in the comparator, whose own energy row is
-open too (section 5.4). Three attempts are recorded in doc/attempts/.
+The controller's own row (at most 4 uW at tt) is met on the kit's cell
+netlists. The own row of the total, at most 11 uW at tt, is not: without the
+controller the converter draws 8.226 uW at tt, most of it in the comparator,
+whose own energy row is open too (section 5.4). Three attempts are recorded
+in doc/attempts/.
 
 8.2 Power-down
 --------------
@@ -488,7 +494,8 @@ none, and start during a conversion or while the converter is powered down
 is ignored. Reset clears every register and leaves the converter powered
 down, with the top switch closed and every other switch open; the first
 rising edge after reset with pd low wakes it into idle, and the second can
-begin c0 (section 8.2).
+begin c0 (section 8.2). A reset is needed after power-up, because the cycle
+counter can power up in an unused state, which neither start nor pd leaves.
 The comparator's slowest decision for 0.1 mV after an opposite decision is
 30.4, 33.8 and 28.3 ns at tt, ss_cold and ff_hot (limit 50 ns, extracted).
 
@@ -712,6 +719,8 @@ The following limits stand at this release.
   1.73 uA, mostly leakage of the analog blocks.
 - Comparator noise is a .noise estimate at a bias point taken from a
   transient.
+- The controller's power comes from the kit's cell netlists, without
+  junctions or wiring inside the cells, and understates a drawn controller.
 - The CPU budgets of the plan for the offset, decision and model benches are
   missed, and so are three design budgets of the trim step (window, spread
   and the reach budget at ss_cold); they stand in the project's list of open

@@ -512,3 +512,10 @@ fix taken and the test or run that covers it. "CI run" means
        beside it in trim/procedure.py.
      - tests/test_trim_procedure.py, whose dies use the model with the
        nominal attenuation.
+   * - C8
+     - The datasheet labelled the power figures extracted, said vrefl and
+       vcm deliver nothing and asked for no reset after power-up.
+     - minor
+     - The kit's cell netlists named, both references sinking, a reset
+       after power-up required.
+     - Read in the datasheet; no test.

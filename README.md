@@ -74,7 +74,7 @@ project's own; stretch rows are reported and do not gate.
 | missing_codes_extremes (own) | Missing codes at ss_cold and ff_hot | none | 0 | every sample | met | model on comparator, CDAC, top switch |
 | offset_drift_held (own) | Offset at -40 and 85 C with the 27 C code held | at most 1.5 mV | 2.40 mV | ff_hot sample 4 | missed, pending | comparator |
 | comparator_energy (own) | Comparator energy a decision, eight alternating decisions | at most 1.3 pJ | 1.545 pJ | tt | missed, pending (three attempts) | comparator |
-| controller_power (own) | Controller's own supply in the converter run, 500 kS/s | at most 4 uW | 3.836 uW | tt | met | comparator, CDAC, top switch |
+| controller_power (own) | Controller's own supply in the converter run, 500 kS/s | at most 4 uW | 3.836 uW | tt | met on the kit's cell netlists | comparator, CDAC, top switch |
 | total_power (own) | Supply and references in the converter run, 500 kS/s | at most 11 uW | 12.06 uW | tt | missed, pending (three attempts) | comparator, CDAC, top switch |
 | standby_current (own) | Supply and references 2 us into power-down, clock stopped low | at most 50 nA | 11.48 nA | tt | met | comparator, CDAC, top switch |
 | standby_current_hot (own) | The same at ff_hot, where leakage is largest | no limit | 1734 nA | ff_hot | measured | comparator, CDAC, top switch |
@@ -96,7 +96,7 @@ The macro has the following pins.
 | vin | in | 0.4 to 1.4 V, from a source behind 1 kOhm |
 | vrefh, vrefl, vcm | in | 1.4, 0.4 and 0.9 V, each from a source behind 50 Ohm |
 | clk | in | 5 MHz, 1 ns edges |
-| rst_n | in | asynchronous reset, active low |
+| rst_n | in | asynchronous reset, active low; pulse low after power-up |
 | start | in | sampled on rising clk; held high gives back-to-back conversions at 500 kS/s |
 | pd | in | power-down, sampled on rising clk; high aborts a conversion and stops every static current |
 | trim[6:0] | in | signed two's complement offset trim code, -64 to 63 |
