@@ -440,7 +440,7 @@ again, lowers pd two cycles later with start high, and converts 0.899 and
 0.901 V. The clocked figure is the mean over the last five cycles before the
 stop, the stopped one over the 100 ns before 2 us after it. The figures of
 the CI run of commit a95be91 are given next, with the comparator, the CDAC
-and the top switch extracted.
+and the top switch extracted and the controller on the kit's cell netlists.
 
 ==============================================  ==========  ==========  ==========
 Standby                                         tt          ss_cold     ff_hot
